@@ -1,0 +1,24 @@
+frisk-ring supply pushing, 1.62 to 1.98 V, code 32
+* ------------------------------------------------------------------------------
+* pushing.sp    ring frequency against supply
+* ------------------------------------------------------------------------------
+
+.include frisk_tb.spice
+.include code_dc.spice
+.param rs=2500 code=32
+
+vens ens 0 {vdd}
+vref refs 0 0
+
+.ic v(sense_p)=0.75 v(sense_n)=1.05
+
+.control
+save v(sense_p) v(sense_n)
+foreach v 1.62 1.80 1.98
+  alterparam vdd=$v
+  reset
+  tran 100p 3u
+  wrdata ring_v{$v}.txt v(sense_p)-v(sense_n)
+end
+.endc
+.end

@@ -1,0 +1,153 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# cmfb_bench.tcl    common-mode loop gain of every ring stage
+# ------------------------------------------------------------------------------
+
+# The loop of stage k is opened at its CMFB input: the input is moved to a
+# new net ctb<k>, tied to the centre tap by 1 GH (closed at DC, open in AC)
+# and driven through 1 F from a unit AC source. Elements are sized by the
+# parameters brk0..brk2, so one opened copy of the core serves every stage
+# and the closed loops keep their plain wire (1 pH) and no source (1e-30 F).
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        puts "Error: $name is not set"
+        exit 1
+    }
+}
+set dir $env(SIGNOFF_DIR)
+
+proc fail {message} {
+    puts "Error: cmfb: $message"
+    puts stderr "Error: cmfb: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Opened core
+# ------------------------------------------------------------------------------
+
+set source [open [file join $root cells frisk_core.spice]]
+set lines [split [read $source] \n]
+close $source
+
+set ports {}
+set taps {}
+set opened {}
+foreach line $lines {
+    if {[regexp {^\.subckt\s+frisk_core\s+(.*)$} $line -> words]} {
+        set ports $words
+    }
+    if {[regexp {^(xf(\d+))\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*frisk_cmfb\s*)$} $line -> name k vdd vss tap rest]} {
+        lappend taps $k $tap
+        set line "$name $vdd $vss ctb$k $rest"
+    }
+    if {[regexp {^\.ends} $line]} {
+        foreach {k tap} $taps {
+            lappend opened "lbrk$k $tap ctb$k {brk$k ? 1e9 : 1e-12}"
+            lappend opened "cbrk$k ctb$k inj$k {brk$k ? 1 : 1e-30}"
+            lappend opened "vinj$k inj$k vss dc 0 ac 1"
+        }
+    }
+    lappend opened $line
+}
+if {[llength $taps] != 6} {
+    fail "expected three frisk_cmfb instances in frisk_core, found [expr {[llength $taps] / 2}]"
+}
+
+set file [open [file join $dir open_core.spice] w]
+puts $file [join $opened \n]
+close $file
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+# a centre tap that is a port of the core is the testbench's net of that name
+proc probe {tap ports} {
+    return [expr {$tap in $ports ? "v($tap)" : "v(xdut.xcore.$tap)"}]
+}
+
+set control {}
+foreach {k tap} $taps {
+    foreach code {0 63} {
+        foreach r {2250 2750} {
+            set others [lmap {j -} $taps {expr {$j == $k ? "brk$j=1" : "brk$j=0"}}]
+            foreach setting [list {*}$others code=$code rs=$r] {
+                lappend control "alterparam $setting"
+            }
+            lappend control "reset" "ac dec 20 1k 1g"
+            lappend control "let lg = -[probe $tap $ports]/v(xdut.xcore.ctb$k)"
+            lappend control "let lgm = mag(lg)" "let lgp = cph(lg)*180/pi"
+            lappend control "meas ac fu when lgm=1 fall=1"
+            lappend control "meas ac pu find lgp at=fu"
+            lappend control "let lg0 = real(lg\[0\])"
+            lappend control "let phase_margin_deg = 180 + pu"
+            # a loop that feeds back positively at DC has no margin at all
+            lappend control "if lg0 < 0" "let phase_margin_deg = 0" "end"
+            lappend control "let dc_gain = lg0"
+            lappend control "echo case stage$k code$code r$r"
+            lappend control "print phase_margin_deg dc_gain fu"
+        }
+    }
+}
+
+set deck [open [file join $dir cmfb.sp] w]
+puts $deck "frisk-ring common-mode loop gain of each stage"
+puts $deck ".include $env(SIGNOFF_HEADER)"
+puts $deck ".include $env(SIGNOFF_NETLIST)"
+puts $deck ".include [file join $dir open_core.spice]"
+puts $deck ".include [file join $root benches frisk_tb.spice]"
+puts $deck ".include [file join $root benches code_dc.spice]"
+puts $deck ".param rs=2500 code=32 brk0=0 brk1=0 brk2=0"
+puts $deck "vens ens 0 {vdd}"
+puts $deck "vref refs 0 0"
+puts $deck ".control"
+puts $deck [join $control \n]
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+set log [file join $dir cmfb.log]
+if {[catch {exec ngspice -b [file join $dir cmfb.sp] > $log 2>@1} message]} {
+    fail "ngspice failed: $message; see $log"
+}
+set handle [open $log]
+set text [read $handle]
+close $handle
+# ngspice's own notes on gmin stepping are no error
+set errors {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open|failed!}
+if {[regexp -line -- "^.*($errors).*\$" $text bad]} {
+    fail "ngspice: $bad; see $log"
+}
+
+set count 0
+foreach line [split $text \n] {
+    if {[regexp {^case (\S+)} $line -> label]} {
+        continue
+    }
+    if {[regexp {^(phase_margin_deg|dc_gain|fu)\s*=\s*(\S+)} $line -> name value]} {
+        lappend values($name) $value
+        incr count [expr {$name eq "phase_margin_deg"}]
+    }
+}
+if {$count != [llength $taps] * 2} {
+    fail "expected [expr {[llength $taps] * 2}] phase margins, found $count; see $log"
+}
+set index 0
+foreach {k tap} $taps {
+    foreach code {0 63} {
+        foreach r {2250 2750} {
+            puts [format "phase_margin_deg = %.4f" [lindex $values(phase_margin_deg) $index]]
+            puts [format "pm_stage${k}_code${code}_r${r} = %.4f" [lindex $values(phase_margin_deg) $index]]
+            puts [format "ugf_mhz_stage${k}_code${code}_r${r} = %.4f" [expr {[lindex $values(fu) $index] / 1e6}]]
+            puts [format "dc_gain_stage${k}_code${code}_r${r} = %.4f" [lindex $values(dc_gain) $index]]
+            incr index
+        }
+    }
+}
