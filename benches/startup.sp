@@ -31,21 +31,26 @@ vgp ginp gcm2 dc 0 ac 0.5
 vgn ginn gcm2 dc 0 ac 0.5 180
 
 .control
-save v(sense_p) v(sense_n) v(xdut.ready) v(en) v(gop) v(gon)
+save v(sense_p) v(sense_n) v(xdut.ready) v(xdut.xcore.kick) v(en) v(gop) v(gon)
 foreach r 2500 2250
   alterparam rs=$r
   reset
   tran 100p 3u
   wrdata start_r{$r}.txt v(sense_p)-v(sense_n) v(en) v(xdut.ready)
-  meas tran t_ready when v(xdut.ready)={vdd/2} rise=1
   meas tran t_en when v(en)={vdd/2} rise=1
-  meas tran kick_v find v(sense_n)-v(sense_p) at=t_ready
-  let ready_us_r{$r} = (t_ready - t_en)*1e6
-  let kick_v_r{$r} = kick_v
+  meas tran t_ready when v(xdut.ready)={vdd/2} rise=1
+  meas tran t_release when v(xdut.xcore.kick)={vdd/2} fall=1
+  let kick = v(sense_n) - v(sense_p)
+  meas tran kick_v find kick at=t_release
+  let ready_us = (t_ready - t_en)*1e6
+  let release_us = (t_release - t_en)*1e6
+  echo "ready_us_r$r = $&ready_us"
+  echo "release_us_r$r = $&release_us"
+  echo "kick_v_r$r = $&kick_v"
   ac dec 1 1k 10k
-  meas ac gain find mag(v(gop)-v(gon)) at=1k
-  let stage_gain_r{$r} = gain
-  print ready_us_r{$r} kick_v_r{$r} stage_gain_r{$r}
+  let gd = mag(v(gop) - v(gon))
+  meas ac gain find gd at=1k
+  echo "stage_gain_r$r = $&gain"
 end
 .endc
 .end

@@ -29,7 +29,7 @@ foreach bit 32 16 8 4 2 1
   meas tran ta when v(sense_p)=v(sense_n) rise=1 td=1.5u
   meas tran tb when v(sense_p)=v(sense_n) rise=11 td=1.5u
   let fring = 10/(tb - ta)
-  if fring <= 20.3e6
+  if fring le 20.3e6
     set found = "$trial"
   end
   echo trial code $trial at $&fring Hz

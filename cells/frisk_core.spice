@@ -24,13 +24,22 @@ xl2 r2p r2n ct2 vss frisk_load
 xf2 vdd vss ct2 vcm pg2 nbias frisk_cmfb
 
 * start kick
-* holds sense_p low against live loads until the bias is ready, so the ring
-* starts from about I*R of differential state
-xmki kick ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* Holds reference stage 2 fully differential (r2n low, r2p high) while ready
+* is low, so the sense stage is fully steered and the ring starts from about
+* I*R. A switch on one node alone is undone by the ring's own DC feedback,
+* which pulls the other node of that stage along and leaves no differential.
+* Once ready rises, 0.26 uA from the bias discharges the kick node, which
+* lets go about 0.3 us later, after the loads and CMFB loops have settled.
 xmkp kick ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
-xmk1 sense_p kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy, held off, matches the kick's drain on sense_n
-xmk2 sense_n vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmki kick nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xcki kick vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmbn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmbp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
+xmk1 r2n kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk2 r2p kickb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummies, held off, match the kick drains on the other node
+xmd1 r2p vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2 r2n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wiring, estimated
 cw0p sense_p vss 60f

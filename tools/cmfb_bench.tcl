@@ -80,15 +80,20 @@ foreach {k tap} $taps {
             lappend control "reset" "ac dec 20 1k 1g"
             lappend control "let lg = -[probe $tap $ports]/v(xdut.xcore.ctb$k)"
             lappend control "let lgm = mag(lg)" "let lgp = cph(lg)*180/pi"
+            # a loop that never crosses unity gain, or feeds back positively
+            # at DC, has no margin at all
+            lappend control "let lg0 = real(lg\[0\])"
+            lappend control "let crosses = (lgm\[0\] gt 1) * (vecmin(lgm) lt 1)"
+            lappend control "let fu = 0" "let phase_margin_deg = 0"
+            lappend control "if crosses"
             lappend control "meas ac fu when lgm=1 fall=1"
             lappend control "meas ac pu find lgp at=fu"
-            lappend control "let lg0 = real(lg\[0\])"
             lappend control "let phase_margin_deg = 180 + pu"
-            # a loop that feeds back positively at DC has no margin at all
-            lappend control "if lg0 < 0" "let phase_margin_deg = 0" "end"
-            lappend control "let dc_gain = lg0"
-            lappend control "echo case stage$k code$code r$r"
-            lappend control "print phase_margin_deg dc_gain fu"
+            lappend control "end"
+            lappend control "if lg0 lt 0" "let phase_margin_deg = 0" "end"
+            lappend control "let dc_gain = lg0" "let ugf = fu"
+            lappend control "echo case stage${k}_code${code}_r$r"
+            lappend control "print phase_margin_deg dc_gain ugf"
         }
     }
 }
@@ -126,28 +131,32 @@ if {[regexp -line -- "^.*($errors).*\$" $text bad]} {
     fail "ngspice: $bad; see $log"
 }
 
-set count 0
+set label ""
+set labels {}
 foreach line [split $text \n] {
     if {[regexp {^case (\S+)} $line -> label]} {
+        lappend labels $label
         continue
     }
-    if {[regexp {^(phase_margin_deg|dc_gain|fu)\s*=\s*(\S+)} $line -> name value]} {
-        lappend values($name) $value
-        incr count [expr {$name eq "phase_margin_deg"}]
+    if {$label ne "" && [regexp {^(phase_margin_deg|dc_gain|ugf) = (\S+)$} $line -> name value]} {
+        dict set found $label $name $value
     }
 }
-if {$count != [llength $taps] * 2} {
-    fail "expected [expr {[llength $taps] * 2}] phase margins, found $count; see $log"
+set expected [expr {[llength $taps] * 2}]
+if {[llength $labels] != $expected} {
+    fail "expected $expected cases, found [llength $labels]; see $log"
 }
-set index 0
-foreach {k tap} $taps {
-    foreach code {0 63} {
-        foreach r {2250 2750} {
-            puts [format "phase_margin_deg = %.4f" [lindex $values(phase_margin_deg) $index]]
-            puts [format "pm_stage${k}_code${code}_r${r} = %.4f" [lindex $values(phase_margin_deg) $index]]
-            puts [format "ugf_mhz_stage${k}_code${code}_r${r} = %.4f" [expr {[lindex $values(fu) $index] / 1e6}]]
-            puts [format "dc_gain_stage${k}_code${code}_r${r} = %.4f" [lindex $values(dc_gain) $index]]
-            incr index
+foreach label $labels {
+    foreach name {phase_margin_deg dc_gain ugf} {
+        if {![dict exists $found $label $name]} {
+            fail "no $name for $label; see $log"
         }
     }
+}
+foreach label $labels {
+    set margin [dict get $found $label phase_margin_deg]
+    puts [format "phase_margin_deg = %.4f" $margin]
+    puts [format "pm_%s = %.4f" $label $margin]
+    puts [format "ugf_mhz_%s = %.4f" $label [expr {[dict get $found $label ugf] / 1e6}]]
+    puts [format "dc_gain_%s = %.4f" $label [dict get $found $label dc_gain]]
 }

@@ -48,7 +48,7 @@ proc sensitivity_of {pattern} {
     set fs {}
     foreach item [sweep $pattern r] {
         lappend rs [lindex $item 0]
-        lappend fs [ring [lindex $item 1] 20 1e-12]
+        lappend fs [ring [lindex $item 1] 20 5e-12]
     }
     if {[llength $rs] != 2} {
         error "expected two resistances for $pattern, found [llength $rs]"
@@ -117,20 +117,31 @@ proc bench_pushing {} {
 }
 
 proc bench_trim {} {
+    source [file join [file dirname [file normalize [info script]]] trim_schedule.tcl]
+    set wave [measure::read_wave [file join $::env(SIGNOFF_DIR) ring.txt]]
+    set time [dict get $wave time]
+    set diff [lindex [dict get $wave values] 0]
+    if {[lindex $time end] < [trim_stop] * 0.999} {
+        error "ring.txt ends at [lindex $time end] s, before the last code's window"
+    }
+
     set codes {}
     set fs {}
-    foreach item [sweep ring_c*.txt c] {
-        lappend codes [expr {int([lindex $item 0])}]
-        lappend fs [ring [lindex $item 1] 16 5e-12]
-    }
-    set top [lsearch -exact $codes 63]
-    set bottom [lsearch -exact $codes 0]
-    if {$top < 0 || $bottom < 0} {
-        error "codes 0 and 63 are both needed, found $codes"
+    set index 0
+    foreach code $::trim_codes {
+        lassign [trim_window $index] start stop
+        set first [lsearch -sorted -real -bisect $time $stop]
+        set result [measure::period [lrange $time 0 $first] [lrange $diff 0 $first] \
+            -discard $start -cycles $::trim_cycles -resolution 5e-12]
+        lappend codes $code
+        lappend fs [dict get $result frequency]
+        incr index
     }
     foreach code $codes f $fs {
         figure f${code}_mhz [expr {$f / 1e6}]
     }
+    set top [lsearch -exact $codes 63]
+    set bottom [lsearch -exact $codes 0]
     figure span_ratio [expr {[lindex $fs $top] / [lindex $fs $bottom]}]
     figure max_step_pct [dict get [measure::steps $codes $fs] max_step_pct]
 }

@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# Makefile    frisk-ring benches, tests and sign-off
+# ------------------------------------------------------------------------------
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG  := signoff/frisk_ring.toml
+BENCHES := sensitivity sensitivity_codes linearity cmfb startup bias pushing \
+           current trim trim_ends whole trimmed
+
+.PHONY: help whole test measure-test signoff typical slow fast pending clean
+
+help:
+	@echo "make whole         the whole block at tt, printing its beat"
+	@echo "make test          measurement tests, then signoff run on every configuration"
+	@echo "make typical       every bench at tt (slow: ss_cold, fast: ff_hot), no mismatch"
+	@echo "make pending       the open items"
+
+# main job
+whole:
+	signoff sim $(CONFIG) whole --corner tt
+
+# tests
+test: measure-test signoff pending
+
+measure-test:
+	tclsh tests/all.tcl
+
+signoff:
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# corner families, one bench at a time
+typical slow fast:
+	@corner=$$(case $@ in typical) echo tt ;; slow) echo ss_cold ;; fast) echo ff_hot ;; esac); \
+	for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
+	done
+
+clean:
+	rm -rf build
