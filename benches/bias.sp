@@ -12,9 +12,9 @@ frisk_bias start-up, reference and supply bench
 * --------------------------------------------------------------------------
 * Next stages
 * --------------------------------------------------------------------------
-* Mirrors as the ring draws them (W = 4 fingers): three stage tails, three
-* CMFB amplifiers, the limiter, and one unit on its own supply pin. vcm
-* drives three CMFB input gates, ready a kick switch and an inverter.
+* Mirrors in W = 4 fingers for three stage tails, three CMFB amplifiers,
+* the limiter, and one unit on its own supply pin. vcm drives three CMFB
+* input gates, ready a kick switch and an inverter.
 .subckt bias_load supply nbias vcm ready unit logic
 xtail_1  supply nbias 0 0 sky130_fd_pr__nfet_01v8     w=48 l=1   nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xtail_2  supply nbias 0 0 sky130_fd_pr__nfet_01v8     w=48 l=1   nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
@@ -58,8 +58,8 @@ vunit_b  load_b unit_b 0
 * Reference copy
 * --------------------------------------------------------------------------
 * Enabled and powered from the operating point on, so its unit current is
-* the final value that both cases settle to. The figures below are only
-* meaningful without mismatch, because the copy draws its own devices.
+* the final value that both cases settle to. The settling figures assume
+* no mismatch, because the copy draws its own devices.
 vref     ref 0 {vdd}
 xbuf_r   ref 0 0 ref ref en_r sky130_fd_sc_hd__buf_2
 xbias_r  ref 0 en_r nbias_r vcm_r ready_r frisk_bias

@@ -17,14 +17,14 @@ save v(sense_p) v(sense_n)
 foreach r 2450 2462.5 2475 2487.5 2500 2512.5 2525 2537.5 2550
   alterparam rs=$r
   reset
-  tran 50p 4.5u
+  tran 200p 4.7u
   wrdata ring_r{$r}.txt v(sense_p)-v(sense_n)
 end
 
-* resolution: the middle point again at half the step
+* resolution: the middle point again at half the step and twice the settling
 alterparam rs=2500
 reset
-tran 25p 4.5u
+tran 100p 6.2u
 wrdata half_r2500.txt v(sense_p)-v(sense_n)
 .endc
 .end

@@ -17,7 +17,7 @@ save v(sense_p) v(sense_n)
 foreach v 1.62 1.80 1.98
   alterparam vdd=$v
   reset
-  tran 100p 3u
+  tran 200p 3.4u
   wrdata ring_v{$v}.txt v(sense_p)-v(sense_n)
 end
 .endc

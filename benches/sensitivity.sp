@@ -18,7 +18,7 @@ save v(sense_p) v(sense_n)
 foreach r 2475 2525
   alterparam rs=$r
   reset
-  tran 100p 3u
+  tran 200p 3.4u
   wrdata ring_r{$r}.txt v(sense_p)-v(sense_n)
 end
 .endc

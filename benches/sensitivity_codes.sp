@@ -19,7 +19,7 @@ foreach c 0 63
   foreach r 2475 2525
     alterparam rs=$r
     reset
-    tran 100p 3.2u
+    tran 200p 3.6u
     wrdata ring_c{$c}_r{$r}.txt v(sense_p)-v(sense_n)
   end
 end

@@ -1,11 +1,11 @@
-frisk-ring whole block, beat against 20 MHz at code 35
+frisk-ring whole block, beat against 20 MHz at code 36
 * ------------------------------------------------------------------------------
 * whole.sp    beat of the whole block at a fixed code
 * ------------------------------------------------------------------------------
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=35
+.param rs=2500 code=36
 
 vens ens 0 {vdd}
 vref refs 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)

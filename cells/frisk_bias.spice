@@ -37,7 +37,7 @@ xp_bias  nbias      mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16
 * Bias output
 * --------------------------------------------------------------------------
 xnbias   nbias      nbias      vss        vss  sky130_fd_pr__nfet_01v8      w=4    l=1         ad=1.16  as=1.16  pd=8.58  ps=8.58  $ unit of every mirror in the ring
-cwire_nb nbias      vss        100f                                                                                             $ wire estimate, route to six blocks
+cwire_nb nbias      vss        100f                                                                                             $ wire estimate, route across the core
 
 * --------------------------------------------------------------------------
 * Common-mode reference
@@ -77,11 +77,11 @@ xoff_nb  nbias      en_n       vss        vss  sky130_fd_pr__nfet_01v8      w=0.
 * holds. Injecting on the reference side keeps the ready comparator low
 * until the injector has let go.
 xst_pull start      en_n       vdd        vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=15        ad=0.12  as=0.12  pd=1.42  ps=1.42  $ weak, 0.4 uA; L = 20 has a bad Pclm bin at ss
-xst_sens start      ref_gate   vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.5       ad=2.32  as=2.32  pd=16.58 ps=16.58 $ Iu/2 capacity, beats the pull-up near 8 % of Iu
+xst_sens start      ref_gate   vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.5       ad=2.32  as=2.32  pd=16.58 ps=16.58 $ Iu/2 capacity, beats the pull-up near 10 % of Iu
 xst_off  start      en_n       vss        vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ switch
 xst_invn start_n    start      vss        vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ logic inverter
 xst_invp start_n    start      vdd        vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15      ad=0.24  as=0.24  pd=2.26  ps=2.26  $ logic inverter
-xst_inj  cascode    start_n    vdd        vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=2         ad=0.12  as=0.12  pd=1.42  ps=1.42  $ 10 to 40 uA kick, limited by L
+xst_inj  cascode    start_n    vdd        vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=2         ad=0.12  as=0.12  pd=1.42  ps=1.42  $ 3 to 9 uA kick, limited by L
 
 * --------------------------------------------------------------------------
 * Ready detector

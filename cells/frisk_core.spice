@@ -10,8 +10,8 @@ xs0 vdd vss r2n r2p sense_p sense_n pg0 nbias frisk_stage
 xf0 vdd vss sense_ct vcm pg0 nbias frisk_cmfb
 * the sensor's 0.5 pF of wiring and the limiter input on the reference
 * nodes are taken off this MIM, so all three stages keep one RC
-xc0p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=46 l=41.2
-xc0n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=46 l=41.2
+xc0p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=46 l=41.35
+xc0n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=46 l=41.35
 
 * reference stage 1
 xs1 vdd vss sense_p sense_n r1p r1n pg1 nbias frisk_stage

@@ -3,18 +3,18 @@
 * ------------------------------------------------------------------------------
 
 * on0..on5 high switches a bit's capacitance in. Every bit is built from
-* 4.5 x 4.5 um units (about 43 fF) and its switch scales with it, so Ron*C
+* 4.58 x 4.58 um units (about 45 fF) and its switch scales with it, so Ron*C
 * is the same for every bit: 0.5/0.15 per unit.
 
 .subckt frisk_trim out vss on0 on1 on2 on3 on4 on5
 
 * capacitors, top plate on the ring node
-xc0 out b0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mult=1 m=1
-xc1 out b1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mult=2 m=2
-xc2 out b2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mult=4 m=4
-xc3 out b3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mult=8 m=8
-xc4 out b4 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mult=16 m=16
-xc5 out b5 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mult=32 m=32
+xc0 out b0 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=1 m=1
+xc1 out b1 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=2 m=2
+xc2 out b2 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=4 m=4
+xc3 out b3 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=8 m=8
+xc4 out b4 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=16 m=16
+xc5 out b5 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=32 m=32
 
 * bottom-plate switches
 * MSB at 16 um: about 60 Ohm at ss_cold, Ron*C near 0.1 ns against 14 ns of stage RC

@@ -77,7 +77,11 @@ foreach {k tap} $taps {
             foreach setting [list {*}$others code=$code rs=$r] {
                 lappend control "alterparam $setting"
             }
-            lappend control "reset" "ac dec 20 1k 1g"
+            lappend control "echo case stage${k}_code${code}_r$r"
+            lappend control "reset" "op"
+            lappend control "let imbalance = abs(v(sense_p) - v(sense_n)) + abs(v(xdut.r1p) - v(xdut.r1n)) + abs(v(xdut.r2p) - v(xdut.r2n))"
+            lappend control {echo "imbalance = $&imbalance"}
+            lappend control "ac dec 20 1k 1g"
             lappend control "let lg = -[probe $tap $ports]/v(xdut.xcore.ctb$k)"
             lappend control "let lgm = mag(lg)" "let lgp = cph(lg)*180/pi"
             # a loop that never crosses unity gain, or feeds back positively
@@ -92,7 +96,6 @@ foreach {k tap} $taps {
             lappend control "end"
             lappend control "if lg0 lt 0" "let phase_margin_deg = 0" "end"
             lappend control "let dc_gain = lg0" "let ugf = fu"
-            lappend control "echo case stage${k}_code${code}_r$r"
             lappend control "print phase_margin_deg dc_gain ugf"
         }
     }
@@ -106,6 +109,9 @@ puts $deck ".include [file join $dir open_core.spice]"
 puts $deck ".include [file join $root benches frisk_tb.spice]"
 puts $deck ".include [file join $root benches code_dc.spice]"
 puts $deck ".param rs=2500 code=32 brk0=0 brk1=0 brk2=0"
+# the loops are judged at the ring's balanced point, which the operating
+# point can miss without a guess
+puts $deck ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)=0.88 v(xdut.r2p)=0.88 v(xdut.r2n)=0.88"
 puts $deck "vens ens 0 {vdd}"
 puts $deck "vref refs 0 0"
 puts $deck ".control"
@@ -138,7 +144,7 @@ foreach line [split $text \n] {
         lappend labels $label
         continue
     }
-    if {$label ne "" && [regexp {^(phase_margin_deg|dc_gain|ugf) = (\S+)$} $line -> name value]} {
+    if {$label ne "" && [regexp {^(phase_margin_deg|dc_gain|ugf|imbalance) = (\S+)$} $line -> name value]} {
         dict set found $label $name $value
     }
 }
@@ -147,10 +153,14 @@ if {[llength $labels] != $expected} {
     fail "expected $expected cases, found [llength $labels]; see $log"
 }
 foreach label $labels {
-    foreach name {phase_margin_deg dc_gain ugf} {
+    foreach name {phase_margin_deg dc_gain ugf imbalance} {
         if {![dict exists $found $label $name]} {
             fail "no $name for $label; see $log"
         }
+    }
+    # an operating point off the balanced one gives a loop gain of nothing
+    if {[dict get $found $label imbalance] > 1e-3} {
+        fail "$label: the operating point is not balanced ([dict get $found $label imbalance] V across the stages); see $log"
     }
 }
 foreach label $labels {

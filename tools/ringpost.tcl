@@ -43,12 +43,17 @@ proc sweep {pattern key} {
     return [lsort -real -index 0 $found]
 }
 
+# At ff_hot the switched-out trim bits' floating bottom plates charge for
+# microseconds after the start, through their drain junctions at each negative
+# peak, and the period drifts with them. Pairs are read after 2 us to 20 ps
+# each. Both runs of a pair start alike and share that drift, so their
+# difference is far finer than the resolution of either.
 proc sensitivity_of {pattern} {
     set rs {}
     set fs {}
     foreach item [sweep $pattern r] {
         lappend rs [lindex $item 0]
-        lappend fs [ring [lindex $item 1] 20 5e-12]
+        lappend fs [ring [lindex $item 1] 20 20e-12 2e-6]
     }
     if {[llength $rs] != 2} {
         error "expected two resistances for $pattern, found [llength $rs]"
@@ -99,7 +104,7 @@ proc bench_pushing {} {
     set fs {}
     foreach item [sweep ring_v*.txt v] {
         lappend vs [lindex $item 0]
-        lappend fs [ring [lindex $item 1] 20 2e-12]
+        lappend fs [ring [lindex $item 1] 20 20e-12 2e-6]
     }
     if {[llength $vs] != 3} {
         error "expected three supplies, found [llength $vs]"
@@ -117,7 +122,7 @@ proc bench_pushing {} {
 }
 
 proc bench_trim {} {
-    source [file join [file dirname [file normalize [info script]]] trim_schedule.tcl]
+    uplevel #0 [list source [file join [file dirname [file normalize [info script]]] trim_schedule.tcl]]
     set wave [measure::read_wave [file join $::env(SIGNOFF_DIR) ring.txt]]
     set time [dict get $wave time]
     set diff [lindex [dict get $wave values] 0]
@@ -132,7 +137,7 @@ proc bench_trim {} {
         lassign [trim_window $index] start stop
         set first [lsearch -sorted -real -bisect $time $stop]
         set result [measure::period [lrange $time 0 $first] [lrange $diff 0 $first] \
-            -discard $start -cycles $::trim_cycles -resolution 5e-12]
+            -discard $start -cycles $::trim_cycles -resolution 20e-12]
         lappend codes $code
         lappend fs [dict get $result frequency]
         incr index
@@ -146,9 +151,12 @@ proc bench_trim {} {
     figure max_step_pct [dict get [measure::steps $codes $fs] max_step_pct]
 }
 
+# The floating bottom plates of the switched-out trim bits drift for about a
+# microsecond after the start at ff_hot, so these end points, which only
+# need to clear 20.6 and 20.4 MHz, are read to 50 ps.
 proc bench_trim_ends {} {
-    figure f63_mhz [expr {[ring ring_c63_r2750.txt 16 5e-12] / 1e6}]
-    figure f0_mhz [expr {[ring ring_c0_r2250.txt 16 5e-12] / 1e6}]
+    figure f63_mhz [expr {[ring ring_c63_r2750.txt 16 50e-12] / 1e6}]
+    figure f0_mhz [expr {[ring ring_c0_r2250.txt 16 50e-12] / 1e6}]
 }
 
 # The beat comes from sampling, so each of its edges moves by up to one
@@ -167,7 +175,7 @@ proc beat_of {file} {
 }
 
 proc bench_whole {} {
-    figure ring_mhz [expr {[ring ring.txt 20 1e-11] / 1e6}]
+    figure ring_mhz [expr {[ring ring.txt 20 50e-12] / 1e6}]
     figure beat_khz [expr {[beat_of beat.txt] / 1e3}]
 }
 
