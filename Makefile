@@ -20,7 +20,7 @@ whole:
 	signoff sim $(CONFIG) whole --corner tt
 
 # tests
-test: measure-test signoff pending
+test: measure-test signoff
 
 measure-test:
 	tclsh tests/all.tcl
