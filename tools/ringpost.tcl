@@ -80,12 +80,16 @@ proc bench_sensitivity_codes {} {
     }
 }
 
+# At 200 ps steps each crossing carries about 1.2 ps of solver noise. The
+# 50-cycle mean holds about 0.04 ps of it, but the halves of 25 cycles differ
+# by up to 0.32 ps, so the settling check runs at 5 ps. The solver's phase
+# error is common to all nine points, and repeat_ps shows its size.
 proc bench_linearity {} {
     set rs {}
     set periods {}
     foreach item [sweep ring_r*.txt r] {
         lappend rs [lindex $item 0]
-        lappend periods [expr {1.0 / [ring [lindex $item 1] 50 0.3e-12]}]
+        lappend periods [expr {1.0 / [ring [lindex $item 1] 50 5e-12]}]
     }
     if {[llength $rs] != 9} {
         error "expected nine resistances, found [llength $rs]"
@@ -93,7 +97,7 @@ proc bench_linearity {} {
 
     # resolution: the middle point at half the step and twice the settling
     set middle [lindex $periods [lsearch -real [lmap item $rs {expr {$item}}] 2500]]
-    set half [expr {1.0 / [ring half_r2500.txt 50 0.3e-12 3e-6]}]
+    set half [expr {1.0 / [ring half_r2500.txt 50 5e-12 3e-6]}]
     figure span_ps [expr {([lindex $periods end] - [lindex $periods 0]) * 1e12}]
     figure repeat_ps [expr {abs($half - $middle) * 1e12}]
     figure nonlinearity_pct [measure::nonlinearity $rs $periods]
