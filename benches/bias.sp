@@ -1,8 +1,7 @@
 frisk_bias start-up, reference and supply bench
-* ==========================================================================
-* bias.sp
-* frisk_bias start-up from enable and from a supply ramp
-* ==========================================================================
+* ------------------------------------------------------------------------------
+* bias.sp    bias start-up from enable and from a supply ramp
+* ------------------------------------------------------------------------------
 
 .include ../cells/frisk_bias.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

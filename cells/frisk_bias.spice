@@ -1,7 +1,6 @@
-* ==========================================================================
-* frisk_bias.spice
-* Constant-gm bias, start-up, vcm reference and bias-ready
-* ==========================================================================
+* ------------------------------------------------------------------------------
+* frisk_bias.spice    constant-gm bias, start-up, vcm and ready
+* ------------------------------------------------------------------------------
 
 .subckt frisk_bias vdd vss en nbias vcm ready
 

@@ -24,12 +24,10 @@ xl2 r2p r2n ct2 vss frisk_load
 xf2 vdd vss ct2 vcm pg2 nbias frisk_cmfb
 
 * start kick
-* Holds reference stage 2 fully differential (r2n low, r2p high) while ready
-* is low, so the sense stage is fully steered and the ring starts from about
-* I*R. A switch on one node alone is undone by the ring's own DC feedback,
-* which pulls the other node of that stage along and leaves no differential.
-* Once ready rises, 0.26 uA from the bias discharges the kick node, which
-* lets go about 0.3 us later, after the loads and CMFB loops have settled.
+* Holds reference stage 2 fully differential until ready, so the ring starts
+* from about I*R. A switch on one node alone is undone by the ring's own DC
+* feedback. About 0.36 uA from nbias lets the kick go some 0.15 us after
+* ready, once the loads have settled.
 xmkp kick ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
 xmki kick nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xcki kick vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -17,7 +17,8 @@ xc4 out b4 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=16 m=16
 xc5 out b5 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=32 m=32
 
 * bottom-plate switches
-* MSB at 16 um: about 60 Ohm at ss_cold, Ron*C near 0.1 ns against 14 ns of stage RC
+* MSB at 16 um: about 50 Ohm at every corner, Ron*C near 0.07 ns against
+* 14 ns of stage RC
 xm0 b0 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm1 b1 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2 b2 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

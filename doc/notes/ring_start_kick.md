@@ -12,7 +12,7 @@ Two effects added up:
 
 ## 3. Fix
 
-The kick now holds reference stage 2 fully differential, r2n low through an NMOS and r2p high through a PMOS, so the loop can't undo it and the sense stage is fully steered. A dummy of each switch sits on the other node. When ready rises, a 0.42/4 NMOS on nbias (about 0.26 uA) discharges a 50 fF MIM on the kick node, which lets go about 0.14 us after ready. The table below gives the sense-stage differential at release from the startup bench (signoff sim, startup, no mismatch).
+The kick now holds reference stage 2 fully differential, r2n low through an NMOS and r2p high through a PMOS, so the loop can't undo it and the sense stage is fully steered. A dummy of each switch sits on the other node. When ready rises, a 0.42/4 NMOS on nbias (about 0.36 uA at tt) discharges a 50 fF MIM on the kick node, which lets go about 0.14 us after ready. The table below gives the sense-stage differential at release from the startup bench (signoff sim, startup, no mismatch).
 
 | Corner | At 2.5 kOhm | At 2.25 kOhm | startup_us |
 |---|---|---|---|
