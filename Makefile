@@ -7,13 +7,14 @@ CONFIG  := signoff/frisk_ring.toml
 BENCHES := sensitivity sensitivity_codes linearity cmfb startup bias pushing \
            current trim trim_ends whole trimmed
 
-.PHONY: help whole test measure-test signoff typical slow fast pending clean
+.PHONY: help whole test measure-test signoff typical slow fast pending readme clean
 
 help:
 	@echo "make whole         the whole block at tt, printing its beat"
 	@echo "make test          measurement tests, then signoff run on every configuration"
 	@echo "make typical       every bench at tt (slow: ss_cold, fast: ff_hot), no mismatch"
 	@echo "make pending       the open items"
+	@echo "make readme RUN=.. the README's results table from the last sign-off run"
 
 # main job
 whole:
@@ -42,6 +43,10 @@ typical slow fast:
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	done
+
+# results table of the README from the last sign-off run
+readme:
+	tclsh tools/readme_table.tcl build/signoff/frisk_ring/spec/values.csv "$(RUN)"
 
 clean:
 	rm -rf build

@@ -124,13 +124,19 @@ close $deck
 # Run
 # ------------------------------------------------------------------------------
 
+# stderr goes to a file of its own, so that its notes never land inside a
+# printed number
 set log [file join $dir cmfb.log]
-if {[catch {exec ngspice -b [file join $dir cmfb.sp] > $log 2>@1} message]} {
+set notes [file join $dir cmfb.stderr]
+if {[catch {exec ngspice -b [file join $dir cmfb.sp] > $log 2> $notes} message]} {
     fail "ngspice failed: $message; see $log"
 }
-set handle [open $log]
-set text [read $handle]
-close $handle
+set text ""
+foreach path [list $log $notes] {
+    set handle [open $path]
+    append text [read $handle] \n
+    close $handle
+}
 # ngspice's own notes on gmin stepping are no error
 set errors {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open|failed!}
 if {[regexp -line -- "^.*($errors).*\$" $text bad]} {
@@ -138,6 +144,7 @@ if {[regexp -line -- "^.*($errors).*\$" $text bad]} {
 }
 
 set label ""
+set found {}
 set labels {}
 foreach line [split $text \n] {
     if {[regexp {^case (\S+)} $line -> label]} {
@@ -152,21 +159,23 @@ set expected [expr {[llength $taps] * 2}]
 if {[llength $labels] != $expected} {
     fail "expected $expected cases, found [llength $labels]; see $log"
 }
+# A case whose operating point is missing or off the balanced one (more than
+# 1 mV across the stages) has no loop to judge, so it reads no margin at all.
+# That keeps a false operating point from ever giving a passing figure.
 foreach label $labels {
-    foreach name {phase_margin_deg dc_gain ugf imbalance} {
-        if {![dict exists $found $label $name]} {
+    set balanced [expr {[dict exists $found $label imbalance]
+                        && [dict get $found $label imbalance] <= 1e-3}]
+    foreach name {phase_margin_deg dc_gain ugf} {
+        if {$balanced && ![dict exists $found $label $name]} {
             fail "no $name for $label; see $log"
         }
     }
-    # an operating point off the balanced one gives a loop gain of nothing
-    if {[dict get $found $label imbalance] > 1e-3} {
-        fail "$label: the operating point is not balanced ([dict get $found $label imbalance] V across the stages); see $log"
-    }
-}
-foreach label $labels {
-    set margin [dict get $found $label phase_margin_deg]
+    set margin [expr {$balanced ? [dict get $found $label phase_margin_deg] : 0.0}]
     puts [format "phase_margin_deg = %.4f" $margin]
     puts [format "pm_%s = %.4f" $label $margin]
-    puts [format "ugf_mhz_%s = %.4f" $label [expr {[dict get $found $label ugf] / 1e6}]]
-    puts [format "dc_gain_%s = %.4f" $label [dict get $found $label dc_gain]]
+    puts [format "balanced_%s = %d" $label $balanced]
+    if {$balanced} {
+        puts [format "ugf_mhz_%s = %.4f" $label [expr {[dict get $found $label ugf] / 1e6}]]
+        puts [format "dc_gain_%s = %.4f" $label [dict get $found $label dc_gain]]
+    }
 }

@@ -1,0 +1,92 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# readme_table.tcl    results table of the README from a sign-off run
+# ------------------------------------------------------------------------------
+
+# usage: tclsh tools/readme_table.tcl VALUES_CSV RUN_NAME
+# Writes the table between the results markers of README.md.
+
+package require csv
+
+lassign $argv values run
+if {$values eq "" || $run eq ""} {
+    puts stderr "usage: readme_table.tcl VALUES_CSV RUN_NAME"
+    exit 1
+}
+
+# limits of every row, from the configuration and the files it includes
+proc read_rows {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        set row [dict create min "" max "" unit "" stretch 0]
+        foreach key {name min max unit} {
+            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\n\]*)\"?\\s*\$" $block -> value]} {
+                dict set row $key [string trim $value]
+            }
+        }
+        dict set row stretch [regexp -line {^stretch\s*=\s*true} $block]
+        lappend rows $row
+    }
+    return $rows
+}
+set rows [concat [read_rows signoff/frisk_ring.limits.toml] [read_rows signoff/frisk_ring.toml]]
+
+# worst value of each row at each corner
+set handle [open $values]
+gets $handle
+while {[gets $handle line] >= 0} {
+    lassign [csv::split $line] name where value unit netlist
+    set corner [lindex $where 0]
+    if {![string is double -strict $value]} {
+        set value nan
+    }
+    lappend found($name,$corner) $value
+    set source($name) $netlist
+}
+close $handle
+
+proc worst {row numbers} {
+    if {"nan" in $numbers} {
+        return "no value"
+    }
+    set numbers [lsort -real $numbers]
+    set value [expr {[dict get $row min] ne "" ? [lindex $numbers 0] : [lindex $numbers end]}]
+    return [format %.4g $value]
+}
+
+set lines [list "| Row | Limit | tt | ss_cold | ff_hot | Netlist |" "|---|---|---|---|---|---|"]
+foreach row $rows {
+    set name [dict get $row name]
+    set parts {}
+    if {[dict get $row min] ne ""} {
+        lappend parts "at least [dict get $row min]"
+    }
+    if {[dict get $row max] ne ""} {
+        lappend parts "at most [dict get $row max]"
+    }
+    set limit "[join $parts {, }] [dict get $row unit]"
+    if {[dict get $row stretch]} {
+        append limit ", stretch"
+    }
+    set cells {}
+    foreach corner {tt ss_cold ff_hot} {
+        lappend cells [expr {[info exists found($name,$corner)] ? [worst $row $found($name,$corner)] : "-"}]
+    }
+    set netlist [expr {[info exists source($name)] ? $source($name) : "not built"}]
+    lappend lines "| $name | [string trim $limit] | [join $cells { | }] | $netlist |"
+}
+
+set handle [open README.md]
+set text [read $handle]
+close $handle
+set table "Every figure below is the worst of its row at that corner, mismatch samples included, from $run. A dash marks a corner that the row does not hold.\n\n[join $lines \n]"
+if {![regsub {(<!-- results -->).*?(<!-- end of results -->)} $text "\\1\n$table\n\\2" text]} {
+    puts stderr "README.md has no results markers"
+    exit 1
+}
+set handle [open README.md w]
+puts -nonewline $handle $text
+close $handle

@@ -37,7 +37,8 @@ The top cell is frisk_ring (cells/frisk_ring.spice). The table below lists its p
 
 ## 3. Results
 
-RESULTS_TABLE
+<!-- results -->
+<!-- end of results -->
 
 ## 4. Use
 
