@@ -11,3 +11,5 @@ While enable is low, lag is pulled to vdd and the cascode node floats low. The d
 ## 3. Fix
 
 The detector well is tied to vdd. The body effect raises its threshold, so its width went from 4 to 8 um to keep the trip point on a supply ramp at about 85 % of the final current.
+
+The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.

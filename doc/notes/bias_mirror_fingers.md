@@ -16,3 +16,5 @@ The pfet_01v8_lvt model bins by finger width, so a 16 um finger and a 4 um finge
 ## 3. Fix
 
 Every PMOS mirror device in frisk_bias is built from 4 um fingers (W = 16 with nf = 4). The nfet_01v8 and nfet_01v8_lvt models show the same effect in a smaller measure, so mirrors of nbias in other blocks should also be drawn as 4 um fingers. A single-finger nfet_01v8 of W = 48 carries 3 to 10 % more than 12 units of the W = 4 diode, while W = 48 with nf = 12 stays within 3 %.
+
+The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.

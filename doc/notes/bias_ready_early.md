@@ -24,3 +24,5 @@ The table below gives the unit current at the rising edge of ready in the final 
 | ff_hot | 99.4 % | 85 % |
 
 Below about 0.36 V of supply the output inverter is not powered well enough to hold ready at a defined level, so it sits near half the supply there.
+
+The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.

@@ -11,3 +11,5 @@ The sense device could sink at most an eighth of the unit current (about 1.2 uA)
 ## 3. Fix
 
 The pull-up is now W = 0.42, L = 15 (0.4 to 0.6 uA over the corners) and the sense device W = 8 (half the reference device), so the start node rests within 10 mV of vss. Note that the same pull-up at L = 20 falls into a pfet_01v8 bin whose Pclm is negative at ss, which ngspice reports as a fatal model error once model checks are on.
+
+The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.

@@ -19,3 +19,5 @@ The injector is a pfet_01v8 (W = 0.42, L = 2) driven by the inverted start node,
 | ff_hot | 0.14 us | before 0.9 vdd |
 
 With the injector removed, a transient started from the zero-current state stays there for 5 us at tt and ss_cold, so the injector is what starts the bias at those corners.
+
+The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.

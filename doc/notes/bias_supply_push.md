@@ -19,3 +19,5 @@ An LVT cascode (W = 32, L = 0.5) sits on each core branch. The reference-side ca
 | ff_hot | 14.28 uA | 14.66 uA | 2.7 % |
 
 The reference branch now needs the cascode node at 1.19 V at ss_cold, which leaves xp_ref 0.29 V above saturation at 1.62 V.
+
+The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.

@@ -22,3 +22,5 @@ vcm has its own branch at Iu/4 into a narrow diode (nfet_01v8, W = 1, L = 1) wit
 | ss_cold with low passives, 1.62 V | 0.914 V |
 
 A 30-sample mismatch run at tt gives a standard deviation of 13 mV (0.860 to 0.914 V), about half of it from the mismatch of the unit current.
+
+The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.

@@ -15,3 +15,5 @@ The table below gives the current drawn with nbias at vss, taken from a 2 us tra
 | tt | 0.04 nA | vdd |
 | ss_cold | 0.02 nA | vdd |
 | ff_hot | 25 nA | vdd |
+
+The figures here are from a testbench of the limiter alone, with sine inputs behind 2.5 kOhm and 4 pF at each corner, which the project does not keep.

@@ -7,3 +7,5 @@ The first cure for the leakage with nbias at vss was a PMOS header on the supply
 ## 2. Fix
 
 The header was removed and the disable was moved to an NMOS footer under the return mirror. The footer's drop is common to the mirror diode and its output device, so the ratio is kept, and no supply node of the loads moves with stage2. The inputs now differ by less than 0.2 fF at every corner.
+
+The figures here are from a testbench of the limiter alone, with sine inputs behind 2.5 kOhm and 4 pF at each corner, which the project does not keep.

@@ -15,3 +15,5 @@ The table below gives the duty cycle of the 20-sample runs at 13 MHz and 0.15 V 
 | tt | 49.99 % | 0.85 % | 48.95 % / 52.05 % |
 | ss_cold | 50.55 % | 1.12 % | 48.07 % / 52.39 % |
 | ff_hot | 49.81 % | 1.29 % | 46.83 % / 51.95 % |
+
+The figures here are from a testbench of the limiter alone, with sine inputs behind 2.5 kOhm and 4 pF at each corner, which the project does not keep.
