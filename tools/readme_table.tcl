@@ -22,7 +22,7 @@ proc read_rows {path} {
     set rows {}
     foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
         set row [dict create min "" max "" unit "" stretch 0]
-        foreach key {name min max unit} {
+        foreach key {name figure min max unit} {
             if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\n\]*)\"?\\s*\$" $block -> value]} {
                 dict set row $key [string trim $value]
             }
@@ -33,6 +33,12 @@ proc read_rows {path} {
     return $rows
 }
 set rows [concat [read_rows signoff/frisk_ring.limits.toml] [read_rows signoff/frisk_ring.toml]]
+
+# benches of the configuration, so a row with no bench reads as not built
+set handle [open signoff/frisk_ring.toml]
+set benches [regexp -all -inline -line {^name\s*=\s*"(\w+)"} [read $handle]]
+close $handle
+set benches [lmap {- name} $benches {set name}]
 
 # worst value of each row at each corner
 set handle [open $values]
@@ -75,7 +81,14 @@ foreach row $rows {
     foreach corner {tt ss_cold ff_hot} {
         lappend cells [expr {[info exists found($name,$corner)] ? [worst $row $found($name,$corner)] : "-"}]
     }
-    set netlist [expr {[info exists source($name)] ? $source($name) : "not built"}]
+    set bench [lindex [split [dict get $row figure] .] 0]
+    if {[info exists source($name)]} {
+        set netlist $source($name)
+    } elseif {$bench in $benches} {
+        set netlist "no value, see the pending list"
+    } else {
+        set netlist "not built"
+    }
     lappend lines "| $name | [string trim $limit] | [join $cells { | }] | $netlist |"
 }
 
