@@ -162,19 +162,26 @@ if {[llength $labels] != $expected} {
 # A case whose operating point is missing or off the balanced one (more than
 # 1 mV across the stages) has no loop to judge, so it reads no margin at all.
 # That keeps a false operating point from ever giving a passing figure.
+set balanced {}
 foreach label $labels {
-    set balanced [expr {[dict exists $found $label imbalance]
-                        && [dict get $found $label imbalance] <= 1e-3}]
+    set value [expr {[dict exists $found $label imbalance] ? [dict get $found $label imbalance] : ""}]
+    set ok [expr {[string is double -strict $value] && $value <= 1e-3}]
+    dict set balanced $label $ok
     foreach name {phase_margin_deg dc_gain ugf} {
-        if {$balanced && ![dict exists $found $label $name]} {
+        if {$ok && ![dict exists $found $label $name]} {
             fail "no $name for $label; see $log"
         }
     }
-    set margin [expr {$balanced ? [dict get $found $label phase_margin_deg] : 0.0}]
+}
+
+# figures only once every case is known
+foreach label $labels {
+    set ok [dict get $balanced $label]
+    set margin [expr {$ok ? [dict get $found $label phase_margin_deg] : 0.0}]
     puts [format "phase_margin_deg = %.4f" $margin]
     puts [format "pm_%s = %.4f" $label $margin]
-    puts [format "balanced_%s = %d" $label $balanced]
-    if {$balanced} {
+    puts [format "balanced_%s = %d" $label $ok]
+    if {$ok} {
         puts [format "ugf_mhz_%s = %.4f" $label [expr {[dict get $found $label ugf] / 1e6}]]
         puts [format "dc_gain_%s = %.4f" $label [dict get $found $label dc_gain]]
     }

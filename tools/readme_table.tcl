@@ -36,9 +36,13 @@ set rows [concat [read_rows signoff/frisk_ring.limits.toml] [read_rows signoff/f
 
 # benches of the configuration, so a row with no bench reads as not built
 set handle [open signoff/frisk_ring.toml]
-set benches [regexp -all -inline -line {^name\s*=\s*"(\w+)"} [read $handle]]
+set benches {}
+foreach block [lrange [split [string map {"\[\[bench\]\]" \x01} [read $handle]] \x01] 1 end] {
+    if {[regexp -line {^name\s*=\s*"(\w+)"} $block -> name]} {
+        lappend benches $name
+    }
+}
 close $handle
-set benches [lmap {- name} $benches {set name}]
 
 # worst value of each row at each corner
 set handle [open $values]
