@@ -8,6 +8,7 @@ frisk-ring supply current of the whole block
 .param rs=2500 code=32
 
 vens ens 0 {vdd}
+vstrain strain 0 0
 vref refs 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05

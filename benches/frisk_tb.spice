@@ -8,20 +8,24 @@
 * supply
 vdd vdd 0 {vdd}
 
-* digital inputs through kit buffers
-* the decks drive ens, t0s..t5s and refs with 1 ns edges
-xben ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbt0 t0s 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
-xbt1 t1s 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
-xbt2 t2s 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
-xbt3 t3s 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
-xbt4 t4s 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
-xbt5 t5s 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
+* digital inputs
+* The decks drive ens, t0s..t5s and refs with 1 ns edges. Static codes need
+* no kit buffer in front of the on-chip decode, so 1 kOhm stands in for the
+* driver.
+ren ens en 1k
+rt0 t0s trim0 1k
+rt1 t1s trim1 1k
+rt2 t2s trim2 1k
+rt3 t3s trim3 1k
+rt4 t4s trim4 1k
+rt5 t5s trim5 1k
 rref refs ref_clk 50
 
-* sensor, two equal legs with the tempco folded into rs
-rsp sense_p sense_ct {rs}
-rsn sense_ct sense_n {rs}
+* sensor
+* Two equal legs with the tempco folded into rs. v(strain) is the fractional
+* change of both legs, so decks step the sensor inside one transient.
+rsp sense_p sense_ct r='rs*(1+v(strain))'
+rsn sense_ct sense_n r='rs*(1+v(strain))'
 cwp sense_p 0 0.5p
 cwn sense_n 0 0.5p
 cwc sense_ct 0 0.5p

@@ -1,6 +1,6 @@
-frisk-ring period nonlinearity, R from -2 to +2 %, code 32
+frisk-ring period nonlinearity, sensor from -2 to +2 %, code 32
 * ------------------------------------------------------------------------------
-* linearity.sp    period against sensor resistance, nine points
+* linearity.sp    period against sensor resistance, nine levels
 * ------------------------------------------------------------------------------
 
 .include frisk_tb.spice
@@ -10,21 +10,31 @@ frisk-ring period nonlinearity, R from -2 to +2 %, code 32
 vens ens 0 {vdd}
 vref refs 0 0
 
+* nine levels, then the curve's three at half the time step
+* 50 cycles of 61 ns at ss_cold after each settling time
+.param first=4.6u window=3.5u nine=1
+vnine strain three pwl(0 {-0.02*nine}
++ {first}          {-0.02*nine}  {first+10n}          {-0.015*nine}
++ {first+window}   {-0.015*nine} {first+window+10n}   {-0.01*nine}
++ {first+2*window} {-0.01*nine}  {first+2*window+10n} {-0.005*nine}
++ {first+3*window} {-0.005*nine} {first+3*window+10n} 0
++ {first+4*window} 0             {first+4*window+10n} {0.005*nine}
++ {first+5*window} {0.005*nine}  {first+5*window+10n} {0.01*nine}
++ {first+6*window} {0.01*nine}   {first+6*window+10n} {0.015*nine}
++ {first+7*window} {0.015*nine}  {first+7*window+10n} {0.02*nine})
+vthree three 0 pwl(0 {-0.02*(1-nine)}
++ {first}          {-0.02*(1-nine)} {first+10n}        0
++ {first+window}   0                {first+window+10n} {0.02*(1-nine)})
+
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
 .control
-save v(sense_p) v(sense_n)
-foreach r 2450 2462.5 2475 2487.5 2500 2512.5 2525 2537.5 2550
-  alterparam rs=$r
-  reset
-  tran 200p 4.7u
-  wrdata ring_r{$r}.txt v(sense_p)-v(sense_n)
-end
-
-* resolution: the middle point again at half the step and twice the settling
-alterparam rs=2500
+save v(sense_p) v(sense_n) v(strain)
+tran 200p 32.6u
+wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
+alterparam nine=0
 reset
-tran 100p 6.2u
-wrdata half_r2500.txt v(sense_p)-v(sense_n)
+tran 100p 11.6u
+wrdata half.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

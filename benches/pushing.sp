@@ -1,6 +1,6 @@
 frisk-ring supply pushing, 1.62 to 1.98 V, code 32
 * ------------------------------------------------------------------------------
-* pushing.sp    ring frequency against supply
+* pushing.sp    frequency against supply
 * ------------------------------------------------------------------------------
 
 .include frisk_tb.spice
@@ -9,6 +9,7 @@ frisk-ring supply pushing, 1.62 to 1.98 V, code 32
 
 vens ens 0 {vdd}
 vref refs 0 0
+vstrain strain 0 0
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
@@ -17,7 +18,7 @@ save v(sense_p) v(sense_n)
 foreach v 1.62 1.80 1.98
   alterparam vdd=$v
   reset
-  tran 200p 3.4u
+  tran 200p 2.6u
   wrdata ring_v{$v}.txt v(sense_p)-v(sense_n)
 end
 .endc

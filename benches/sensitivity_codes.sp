@@ -1,6 +1,6 @@
-frisk-ring sensitivity at trim codes 0 and 63
+frisk-ring sensitivity at codes 0 and 63, sensor at 2.5 kOhm -1 and +1 %
 * ------------------------------------------------------------------------------
-* sensitivity_codes.sp    sensitivity at both ends of the trim range
+* sensitivity_codes.sp    fractional sensitivity at the ends of the trim
 * ------------------------------------------------------------------------------
 
 .include frisk_tb.spice
@@ -10,18 +10,18 @@ frisk-ring sensitivity at trim codes 0 and 63
 vens ens 0 {vdd}
 vref refs 0 0
 
+* 16 cycles of 78 ns, code 0 at ss_cold, after each settling time
+vstrain strain 0 pwl(0 -0.01 2.8u -0.01 2.81u 0.01)
+
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
 .control
-save v(sense_p) v(sense_n)
+save v(sense_p) v(sense_n) v(strain)
 foreach c 0 63
   alterparam code=$c
-  foreach r 2475 2525
-    alterparam rs=$r
-    reset
-    tran 200p 3.6u
-    wrdata ring_c{$c}_r{$r}.txt v(sense_p)-v(sense_n)
-  end
+  reset
+  tran 200p 4.5u
+  wrdata ring_c{$c}.txt v(sense_p)-v(sense_n) v(strain)
 end
 .endc
 .end

@@ -8,17 +8,18 @@ frisk-ring start-up from enable at 2.5 and 2.25 kOhm, and stage gain
 .param rs=2500 code=32
 
 vens ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
+vstrain strain 0 0
 vref refs 0 0
 
 * gain fixture: the sense stage alone at the ring's bias point, loaded by
-* the sensor, its trim arrays at code 32 and the next stage's input
+* the sensor, its trim arrays at code 32 and the next stage, which carries
+* its own load
 xgbias vdd 0 vdd gnbias gvcm gready frisk_bias
 xgs vdd 0 ginp ginn gop gon gpg gnbias frisk_stage
 xgf vdd 0 gct gvcm gpg gnbias frisk_cmfb
 xgl vdd 0 gop gon r1x r2x gpgl gnbias frisk_stage
 xgfl vdd 0 gcl gvcm gpgl gnbias frisk_cmfb
-rgl1 r1x gcl 2.5k
-rgl2 gcl r2x 2.5k
+xgll r1x r2x gcl 0 frisk_load
 rgp gop gct {rs}
 rgn gct gon {rs}
 cgp gop 0 0.5p

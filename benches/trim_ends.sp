@@ -1,25 +1,29 @@
 frisk-ring trim end frequencies, code 63 at 2.75 kOhm and code 0 at 2.25 kOhm
 * ------------------------------------------------------------------------------
-* trim_ends.sp    coverage of the calibration search at its two ends
+* trim_ends.sp    the two ends of the trim coverage
 * ------------------------------------------------------------------------------
 
 .include frisk_tb.spice
-.include code_dc.spice
-.param rs=2750 code=63
+.param rs=2500
 
 vens ens 0 {vdd}
 vref refs 0 0
 
+* code 63 at +10 %, then code 0 at -10 %, switched together
+* 16 cycles of each, 74 ns at the slowest (code 0, ss_cold)
+vstrain strain 0 pwl(0 0.1 2.5u 0.1 2.51u -0.1)
+vt0 t0s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+vt1 t1s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+vt2 t2s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+vt3 t3s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+vt4 t4s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+vt5 t5s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
 .control
-save v(sense_p) v(sense_n)
-tran 200p 3u
-wrdata ring_c63_r2750.txt v(sense_p)-v(sense_n)
-alterparam code=0
-alterparam rs=2250
-reset
-tran 200p 3u
-wrdata ring_c0_r2250.txt v(sense_p)-v(sense_n)
+save v(sense_p) v(sense_n) v(strain)
+tran 200p 4.3u
+wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

@@ -4,62 +4,105 @@ frisk-ring binary trim search on transistors, then the whole block
 * ------------------------------------------------------------------------------
 
 .include frisk_tb.spice
-.include code_dc.spice
-.param rs=2500 code=0
+.param rs=2500
 
 vens ens 0 {vdd}
-* the reference runs only in the last, whole-block run
-.param clock=0
-vref refs 0 pulse(0 {vdd*clock} 10n 1n 1n 24n 50n)
+vstrain strain 0 0
+
+* trim bits, code 32 first, then set by the search while the transient is
+* paused
+vt0 t0s 0 0
+vt1 t1s 0 0
+vt2 t2s 0 0
+vt3 t3s 0 0
+vt4 t4s 0 0
+vt5 t5s 0 {vdd}
+
+* the reference starts once the search has ended
+.param search_end=9.9u
+vref refs 0 pulse(0 {vdd} {search_end+10n} 1n 1n 24n 50n)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
-* The search keeps the highest code whose ring runs at or below 20.3 MHz,
-* the middle of the beat window, then tries the code above it and keeps
-* whichever of the two runs nearer 20.3 MHz, so the beat lands within half a
-* step of 300 kHz. Each trial ring is read over 10 cycles after 1.5 us.
+* The search runs inside one transient. It keeps the highest code whose ring
+* runs at or below 20.3 MHz, the middle of the beat window, then tries the
+* code above it and keeps whichever of the two runs nearer 20.3 MHz, so the
+* beat lands within half a step of 300 kHz. Each trial is read over 10 cycles
+* once 0.4 us have passed since its code was set (1.5 us for the first), so
+* the search ends at search_end.
 .control
-save v(sense_p) v(sense_n) v(beat)
+save v(sense_p) v(sense_n) v(beat) v(vdd) v(t0s) v(t1s) v(t2s) v(t3s) v(t4s) v(t5s)
+let window = 1.2e-6
+let settled = 1.5e-6
+let stop = settled + window
 set found = 0
 set best = 0
-foreach bit 32 16 8 4 2 1
-  let trial = $found + $bit
-  set trial = "$&trial"
-  alterparam code=$trial
-  reset
-  tran 200p 2.5u
-  meas tran ta when v(sense_p)=v(sense_n) rise=1 td=1.5u
-  meas tran tb when v(sense_p)=v(sense_n) rise=11 td=1.5u
-  let fring = 10/(tb - ta)
-  if fring le 20.3e6
-    set found = "$trial"
-    set best = "$&fring"
+set trial = 32
+let index = 0
+let pending = 1
+stop when time = $&stop
+tran 200p 21u
+
+while pending
+  * set the trial code, except for the first, which is set below
+  if index gt 0
+    let vsup = v(vdd)[length(v(vdd)) - 1]
+    foreach bit 0 1 2 3 4 5
+      let level = vsup * (floor($trial / 2^$bit) - 2 * floor($trial / 2^($bit + 1)))
+      alter vt$bit dc = $&level
+    end
+    let start = stop
+    let settled = start + 0.4e-6
+    let stop = start + window
+    stop when time = $&stop
+    resume
   end
+
+  meas tran ta when v(sense_p)=v(sense_n) rise=1 td=$&settled
+  meas tran tb when v(sense_p)=v(sense_n) rise=11 td=$&settled
+  let fring = 10 / (tb - ta)
   echo trial code $trial at $&fring Hz
-end
-let above = $found + 1
-if above le 63
-  set trial = "$&above"
-  alterparam code=$trial
-  reset
-  tran 200p 2.5u
-  meas tran ta when v(sense_p)=v(sense_n) rise=1 td=1.5u
-  meas tran tb when v(sense_p)=v(sense_n) rise=11 td=1.5u
-  let fring = 10/(tb - ta)
-  if abs(fring - 20.3e6) lt abs($best - 20.3e6)
-    set found = "$trial"
+
+  * binary steps, then the code above the one found
+  if index lt 6
+    if fring le 20.3e6
+      set found = "$trial"
+      set best = "$&fring"
+    end
+  else
+    if abs(fring - 20.3e6) lt abs($best - 20.3e6)
+      set found = "$trial"
+    end
   end
-  echo trial code $trial at $&fring Hz
+  let index = index + 1
+  if index lt 6
+    let next = $found + 2^(5 - index)
+    set trial = "$&next"
+  end
+  * code 63 has no code above it, so it is read once more
+  if index eq 6
+    let next = $found + 1
+    if next gt 63
+      let next = $found
+    end
+    set trial = "$&next"
+  end
+  if index gt 6
+    let pending = 0
+  end
 end
+
+* the code found, then the whole block with the reference running
 let code = $found
 print code
-
-* the whole block at the code found, against the 20 MHz reference
-alterparam code=$found
-alterparam clock=1
-reset
-tran 200p 15u
-wrdata ring.txt v(sense_p)-v(sense_n)
-wrdata beat.txt v(beat)
+let vsup = v(vdd)[length(v(vdd)) - 1]
+foreach bit 0 1 2 3 4 5
+  let level = vsup * (floor($found / 2^$bit) - 2 * floor($found / 2^($bit + 1)))
+  alter vt$bit dc = $&level
+end
+resume
+let trimcode = (v(t0s) + 2*v(t1s) + 4*v(t2s) + 8*v(t3s) + 16*v(t4s) + 32*v(t5s))/v(vdd)
+wrdata ring.txt v(sense_p)-v(sense_n) trimcode
+wrdata beat.txt v(beat) trimcode
 .endc
 .end

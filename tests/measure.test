@@ -275,6 +275,40 @@ test period-2.5 {odd cycle count} -body {
 # Transfer figures
 # ----------------------------------------------------------------------
 
+# Control column: -1 % from 0 to 2 us, a 10 ns ramp, +1 % to 3 us, then a
+# ramp to 0 that lasts 50 ns and a plateau of 0 that is too short to read
+set control_times {}
+set control_values {}
+foreach t [sample_times 3.12e-6 1e-9] {
+    lappend control_times $t
+    lappend control_values [expr {
+        $t < 2e-6     ? -0.01 :
+        $t < 2.01e-6  ? -0.01 + 0.02 * ($t - 2e-6) / 10e-9 :
+        $t < 3e-6     ? 0.01 :
+        $t < 3.05e-6  ? 0.01 - 0.01 * ($t - 3e-6) / 50e-9 : 0.0}]
+}
+
+test plateaus-1.1 {two levels, ramps and a short run left out} -body {
+    set runs [measure::plateaus $control_times $control_values]
+    list [llength $runs] [lindex $runs 0 0] [lindex $runs 1 0] \
+         [near [lindex $runs 0 1] 0 1e-15] [near [lindex $runs 0 2] 2e-6 1.3e-9] \
+         [near [lindex $runs 1 1] 2.01e-6 1.3e-9] [near [lindex $runs 1 2] 3e-6 1.3e-9]
+} -result {2 -0.01 0.01 1 1 1 1}
+
+test plateaus-1.2 {a shorter limit keeps the last level} -body {
+    set runs [measure::plateaus $control_times $control_values -shortest 50e-9]
+    list [llength $runs] [lindex $runs end 0]
+} -result {3 0.0}
+
+test plateaus-2.1 {a ramp alone holds no level} -body {
+    set values [lmap t $control_times {expr {$t * 1e4}}]
+    measure::plateaus $control_times $values
+} -returnCodes error -result {no level held for 1e-07 s or longer}
+
+test plateaus-2.2 {unequal lengths} -body {
+    measure::plateaus {0 1 2} {0 0}
+} -returnCodes error -result {3 time points but 2 values}
+
 test fit-1.1 {exact line} -body {
     set line [measure::fit {0 1 2 3} {3 1 -1 -3}]
     list [near [dict get $line slope] -2 1e-12] [near [dict get $line intercept] 3 1e-12]

@@ -3,11 +3,14 @@
 # cmfb_bench.tcl    common-mode loop gain of every ring stage
 # ------------------------------------------------------------------------------
 
-# The loop of stage k is opened at its CMFB input: the input is moved to a
-# new net ctb<k>, tied to the centre tap by 1 GH (closed at DC, open in AC)
-# and driven through 1 F from a unit AC source. Elements are sized by the
-# parameters brk0..brk2, so one opened copy of the core serves every stage
-# and the closed loops keep their plain wire (1 pH) and no source (1e-30 F).
+# The loop of stage k is opened at its CMFB input: the input device's gate
+# is moved off the centre tap to a new net ctb<k>, tied to the tap by 1 GH
+# (closed at DC, open in AC) and driven through 1 F from a unit AC source.
+# Elements are sized by the parameters brk0..brk2, so one opened copy of the
+# core serves every stage and the closed loops keep their plain wire (1 pH)
+# and no source (1e-30 F). The core is the one signoff gives, extracted or
+# schematic, and its opened copy is read first, so the later copies are
+# ignored.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -17,6 +20,9 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 set dir $env(SIGNOFF_DIR)
+
+# centre taps in stage order, as labelled in the layout
+set taps {0 sense_ct 1 ct1 2 ct2}
 
 proc fail {message} {
     puts "Error: cmfb: $message"
@@ -28,33 +34,72 @@ proc fail {message} {
 # Opened core
 # ------------------------------------------------------------------------------
 
-set source [open [file join $root cells frisk_core.spice]]
-set lines [split [read $source] \n]
-close $source
+# frisk_core from the netlist given, or else from its schematic, with
+# continuation lines joined
+proc core_lines {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    set first [lsearch -regexp $lines {^\.(subckt|SUBCKT)\s+frisk_core\s}]
+    if {$first < 0} {
+        return {}
+    }
+    set last [lsearch -start $first -regexp $lines {^\.(ends|ENDS)}]
+    if {$last < 0} {
+        fail "$path: frisk_core has no .ends"
+    }
+    return [lrange $lines $first $last]
+}
 
-set ports {}
-set taps {}
+set lines [core_lines $env(SIGNOFF_NETLIST)]
+set source $env(SIGNOFF_NETLIST)
+if {![llength $lines]} {
+    set source [file join $root cells frisk_core.spice]
+    set lines [core_lines $source]
+}
+if {![llength $lines]} {
+    fail "no frisk_core in $env(SIGNOFF_NETLIST) nor in $source"
+}
+set ports [lrange [lindex $lines 0] 2 end]
+
+# The input gate is the third node of a frisk_cmfb instance, or the second
+# node of a transistor (a drawn CMFB pair may be split into fingers).
 set opened {}
-foreach line $lines {
-    if {[regexp {^\.subckt\s+frisk_core\s+(.*)$} $line -> words]} {
-        set ports $words
-    }
-    if {[regexp {^(xf(\d+))\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*frisk_cmfb\s*)$} $line -> name k vdd vss tap rest]} {
-        lappend taps $k $tap
-        set line "$name $vdd $vss ctb$k $rest"
-    }
-    if {[regexp {^\.ends} $line]} {
-        foreach {k tap} $taps {
-            lappend opened "lbrk$k $tap ctb$k {brk$k ? 1e9 : 1e-12}"
-            lappend opened "cbrk$k ctb$k inj$k {brk$k ? 1 : 1e-30}"
-            lappend opened "vinj$k inj$k vss dc 0 ac 1"
+set moved {}
+foreach line [lrange $lines 0 end-1] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[regexp {^[xX]} [lindex $words 0]]} {
+        set cell [lsearch -inline -regexp [lrange $words 1 end] {^(frisk_cmfb|sky130_fd_pr__[np]fet_\w+)$}]
+        set position [expr {$cell eq "frisk_cmfb" ? 3 : $cell ne "" ? 2 : -1}]
+        if {$position > 0} {
+            foreach {k tap} $taps {
+                if {[lindex $words $position] eq $tap} {
+                    lset words $position ctb$k
+                    dict incr moved $k
+                    set line [join $words]
+                }
+            }
         }
     }
     lappend opened $line
 }
-if {[llength $taps] != 6} {
-    fail "expected three frisk_cmfb instances in frisk_core, found [expr {[llength $taps] / 2}]"
+foreach {k tap} $taps {
+    if {![dict exists $moved $k]} {
+        fail "$source: no CMFB input gate on $tap"
+    }
+    lappend opened "lbrk$k $tap ctb$k {brk$k ? 1e9 : 1e-12}"
+    lappend opened "cbrk$k ctb$k inj$k {brk$k ? 1 : 1e-30}"
+    lappend opened "vinj$k inj$k [lindex $ports 1] dc 0 ac 1"
 }
+lappend opened [lindex $lines end]
 
 set file [open [file join $dir open_core.spice] w]
 puts $file [join $opened \n]
@@ -104,8 +149,8 @@ foreach {k tap} $taps {
 set deck [open [file join $dir cmfb.sp] w]
 puts $deck "frisk-ring common-mode loop gain of each stage"
 puts $deck ".include $env(SIGNOFF_HEADER)"
-puts $deck ".include $env(SIGNOFF_NETLIST)"
 puts $deck ".include [file join $dir open_core.spice]"
+puts $deck ".include $env(SIGNOFF_NETLIST)"
 puts $deck ".include [file join $root benches frisk_tb.spice]"
 puts $deck ".include [file join $root benches code_dc.spice]"
 puts $deck ".param rs=2500 code=32 brk0=0 brk1=0 brk2=0"
@@ -114,6 +159,7 @@ puts $deck ".param rs=2500 code=32 brk0=0 brk1=0 brk2=0"
 puts $deck ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)=0.88 v(xdut.r2p)=0.88 v(xdut.r2n)=0.88"
 puts $deck "vens ens 0 {vdd}"
 puts $deck "vref refs 0 0"
+puts $deck "vstrain strain 0 0"
 puts $deck ".control"
 puts $deck [join $control \n]
 puts $deck ".endc"

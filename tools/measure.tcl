@@ -213,6 +213,40 @@ proc measure::period {time values args} {
         cycles      $cycles]
 }
 
+# Runs of a stepped control column that hold one level, as {level start stop}.
+# Samples on a ramp between levels belong to no run, and runs shorter than
+# -shortest are ramps too.
+proc measure::plateaus {time values args} {
+    set options   [Options {-tolerance 1e-6 -shortest 1e-7} $args]
+    set tolerance [Number [dict get $options -tolerance] -tolerance]
+    set shortest  [Number [dict get $options -shortest] -shortest]
+    if {[llength $time] != [llength $values]} {
+        error "[llength $time] time points but [llength $values] values"
+    }
+
+    set runs {}
+    set level ""
+    foreach t $time v $values {
+        if {$level ne "" && abs($v - $level) <= $tolerance} {
+            set stop $t
+            continue
+        }
+        if {$level ne "" && $stop - $start >= $shortest} {
+            lappend runs [list $level $start $stop]
+        }
+        set level $v
+        set start $t
+        set stop  $t
+    }
+    if {$level ne "" && $stop - $start >= $shortest} {
+        lappend runs [list $level $start $stop]
+    }
+    if {![llength $runs]} {
+        error "no level held for [format %.3g $shortest] s or longer"
+    }
+    return $runs
+}
+
 # ----------------------------------------------------------------------
 # Transfer figures
 # ----------------------------------------------------------------------

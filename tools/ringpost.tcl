@@ -5,10 +5,14 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# Every ring bench discards the first 1.5 us and averages a fixed count of
-# cycles. The resolution sets the settling check: the two half windows must
-# agree within a tenth of it.
-set discard 1.5e-6
+# Ring benches step the sensor or the code inside one transient and write the
+# stepped control beside the ring's differential. The ring starts on its limit
+# cycle, so the first level is read after 1.5 us and every later one once
+# settle has passed. One settling tolerance serves every bench: the two half
+# windows of a read must agree within a tenth of resolution.
+set discard    1.5e-6
+set settle     0.4e-6
+set resolution 5e-12
 
 # figures are printed only once every one of them is known
 set figures {}
@@ -16,18 +20,47 @@ proc figure {name value} {
     lappend ::figures [format "%s = %.6e" $name $value]
 }
 
-proc ring {file cycles resolution {discard ""}} {
-    if {$discard eq ""} {
-        set discard $::discard
-    }
-    set path [file join $::env(SIGNOFF_DIR) $file]
-    set wave [measure::read_wave $path]
-    set result [measure::period [dict get $wave time] [lindex [dict get $wave values] 0] \
-        -discard $discard -cycles $cycles -resolution $resolution]
+proc wave {file} {
+    return [measure::read_wave [file join $::env(SIGNOFF_DIR) $file]]
+}
+
+# frequency of one window of the differential, read up to stop
+proc window_frequency {time diff start stop cycles} {
+    set last [lsearch -sorted -real -bisect $time $stop]
+    set result [measure::period [lrange $time 0 $last] [lrange $diff 0 $last] \
+        -discard $start -cycles $cycles -resolution $::resolution]
     return [dict get $result frequency]
 }
 
-# The swept value is in the file name, as in ring_r2475.txt or ring_c63_r2750.txt
+# {level frequency} for every level of the control column
+proc levels {file cycles} {
+    set wave [wave $file]
+    set time [dict get $wave time]
+    lassign [dict get $wave values] diff control
+    if {$control eq ""} {
+        error "$file has no control column"
+    }
+    set result {}
+    foreach run [measure::plateaus $time $control] {
+        lassign $run level start stop
+        set offset [expr {[llength $result] ? $::settle : $::discard}]
+        if {[catch {window_frequency $time $diff [expr {$start + $offset}] $stop $cycles} f]} {
+            error "$file, level [format %.4g $level]: $f"
+        }
+        lappend result [list $level $f]
+    }
+    return $result
+}
+
+# one static level, read after the discard
+proc ring {file cycles} {
+    set wave [wave $file]
+    set time [dict get $wave time]
+    set diff [lindex [dict get $wave values] 0]
+    return [window_frequency $time $diff $::discard [lindex $time end] $cycles]
+}
+
+# The swept value is in the file name, as in ring_c63.txt or ring_v1.62.txt
 proc sweep {pattern key} {
     set found {}
     foreach path [glob -nocomplain -directory $::env(SIGNOFF_DIR) $pattern] {
@@ -43,20 +76,16 @@ proc sweep {pattern key} {
     return [lsort -real -index 0 $found]
 }
 
-# At ff_hot the switched-out trim bits' floating bottom plates charge for
-# microseconds after the start, through their drain junctions at each negative
-# peak, and the period drifts with them. Pairs are read after 2 us to 20 ps
-# each. Both runs of a pair start alike and share that drift, so their
-# difference is far finer than the resolution of either.
-proc sensitivity_of {pattern} {
+# sensitivity of a run that steps the strain from -1 % to +1 %
+proc sensitivity_of {file} {
     set rs {}
     set fs {}
-    foreach item [sweep $pattern r] {
-        lappend rs [lindex $item 0]
-        lappend fs [ring [lindex $item 1] 20 20e-12 2e-6]
+    foreach item [levels $file 16] {
+        lappend rs [expr {1.0 + [lindex $item 0]}]
+        lappend fs [lindex $item 1]
     }
     if {[llength $rs] != 2} {
-        error "expected two resistances for $pattern, found [llength $rs]"
+        error "expected two sensor levels in $file, found [llength $rs]"
     }
     return [list [measure::sensitivity $rs $fs] $fs]
 }
@@ -66,7 +95,7 @@ proc sensitivity_of {pattern} {
 # ------------------------------------------------------------------------------
 
 proc bench_sensitivity {} {
-    lassign [sensitivity_of ring_r*.txt] value fs
+    lassign [sensitivity_of ring.txt] value fs
     figure freq_lo_mhz [expr {[lindex $fs 0] / 1e6}]
     figure freq_hi_mhz [expr {[lindex $fs 1] / 1e6}]
     figure sensitivity $value
@@ -74,32 +103,36 @@ proc bench_sensitivity {} {
 
 proc bench_sensitivity_codes {} {
     foreach code {0 63} {
-        lassign [sensitivity_of ring_c${code}_r*.txt] value fs
+        lassign [sensitivity_of ring_c$code.txt] value fs
         figure freq_code${code}_mhz [expr {([lindex $fs 0] + [lindex $fs 1]) / 2e6}]
         figure sensitivity_code$code $value
     }
 }
 
-# At 200 ps steps each crossing carries about 1.2 ps of solver noise. The
-# 50-cycle mean holds about 0.04 ps of it, but the halves of 25 cycles differ
-# by up to 0.32 ps, so the settling check runs at 5 ps. The solver's phase
-# error is common to all nine points, and repeat_ps shows its size.
+# The solver shortens every period by about (w*h)^2/12, which is common to
+# all nine points and falls into the fitted line. The curve's shape is the
+# second difference P(-2 %) + P(+2 %) - 2 P(0), and repeat_ps is its change
+# at half the time step.
+proc second_difference {items} {
+    set periods [lmap item $items {expr {1.0 / [lindex $item 1]}}]
+    return [expr {[lindex $periods 0] + [lindex $periods end] - 2.0 * [lindex $periods [expr {[llength $periods] / 2}]]}]
+}
+
 proc bench_linearity {} {
-    set rs {}
-    set periods {}
-    foreach item [sweep ring_r*.txt r] {
-        lappend rs [lindex $item 0]
-        lappend periods [expr {1.0 / [ring [lindex $item 1] 50 5e-12]}]
+    set items [levels ring.txt 50]
+    if {[llength $items] != 9} {
+        error "expected nine sensor levels, found [llength $items]"
     }
-    if {[llength $rs] != 9} {
-        error "expected nine resistances, found [llength $rs]"
+    set half [levels half.txt 50]
+    if {[llength $half] != 3} {
+        error "expected three sensor levels at half the step, found [llength $half]"
     }
 
-    # resolution: the middle point at half the step and twice the settling
-    set middle [lindex $periods [lsearch -real [lmap item $rs {expr {$item}}] 2500]]
-    set half [expr {1.0 / [ring half_r2500.txt 50 5e-12 3e-6]}]
-    figure span_ps [expr {([lindex $periods end] - [lindex $periods 0]) * 1e12}]
-    figure repeat_ps [expr {abs($half - $middle) * 1e12}]
+    set rs [lmap item $items {expr {1.0 + [lindex $item 0]}}]
+    set periods [lmap item $items {expr {1.0 / [lindex $item 1]}}]
+    figure span_ps [expr {abs([lindex $periods end] - [lindex $periods 0]) * 1e12}]
+    figure curve_ps [expr {[second_difference $items] * 1e12}]
+    figure repeat_ps [expr {abs([second_difference $half] - [second_difference $items]) * 1e12}]
     figure nonlinearity_pct [measure::nonlinearity $rs $periods]
 }
 
@@ -108,7 +141,7 @@ proc bench_pushing {} {
     set fs {}
     foreach item [sweep ring_v*.txt v] {
         lappend vs [lindex $item 0]
-        lappend fs [ring [lindex $item 1] 20 20e-12 2e-6]
+        lappend fs [ring [lindex $item 1] 16]
     }
     if {[llength $vs] != 3} {
         error "expected three supplies, found [llength $vs]"
@@ -125,66 +158,82 @@ proc bench_pushing {} {
     figure pushing_pct_per_v [expr {abs($worst)}]
 }
 
+# The trim deck writes its code, from the bit sources, as the control column
 proc bench_trim {} {
-    uplevel #0 [list source [file join [file dirname [file normalize [info script]]] trim_schedule.tcl]]
-    set wave [measure::read_wave [file join $::env(SIGNOFF_DIR) ring.txt]]
-    set time [dict get $wave time]
-    set diff [lindex [dict get $wave values] 0]
-    if {[lindex $time end] < [trim_stop] * 0.999} {
-        error "ring.txt ends at [lindex $time end] s, before the last code's window"
-    }
-
     set codes {}
     set fs {}
-    set index 0
-    foreach code $::trim_codes {
-        lassign [trim_window $index] start stop
-        set first [lsearch -sorted -real -bisect $time $stop]
-        set result [measure::period [lrange $time 0 $first] [lrange $diff 0 $first] \
-            -discard $start -cycles $::trim_cycles -resolution 20e-12]
+    foreach item [levels ring.txt 10] {
+        lassign $item level f
+        set code [expr {round($level)}]
+        if {abs($level - $code) > 0.01 || $code < 0 || $code > 63} {
+            error "control level $level is not a trim code"
+        }
         lappend codes $code
-        lappend fs [dict get $result frequency]
-        incr index
+        lappend fs $f
     }
     foreach code $codes f $fs {
         figure f${code}_mhz [expr {$f / 1e6}]
     }
     set top [lsearch -exact $codes 63]
     set bottom [lsearch -exact $codes 0]
+    if {$top < 0 || $bottom < 0} {
+        error "codes 63 and 0 are both needed, read $codes"
+    }
     figure span_ratio [expr {[lindex $fs $top] / [lindex $fs $bottom]}]
     figure max_step_pct [dict get [measure::steps $codes $fs] max_step_pct]
 }
 
-# The floating bottom plates of the switched-out trim bits drift for about a
-# microsecond after the start at ff_hot, so these end points, which only
-# need to clear 20.6 and 20.4 MHz, are read to 50 ps.
+# code 63 at 2.75 kOhm, then code 0 at 2.25 kOhm, in one transient
 proc bench_trim_ends {} {
-    figure f63_mhz [expr {[ring ring_c63_r2750.txt 16 50e-12] / 1e6}]
-    figure f0_mhz [expr {[ring ring_c0_r2250.txt 16 50e-12] / 1e6}]
+    set items [levels ring.txt 16]
+    if {[llength $items] != 2} {
+        error "expected two levels, found [llength $items]"
+    }
+    foreach item $items {
+        lassign $item strain f
+        if {$strain > 0} {
+            figure f63_mhz [expr {$f / 1e6}]
+        } else {
+            figure f0_mhz [expr {$f / 1e6}]
+        }
+    }
 }
 
 # The beat comes from sampling, so each of its edges moves by up to one
-# reference period. Two beat cycles a half window, judged to 1 us.
-proc beat_of {file} {
-    set path [file join $::env(SIGNOFF_DIR) $file]
-    set wave [measure::read_wave $path]
+# reference period. One beat cycle a half window, judged to 1 us.
+proc beat_of {file start} {
+    set wave [wave $file]
     set values [lindex [dict get $wave values] 0]
-    set middle [expr {([tcl::mathfunc::max {*}$values] + [tcl::mathfunc::min {*}$values]) / 2.0}]
-    if {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values] < 0.5} {
+    set high [tcl::mathfunc::max {*}$values]
+    set low [tcl::mathfunc::min {*}$values]
+    if {$high - $low < 0.5} {
         error "the beat in $file never toggles"
     }
     set result [measure::period [dict get $wave time] $values \
-        -level $middle -discard $::discard -cycles 2 -resolution 1e-6]
+        -level [expr {($high + $low) / 2.0}] -discard $start -cycles 2 -resolution 1e-6]
     return [dict get $result frequency]
 }
 
 proc bench_whole {} {
-    figure ring_mhz [expr {[ring ring.txt 20 50e-12] / 1e6}]
-    figure beat_khz [expr {[beat_of beat.txt] / 1e3}]
+    figure ring_mhz [expr {[ring ring.txt 20] / 1e6}]
+    figure beat_khz [expr {[beat_of beat.txt $::discard] / 1e3}]
 }
 
+# The search deck writes the trim code beside the beat, and the whole block
+# is read once the last code has settled.
 proc bench_trimmed {} {
-    bench_whole
+    set wave [wave beat.txt]
+    lassign [dict get $wave values] beat code
+    if {$code eq ""} {
+        error "beat.txt has no code column"
+    }
+    lassign [lindex [measure::plateaus [dict get $wave time] $code] end] level start
+    set start [expr {$start + $::settle}]
+    set ring [wave ring.txt]
+    figure code [expr {round($level)}]
+    figure ring_mhz [expr {[window_frequency [dict get $ring time] [lindex [dict get $ring values] 0] \
+        $start [lindex [dict get $ring time] end] 20] / 1e6}]
+    figure beat_khz [expr {[beat_of beat.txt $start] / 1e3}]
 }
 
 # Start-up: from en to the first half-cycle peak after which every peak of

@@ -2,17 +2,15 @@
 # trim_schedule.tcl    code sequence of the trim bench
 # ------------------------------------------------------------------------------
 
-# Sourced by ringpost.tcl, and run by itself to write benches/trim_codes.spice.
-# The ring starts on its limit cycle at the first code. Code k of the list
-# holds from trim_start + k * trim_window for one window (the first one from
-# time 0) and is read over trim_cycles periods once trim_settle has passed.
+# Run by itself to write benches/trim_codes.spice. The ring starts on its
+# limit cycle at the first code, and code k of the list holds from
+# trim_start + k * trim_window for one window (the first one from time 0).
+# A window holds the settling time and 10 cycles of code 0 at ss_cold.
 
 # 60/59 and 56/55 carry into bits 2 and 3, where a wrong unit count shows
 set trim_codes  {63 62 61 60 59 56 55 48 47 32 31 16 15 1 0}
 set trim_start  1.5e-6
-set trim_window 1.2e-6
-set trim_settle 0.3e-6
-set trim_cycles 10
+set trim_window 1.3e-6
 
 proc trim_bit_source {bit} {
     set words [list 0 "{vdd*[expr {([lindex $::trim_codes 0] >> $bit) & 1}]}"]
@@ -28,17 +26,6 @@ proc trim_bit_source {bit} {
     return "vt$bit t${bit}s 0 pwl([join $words])"
 }
 
-# the reading window of the k-th code in the list
-proc trim_window {index} {
-    set start [expr {$::trim_start + $index * $::trim_window}]
-    set stop [expr {$start + $::trim_window}]
-    return [list [expr {$index ? $start + $::trim_settle : $start}] $stop]
-}
-
-proc trim_stop {} {
-    return [expr {$::trim_start + [llength $::trim_codes] * $::trim_window}]
-}
-
 if {[info script] eq $::argv0} {
     set file [open [file join [file dirname [file dirname [file normalize [info script]]]] benches trim_codes.spice] w]
     puts $file "* ------------------------------------------------------------------------------"
@@ -49,6 +36,5 @@ if {[info script] eq $::argv0} {
     for {set bit 0} {$bit < 6} {incr bit} {
         puts $file [trim_bit_source $bit]
     }
-    puts $file ".param trim_stop=[format %.4g [trim_stop]]"
     close $file
 }
