@@ -50,3 +50,14 @@ readme:
 
 clean:
 	rm -rf build
+
+# drawn core, and its picture for the documents
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	$(MAGIC) layout/frisk_core.tcl < /dev/null
+
+layout-png: layout
+	$(MAGIC) layout/frisk_core_png.tcl < /dev/null

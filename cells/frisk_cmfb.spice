@@ -17,7 +17,5 @@ xm4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 p
 * tail, 2 units
 xm5 src nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 
-* wiring, estimated
-cw1 pgate vss 10f
 
 .ends frisk_cmfb

@@ -39,12 +39,5 @@ xmk2 r2p kickb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xmd1 r2p vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd2 r2n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wiring, estimated
-cw0p sense_p vss 60f
-cw0n sense_n vss 60f
-cw1p r1p vss 60f
-cw1n r1n vss 60f
-cw2p r2p vss 60f
-cw2n r2n vss 60f
 
 .ends frisk_core

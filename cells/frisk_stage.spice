@@ -17,7 +17,5 @@ xm4 outp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=
 * tail, 12.5 units of the bias diode
 xm5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=58.7 ps=58.7
 
-* wiring, estimated
-cw1 tail vss 20f
 
 .ends frisk_stage
