@@ -29,10 +29,6 @@ set load_mim     {46 46.35}
 set sense_mim    {46 41.35}
 set kick_mim     {5 5}
 
-# Each MIM slot is this much longer than the longest MIM now drawn, so a
-# sense or load MIM a quarter larger fits without moving anything else.
-set mim_room     1.25
-
 # one letter a finger: D dummy, A and B the two devices, T a tail
 set pattern(pair)       DABBAABBAABBAABBAABBAD
 set pattern(load)       DABBABAABBAD
@@ -74,7 +70,10 @@ set bus_p1       {pgate 29.6 d1 30.5 outn 34.0 outp 37.0 d1_sd 39.0 pgate_sd 40.
 set line_y       {nbias -2.4 vcm -3.6 wrap_inp -5.0 wrap_inn -6.2}
 
 # MIM slots, poly legs and the gap they leave in the middle rail
+# A slot holds a MIM a quarter longer than the load MIM (46.35 um), so the
+# sense or load MIMs can grow that much without moving anything else.
 set mim_y0       48.5
+set mim_slot     58.4
 set mim_gap      2.4
 set leg_x        49.5
 set leg_y        9.2
@@ -336,9 +335,11 @@ proc slice {index inp inn outp outn ct} {
 
     # MIMs: outp in the lower slot, outn in the upper
     lassign [expr {$index == 0 ? $::sense_mim : $::load_mim}] mim_w mim_l
-    set slot [expr {$::mim_room * max([lindex $::load_mim 1], [lindex $::sense_mim 1]) + 0.4}]
+    if {$mim_l + 0.4 > $::mim_slot || $mim_w > 46.0} {
+        error "a $mim_w by $mim_l MIM does not fit its slot"
+    }
     set mim_x [expr {$x + 25.0}]
-    set upper [expr {$::mim_y0 + $slot + $::mim_gap}]
+    set upper [expr {$::mim_y0 + $::mim_slot + $::mim_gap}]
     place ${name}_mim_p sky130_fd_pr__cap_mim_m3_1 $mim_x [expr {$::mim_y0 + ($mim_l + 0.4) / 2.0}] \
         w $mim_w l $mim_l lmax 0 wmax 0
     place ${name}_mim_n sky130_fd_pr__cap_mim_m3_1 $mim_x [expr {$upper + ($mim_l + 0.4) / 2.0}] \
