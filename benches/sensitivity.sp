@@ -10,15 +10,15 @@ frisk-ring sensitivity, code 32, sensor at 2.5 kOhm -1 and +1 %
 vens ens 0 {vdd}
 vref refs 0 0
 
-* 16 cycles of 61 ns at ss_cold after each settling time
-vstrain strain 0 pwl(0 -0.01 2.6u -0.01 2.61u 0.01)
+* -1 %, +1 %, -1 %, each 16 cycles of 61 ns at ss_cold after its settling time
+vstrain strain 0 pwl(0 -0.01 2.6u -0.01 2.61u 0.01 4.1u 0.01 4.11u -0.01)
 
 * start on the limit cycle
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
 .control
 save v(sense_p) v(sense_n) v(strain)
-tran 200p 4.1u
+tran 200p 5.6u
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

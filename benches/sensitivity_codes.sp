@@ -10,8 +10,9 @@ frisk-ring sensitivity at codes 0 and 63, sensor at 2.5 kOhm -1 and +1 %
 vens ens 0 {vdd}
 vref refs 0 0
 
-* 16 cycles of 78 ns, code 0 at ss_cold, after each settling time
-vstrain strain 0 pwl(0 -0.01 2.8u -0.01 2.81u 0.01)
+* -1 %, +1 %, -1 %, each 16 cycles of 78 ns (code 0 at ss_cold) after its
+* settling time
+vstrain strain 0 pwl(0 -0.01 2.8u -0.01 2.81u 0.01 4.6u 0.01 4.61u -0.01)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
@@ -20,7 +21,7 @@ save v(sense_p) v(sense_n) v(strain)
 foreach c 0 63
   alterparam code=$c
   reset
-  tran 200p 4.5u
+  tran 200p 6.4u
   wrdata ring_c{$c}.txt v(sense_p)-v(sense_n) v(strain)
 end
 .endc

@@ -24,8 +24,8 @@ rgp gop gct {rs}
 rgn gct gon {rs}
 cgp gop 0 0.5p
 cgn gon 0 0.5p
-xgtp gop 0 vdd vdd vdd vdd vdd 0 frisk_trim
-xgtn gon 0 vdd vdd vdd vdd vdd 0 frisk_trim
+xgtp gop 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
+xgtn gon 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
 egcm gcm 0 gop 0 0.5
 egcm2 gcm2 gcm gon 0 0.5
 vgp ginp gcm2 dc 0 ac 0.5

@@ -8,10 +8,12 @@
 * crossed inputs give the loop its inversion
 xs0 vdd vss r2n r2p sense_p sense_n pg0 nbias frisk_stage
 xf0 vdd vss sense_ct vcm pg0 nbias frisk_cmfb
-* the sensor's 0.5 pF of wiring and the limiter input on the reference
-* nodes are taken off this MIM, so all three stages keep one RC
-xc0p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=46 l=41.35
-xc0n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=46 l=41.35
+* The sense node carries 0.71 of a reference node's capacitance, sensor
+* wiring and extracted parasitics included, so the sense stage sets more of
+* the loop's phase: sensitivity 0.283 against 0.255 at ff_hot with equal
+* nodes. Its trim arrays use a unit scaled alike.
+xc0p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=46 l=28.77
+xc0n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=46 l=28.77
 
 * reference stage 1
 xs1 vdd vss sense_p sense_n r1p r1n pg1 nbias frisk_stage

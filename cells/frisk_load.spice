@@ -11,7 +11,7 @@ xr2 ct outn vss sky130_fd_pr__res_high_po w=1.41 l=9.63
 
 * fixed capacitance
 * sets the stage RC together with the trim array and the device parasitics
-xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=46.35
-xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=46.35
+xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=50.2
+xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=50.2
 
 .ends frisk_load

@@ -19,8 +19,8 @@ xinv4 trim4 vss vss vdd vdd on4 sky130_fd_sc_hd__inv_2
 xinv5 trim5 vss vss vdd vdd on5 sky130_fd_sc_hd__inv_2
 
 * trim arrays, one on every stage output
-xt0p sense_p vss on0 on1 on2 on3 on4 on5 frisk_trim
-xt0n sense_n vss on0 on1 on2 on3 on4 on5 frisk_trim
+xt0p sense_p vss on0 on1 on2 on3 on4 on5 frisk_trim side=4.08
+xt0n sense_n vss on0 on1 on2 on3 on4 on5 frisk_trim side=4.08
 xt1p r1p vss on0 on1 on2 on3 on4 on5 frisk_trim
 xt1n r1n vss on0 on1 on2 on3 on4 on5 frisk_trim
 xt2p r2p vss on0 on1 on2 on3 on4 on5 frisk_trim

@@ -3,18 +3,20 @@
 * ------------------------------------------------------------------------------
 
 * on0..on5 high switches a bit's capacitance in. Every bit is built from
-* 4.58 x 4.58 um units (about 45 fF) and its switch scales with it, so Ron*C
-* is the same for every bit: 0.5/0.15 per unit.
+* square units of side um and its switch scales with it, so Ron*C is the
+* same for every bit: 0.5/0.15 per unit. The unit follows its node's fixed
+* capacitance (4.845 um, 47 fF on a reference node, 4.08 um on the sense
+* node), so every node's capacitance scales alike with the code.
 
-.subckt frisk_trim out vss on0 on1 on2 on3 on4 on5
+.subckt frisk_trim out vss on0 on1 on2 on3 on4 on5 side=4.845
 
 * capacitors, top plate on the ring node
-xc0 out b0 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=1 m=1
-xc1 out b1 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=2 m=2
-xc2 out b2 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=4 m=4
-xc3 out b3 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=8 m=8
-xc4 out b4 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=16 m=16
-xc5 out b5 sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 mult=32 m=32
+xc0 out b0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mult=1 m=1
+xc1 out b1 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mult=2 m=2
+xc2 out b2 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mult=4 m=4
+xc3 out b3 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mult=8 m=8
+xc4 out b4 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mult=16 m=16
+xc5 out b5 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mult=32 m=32
 
 * bottom-plate switches
 * MSB at 16 um: about 50 Ohm at every corner, Ron*C near 0.07 ns against

@@ -25,8 +25,8 @@ array set device {
 
 # poly leg length, and MIM width and length (um)
 set leg_length   9.63
-set load_mim     {46 46.35}
-set sense_mim    {46 41.35}
+set load_mim     {46 50.2}
+set sense_mim    {46 28.77}
 set kick_mim     {5 5}
 
 # one letter a finger: D dummy, A and B the two devices, T a tail

@@ -154,6 +154,9 @@ puts $deck ".include $env(SIGNOFF_NETLIST)"
 puts $deck ".include [file join $root benches frisk_tb.spice]"
 puts $deck ".include [file join $root benches code_dc.spice]"
 puts $deck ".param rs=2500 code=32 brk0=0 brk1=0 brk2=0"
+# The switched-out trim plates have no DC path, so without a shunt on every
+# node the operating point fails and falls back to a transient one.
+puts $deck ".option rshunt=1e12"
 # the loops are judged at the ring's balanced point, which the operating
 # point can miss without a guess
 puts $deck ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)=0.88 v(xdut.r2p)=0.88 v(xdut.r2n)=0.88"

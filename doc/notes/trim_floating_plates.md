@@ -10,4 +10,13 @@ The bottom plates of the switched-out trim bits float. Each negative peak of the
 
 ## 3. Fix
 
-None in the circuit yet. The benches whose figures allow it read the ring after 2 us (sensitivity, sensitivity at codes 0 and 63, pushing) and read the pairs to 20 ps, as the two runs of a pair share the drift. The trim end points are read to 50 ps. The linearity bench keeps its 0.3 ps resolution and its settling check, so at ff_hot it shows the drift as a failure. A plate keeper that holds the switched-out plates without loss is the open design action.
+Not made. A keeper from each plate to vss, one unit per capacitor unit and within 1 % of the load's conductance, was tried in three forms, and none held the period steadier than the floating plates. The table below gives each attempt, its figure and the note that records it.
+
+| Attempt | Result at ff_hot, code 63, halves of 20 cycles after 1.5 us | Note |
+|---|---|---|
+| floating plates, as built | 2.60 ps (7.95 ps/us) | this note |
+| weak-inversion keeper, fixed gate | 7.16 ps, period 0.8 % longer | Plate keeper with a fixed gate pumped the plates |
+| keeper gate following the node through two units | 3.86 ps, and code changes leave plates 30 to 60 mV off vss | Trim bench settling failed at ff_hot with plate keepers; Ring benches start every trim plate off vss |
+| 16 MOhm ideal resistor a unit (analysis only, no kit device) | 0.20 ps | Trim bench settling failed at ff_hot with plate keepers |
+
+A linear keeper would work, but 16 MOhm a unit is some 2,000 squares of the kit's poly and some 900 um of gate length for a MOS device in triode. The tracking keeper also loads every node with 60 fF more, which took code 63 at ss_cold and 2.75 kOhm to 20.593 MHz (note: Trim range lost its top end at ss_cold with plate keepers). The keeper therefore stays open. The sensitivity benches read their levels in the order -1 %, +1 %, -1 % inside one transient and average the outer two, which removes the creep from the difference, and they allow 5 ps between half windows. The trim bench allows 2 ps and the trim ends 5 ps. The linearity bench keeps 0.5 ps, so at ff_hot it shows the creep as a failure.
