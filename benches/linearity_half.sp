@@ -10,8 +10,8 @@ frisk-ring period nonlinearity at half the time step, sensor from -2 to +2 %, co
 vens ens 0 {vdd}
 vref refs 0 0
 
-* 50 cycles of 61 ns at ss_cold after each settling time
-.param first=4.6u window=3.5u
+* 50 cycles of 64 ns at ss_cold after each settling time
+.param first=4.8u window=3.6u
 vstrain strain 0 pwl(0 -0.02
 + {first}          -0.02  {first+10n}          -0.015
 + {first+window}   -0.015 {first+window+10n}   -0.01
@@ -26,7 +26,7 @@ vstrain strain 0 pwl(0 -0.02
 
 .control
 save v(sense_p) v(sense_n) v(strain)
-tran 100p 32.6u
+tran 100p 33.6u
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

@@ -11,14 +11,14 @@ vens ens 0 {vdd}
 vref refs 0 0
 
 * -1 %, +1 %, -1 %, each 16 cycles of 61 ns at ss_cold after its settling time
-vstrain strain 0 pwl(0 -0.01 2.6u -0.01 2.61u 0.01 4.1u 0.01 4.11u -0.01)
+vstrain strain 0 pwl(0 -0.01 2.7u -0.01 2.71u 0.01 4.2u 0.01 4.21u -0.01)
 
 * start on the limit cycle
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
 .control
 save v(sense_p) v(sense_n) v(strain)
-tran 200p 5.6u
+tran 200p 5.7u
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

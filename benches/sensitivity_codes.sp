@@ -12,7 +12,7 @@ vref refs 0 0
 
 * -1 %, +1 %, -1 %, each 16 cycles of 78 ns (code 0 at ss_cold) after its
 * settling time
-vstrain strain 0 pwl(0 -0.01 2.8u -0.01 2.81u 0.01 4.6u 0.01 4.61u -0.01)
+vstrain strain 0 pwl(0 -0.01 2.9u -0.01 2.91u 0.01 4.7u 0.01 4.71u -0.01)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
@@ -21,7 +21,7 @@ save v(sense_p) v(sense_n) v(strain)
 foreach c 0 63
   alterparam code=$c
   reset
-  tran 200p 6.4u
+  tran 200p 6.5u
   wrdata ring_c{$c}.txt v(sense_p)-v(sense_n) v(strain)
 end
 .endc

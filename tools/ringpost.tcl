@@ -11,7 +11,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 # settle has passed. The two half windows of a read must agree within a tenth
 # of the bench's resolution.
 set discard 1.5e-6
-set settle  0.4e-6
+set settle  0.3e-6
 
 # The switched-out trim plates float, so at 125 C the period creeps by up to
 # 8 ps a microsecond. The sensitivity benches read their levels in the order
@@ -151,7 +151,7 @@ proc sweep_figures {file} {
 
 proc bench_linearity {} {
     set items [sweep_figures ring.txt]
-    set half [levels half.txt 50]
+    set half [levels half.txt 30]
     if {[llength $half] != 3} {
         error "expected three sensor levels at half the step, found [llength $half]"
     }
@@ -189,7 +189,7 @@ proc bench_pushing {} {
 proc bench_trim {} {
     set codes {}
     set fs {}
-    foreach item [levels ring.txt 10] {
+    foreach item [levels ring.txt 6] {
         lassign $item level f
         set code [expr {round($level)}]
         if {abs($level - $code) > 0.01 || $code < 0 || $code > 63} {

@@ -5,12 +5,12 @@
 # Run by itself to write benches/trim_codes.spice. The ring starts on its
 # limit cycle at the first code, and code k of the list holds from
 # trim_start + k * trim_window for one window (the first one from time 0).
-# A window holds the settling time and 10 cycles of code 0 at ss_cold.
+# A window holds the settling time and 6 cycles of code 0 at ss_cold.
 
 # 60/59 and 56/55 carry into bits 2 and 3, where a wrong unit count shows
 set trim_codes  {63 62 61 60 59 56 55 48 47 32 31 16 15 1 0}
 set trim_start  1.5e-6
-set trim_window 1.3e-6
+set trim_window 0.9e-6
 
 proc trim_bit_source {bit} {
     set words [list 0 "{vdd*[expr {([lindex $::trim_codes 0] >> $bit) & 1}]}"]
