@@ -28,9 +28,21 @@ xcas_ref cascode    cascode    ref_gate   vss  sky130_fd_pr__nfet_01v8_lvt  w=32
 xcas_wid mirror     cascode    wide_drain vss  sky130_fd_pr__nfet_01v8_lvt  w=32   l=0.5       ad=9.28  as=9.28  pd=64.58 ps=64.58 $ same density as xcas_ref
 
 * PMOS mirror, W = 4 fingers throughout
-xp_ref   cascode    mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=2    nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ Iu, 4 um fingers match the W = 4 copies
-xp_diode mirror     mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=2    nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ Iu, long L for output resistance
-xp_bias  nbias      mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=2    nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ Iu into the nbias diode
+xp_ref   ref_top    mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=2    nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ Iu, 4 um fingers match the W = 4 copies
+xp_diode wide_top   mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=2    nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ Iu, long L for output resistance
+xp_bias  bias_top   mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=2    nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ Iu into the nbias diode
+
+* PMOS cascodes
+* pcas holds every cascoded mirror drain at the same Vsd below vdd, so
+* the mirror ratio no longer follows the supply. xp_diode takes its gate
+* from the drain of xpc_dio. At ss_cold and 1.62 V xpc_ref keeps 0.16 V
+* of Vds against a saturation voltage of 0.09 V. The ready detector's
+* copies stay plain because compare and lag must pull up to vdd.
+xpc_ref  cascode    pcas       ref_top    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.75 nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ Iu
+xpc_dio  mirror     pcas       wide_top   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.75 nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ Iu, low-voltage cascode diode
+xpc_bias nbias      pcas       bias_top   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.75 nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ Iu into the nbias diode
+xpcb_p   pcas       pcas       vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=4         ad=0.29  as=0.29  pd=2.58  ps=2.58  $ Iu/4, weak diode sets the mirror Vsd
+xpcb_n   pcas       ref_gate   vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5       ad=1.16  as=1.16  pd=8.58  ps=8.58  $ Iu/4, quarter of the reference device
 
 * --------------------------------------------------------------------------
 * Bias output
@@ -44,7 +56,8 @@ cwire_nb nbias      vss        100f                                             
 * vcm is the diode's Vgs plus Iu/4 times 12 units. The narrow diode falls
 * with temperature about as fast as the Iu*R term rises, so tt, ss_cold
 * and ff_hot land within 25 mV of each other.
-xp_vcm   vcm        mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=2         ad=1.16  as=1.16  pd=8.58  ps=8.58  $ Iu/4, one mirror finger
+xp_vcm   vcm_top    mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=2         ad=1.16  as=1.16  pd=8.58  ps=8.58  $ Iu/4, one mirror finger
+xpc_vcm  vcm        pcas       vcm_top    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.75      ad=1.16  as=1.16  pd=8.58  ps=8.58  $ cascode, one finger
 xrvcm_1  vcm        vcm_1      vss             sky130_fd_pr__res_high_po    w=1.41 l=21.5                                       $ unit resistor, ratio to xrbias
 xrvcm_2  vcm_1      vcm_2      vss             sky130_fd_pr__res_high_po    w=1.41 l=21.5                                       $ unit resistor
 xrvcm_3  vcm_2      vcm_3      vss             sky130_fd_pr__res_high_po    w=1.41 l=21.5                                       $ unit resistor
@@ -104,13 +117,13 @@ xcmp_off compare    en_n       vss        vss  sky130_fd_pr__nfet_01v8      w=0.
 * output settled: the core settles before the 2.5 pF of mirror gates on
 * nbias has charged, so lag only falls once three stacked W = 4 units
 * (0.29 of the unit current) outrun 0.24 of the mirror current. xlag_sat
-* pulls lag back up while xp_ref is out of saturation, which holds ready
-* low on a slow supply ramp until the current is within 15 % of final.
+* pulls lag back up while the reference branch lacks headroom, which holds
+* ready low on a slow supply ramp until the current is within 15 % of final.
 xlag_p   lag        mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.8  l=2         ad=1.1   as=1.1   pd=8.18  ps=8.18  $ 0.24 Iu, trips at 80 % of the mirror current
 xlag_1   lag        nbias      lag_1      vss  sky130_fd_pr__nfet_01v8      w=4    l=1         ad=1.16  as=1.16  pd=8.58  ps=8.58  $ stacked unit, same device as the loads
 xlag_2   lag_1      nbias      lag_2      vss  sky130_fd_pr__nfet_01v8      w=4    l=1         ad=1.16  as=1.16  pd=8.58  ps=8.58  $ stacked unit
 xlag_3   lag_2      nbias      vss        vss  sky130_fd_pr__nfet_01v8      w=4    l=1         ad=1.16  as=1.16  pd=8.58  ps=8.58  $ stacked unit
-xlag_sat lag        mirror     cascode    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5       ad=2.32  as=2.32  pd=16.58 ps=16.58 $ conducts once xp_ref leaves saturation
+xlag_sat lag        mirror     cascode    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5       ad=2.32  as=2.32  pd=16.58 ps=16.58 $ conducts once the cascode node nears vdd
 xlag_hys lag        ready      lag_1      vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ switch, two-unit stack once ready
 xlag_off lag        en         vdd        vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ switch, lag starts high on enable
 xlag_inn lag_n      lag        vss        vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ logic inverter
