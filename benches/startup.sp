@@ -13,7 +13,10 @@ vref refs 0 0
 
 * gain fixture: the sense stage alone at the ring's bias point, loaded by
 * the sensor, its trim arrays at code 32 and the next stage, which carries
-* its own load
+* its own load. The core is drawn, so the stage's schematic is the fixture.
+.include ../cells/frisk_stage.spice
+.include ../cells/frisk_cmfb.spice
+.include ../cells/frisk_load.spice
 xgbias vdd 0 vdd gnbias gvcm gready frisk_bias
 xgs vdd 0 ginp ginn gop gon gpg gnbias frisk_stage
 xgf vdd 0 gct gvcm gpg gnbias frisk_cmfb

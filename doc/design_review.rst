@@ -10,7 +10,8 @@ frisk-ring design review
 ===========
 
 The plan was reviewed twice before design work, by reviewers who had only the
-specification and the plan. Every case below was worked by hand, so each
+specification and the plan, and the first transistor version was reviewed
+once more (findings R3-1 to R3-10). Every case below was worked by hand, so each
 carries the bench or test that now shows it. Figures quoted here are from
 ``signoff sim`` runs of the named bench on the schematic, without mismatch,
 unless the run is named otherwise. The table below lists each finding, its
@@ -104,10 +105,96 @@ severity, the fix or the reason for none, and what covers it.
      - No configuration judges the drawn core, so the extracted rows pass on
        the schematic and the layout fault has no check.
      - high
-     - A configuration of kind analog for frisk_core, with DRC, LVS and the
-       layout fault, running sensitivity, linearity and cmfb on the
-       extracted netlist at every corner.
-     - Open: frisk_core is not drawn yet.
+     - frisk_core is drawn by a Magic script. Its configuration of kind
+       analog carries DRC, LVS, the area, the layout fault and the
+       sensitivity bench on the extracted core, and every bench of the
+       front end's configuration simulates the same extracted core.
+     - The drawn core's configuration, and fault core_pair_drains_swapped
+       (caught by LVS).
+   * - R3-1
+     - Switched-out trim plates float and charge through their switches'
+       junctions, so at ff_hot the period creeps by 70 ps over 3 us.
+     - high
+     - Open. A keeper to vss within 1 % of the load's conductance was tried
+       in three forms (fixed gate, gate following the node, and an ideal
+       resistor for analysis). Only the ideal 16 MOhm resistor held the
+       period steadier than the floating plates, and no kit device gives it
+       in a sane area. The sensitivity benches read -1 %, +1 %, -1 % in one
+       transient and average the outer two, which removes a steady creep.
+     - The note on the floating trim plates and its table of attempts, and
+       the pending list.
+   * - R3-2
+     - Sensitivity 0.2545 at ff_hot (0.2505 at code 63) leaves no margin for
+       extraction.
+     - high
+     - The sensitivity bench at ff_hot with the sense node's capacitance
+       moved a quarter each way read 0.2726 (lighter) and 0.2389 (heavier)
+       against 0.2545, so the ring behaves as a near-linear one. The sense
+       node now carries 0.71 of a reference node's capacitance, and its
+       trim unit is scaled alike (R3-9). The extracted core reads 0.281 at
+       ff_hot.
+     - Rows sensitivity, sensitivity_mismatch, sensitivity_code0,
+       sensitivity_code63, and the drawn core's sensitivity row.
+   * - R3-3
+     - The linearity point moved 2.27 ps at half the step, so the
+       nonlinearity could not be told from the solver's error.
+     - high
+     - repeat_ps is now the change of the second difference
+       P(-2 %) + P(+2 %) - 2 P(0) at half the step, which carries the
+       curve's shape while the solver's common error falls into the fitted
+       line. The whole sweep at half the step is a make target, recorded
+       once at each corner.
+     - Row linearity_repeat, and the recorded sweep at half the step.
+   * - R3-4
+     - Supply pushing 2.02 %/V at ss_cold from the bias's supply rejection.
+     - medium
+     - The bias's PMOS mirror is cascoded, so its unit current moves 0.5 to
+       0.8 % over the supply range instead of 2.6 to 5.2 %.
+     - Row supply_pushing.
+   * - R3-5
+     - CI over its CPU budget before the drawn core, the model and the flow.
+     - high
+     - Ring benches drive the static codes through 1 kOhm instead of kit
+       buffers, step the sensor and the code inside one transient, run the
+       trim search inside one paused transient, and read shorter windows.
+       The extracted core is simulated with its parallel fingers merged and
+       its shorted dummies dropped, which halves its cost. The trim MSB
+       fault aims at the one-corner row trim_bottom_ff_hot.
+     - The CPU of every bench in the closing note of each landing.
+   * - R3-6
+     - The cmfb bench opened the loops of the schematic only.
+     - medium
+     - The centre taps are labelled in the layout, and the bench moves the
+       CMFB input gate off its tap in whatever netlist signoff gives it.
+     - Row cmfb_phase_margin on the extracted core, and fault
+       cmfb_inputs_swapped, now planted in the layout.
+   * - R3-7
+     - The common-mode step, the start-up without the kick and the
+       crossings were listed but not run.
+     - medium
+     - Each is a make target whose run is recorded in doc/ with its command.
+     - The records of the crossings, the common-mode step and the start-up
+       without the kick.
+   * - R3-8
+     - The stage-gain fixture loaded the stage with ideal resistors.
+     - low
+     - The fixture's next stage carries frisk_load.
+     - Figures stage_gain_r2500 and stage_gain_r2250 of the startup bench.
+   * - R3-9
+     - A lighter sense stage with equal trim units bends f(code) and takes
+       the top step to about 1.04 %.
+     - high
+     - The trim unit follows its node's capacitance: 4.08 um on the sense
+       nodes and 4.845 um on the reference nodes.
+     - Rows trim_step, trim_step_mismatch, sensitivity_code0 and
+       sensitivity_code63.
+   * - R3-10
+     - A keeper's load and its plate settling change with the code.
+     - medium
+     - Open with R3-1. The keeper attempts showed that a released plate
+       keeps the node's offset at the switch edge, so holding the plate at
+       vss does not remove the code-change transient.
+     - The pending list.
 
 2. Rules for parts not built yet
 ================================
@@ -117,10 +204,3 @@ periods inside the window. After a slow or missing beat it tries the next
 code and goes on only if that code's beat is faster than the window,
 otherwise it flags no-lock. Every count times out after 256 reference
 cycles, and the first beat edge after each code change is ignored.
-
-The drawn core gets its own configuration of kind analog, with a locked
-limits file holding its rows, its DRC and LVS, and the layout fault (a
-common-centroid pair's drains exchanged). The sensitivity, linearity and
-cmfb benches run there on the extracted netlist at every corner, to the
-specification's limits. The cmfb bench opens each loop in a copy of the core
-netlist, so on the extracted core it needs the CMFB inputs as labelled nets.
