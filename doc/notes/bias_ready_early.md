@@ -26,3 +26,5 @@ The table below gives the unit current at the rising edge of ready in the final 
 Below about 0.36 V of supply the output inverter is not powered well enough to hold ready at a defined level, so it sits near half the supply there.
 
 The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.
+
+The PMOS mirror was cascoded later (note: Bias mirror ratio pushed by the supply). The bias bench then read ready at 100.1, 99.5 and 100.1 % of the final current after enable and 88.6, 90.0 and 87.3 % on the supply ramp, at tt, ss_cold and ff_hot (signoff sim, bench bias, no mismatch).

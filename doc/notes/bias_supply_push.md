@@ -21,3 +21,5 @@ An LVT cascode (W = 32, L = 0.5) sits on each core branch. The reference-side ca
 The reference branch now needs the cascode node at 1.19 V at ss_cold, which leaves xp_ref 0.29 V above saturation at 1.62 V.
 
 The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.
+
+The PMOS mirror was cascoded later, after the ring pushed 2.02 %/V at ss_cold (note: Bias mirror ratio pushed by the supply). With it the unit current changes by 0.51 % at tt, 0.84 % at ss_cold and 0.60 % at ff_hot from 1.62 to 1.98 V (scratch DC sweep of the bias alone), so the table above describes the cell before that change.

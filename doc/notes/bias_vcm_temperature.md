@@ -24,3 +24,5 @@ vcm has its own branch at Iu/4 into a narrow diode (nfet_01v8, W = 1, L = 1) wit
 A 30-sample mismatch run at tt gives a standard deviation of 13 mV (0.860 to 0.914 V), about half of it from the mismatch of the unit current.
 
 The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.
+
+The PMOS mirror was cascoded later (note: Bias mirror ratio pushed by the supply). The bias bench then read vcm at 0.882, 0.895 and 0.899 V at tt, ss_cold and ff_hot (signoff sim, bench bias, no mismatch).
