@@ -19,7 +19,7 @@ vt4 t4s 0 0
 vt5 t5s 0 {vdd}
 
 * the reference starts once the search has ended
-.param search_end=9.9u
+.param search_end=8.5u
 vref refs 0 pulse(0 {vdd} {search_end+10n} 1n 1n 24n 50n)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
@@ -28,11 +28,11 @@ vref refs 0 pulse(0 {vdd} {search_end+10n} 1n 1n 24n 50n)
 * runs at or below 20.3 MHz, the middle of the beat window, then tries the
 * code above it and keeps whichever of the two runs nearer 20.3 MHz, so the
 * beat lands within half a step of 300 kHz. Each trial is read over 10 cycles
-* once 0.4 us have passed since its code was set (1.5 us for the first), so
+* once 0.3 us have passed since its code was set (1.5 us for the first), so
 * the search ends at search_end.
 .control
 save v(sense_p) v(sense_n) v(beat) v(vdd) v(t0s) v(t1s) v(t2s) v(t3s) v(t4s) v(t5s)
-let window = 1.2e-6
+let window = 1.0e-6
 let settled = 1.5e-6
 let stop = settled + window
 set found = 0
@@ -41,7 +41,7 @@ set trial = 32
 let index = 0
 let pending = 1
 stop when time = $&stop
-tran 200p 21u
+tran 200p 19u
 
 while pending
   * set the trial code, except for the first, which is set below
@@ -52,7 +52,7 @@ while pending
       alter vt$bit dc = $&level
     end
     let start = stop
-    let settled = start + 0.4e-6
+    let settled = start + 0.3e-6
     let stop = start + window
     stop when time = $&stop
     resume

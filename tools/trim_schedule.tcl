@@ -2,26 +2,31 @@
 # trim_schedule.tcl    code sequence of the trim bench
 # ------------------------------------------------------------------------------
 
-# Run by itself to write benches/trim_codes.spice. The ring starts on its
-# limit cycle at the first code, and code k of the list holds from
-# trim_start + k * trim_window for one window (the first one from time 0).
-# A window holds the settling time and 6 cycles of code 0 at ss_cold.
+# Writes benches/trim_codes.spice. The ring starts on its limit cycle at the
+# first code, which holds until trim_start. Every later code holds for the
+# settling time and 8 cycles of that code at ss_cold, its slowest corner,
+# where code 63 runs near 21.5 MHz and code 0 near 13.4 MHz.
 
 # 60/59 and 56/55 carry into bits 2 and 3, where a wrong unit count shows
 set trim_codes  {63 62 61 60 59 56 55 48 47 32 31 16 15 1 0}
-set trim_start  1.5e-6
-set trim_window 0.9e-6
+set trim_start  1.9e-6
+set trim_settle 0.3e-6
+
+proc trim_window {code} {
+    set period [expr {(1.0 + 0.61 * (63 - $code) / 63.0) / 21.5e6}]
+    return [expr {$::trim_settle + 8 * $period}]
+}
 
 proc trim_bit_source {bit} {
     set words [list 0 "{vdd*[expr {([lindex $::trim_codes 0] >> $bit) & 1}]}"]
     set last [expr {([lindex $::trim_codes 0] >> $bit) & 1}]
-    set index 1
+    set time $::trim_start
     foreach code [lrange $::trim_codes 1 end] {
         set level [expr {($code >> $bit) & 1}]
-        set edge [expr {round(($::trim_start + $index * $::trim_window) * 1e9)}]
+        set edge [expr {round($time * 1e9)}]
         lappend words "[expr {$edge - 1}]n" "{vdd*$last}" "${edge}n" "{vdd*$level}"
         set last $level
-        incr index
+        set time [expr {$time + [trim_window $code]}]
     }
     return "vt$bit t${bit}s 0 pwl([join $words])"
 }
@@ -36,5 +41,10 @@ if {[info script] eq $::argv0} {
     for {set bit 0} {$bit < 6} {incr bit} {
         puts $file [trim_bit_source $bit]
     }
+    set stop $trim_start
+    foreach code [lrange $trim_codes 1 end] {
+        set stop [expr {$stop + [trim_window $code]}]
+    }
+    puts $file "* the last code ends at [format %.3f [expr {$stop * 1e6}]] us"
     close $file
 }
