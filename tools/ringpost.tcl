@@ -189,7 +189,7 @@ proc bench_pushing {} {
 proc bench_trim {} {
     set codes {}
     set fs {}
-    foreach item [levels ring.txt 6] {
+    foreach item [levels ring.txt 4] {
         lassign $item level f
         set code [expr {round($level)}]
         if {abs($level - $code) > 0.01 || $code < 0 || $code > 63} {
