@@ -28,6 +28,9 @@ vthree three 0 pwl(0 {-0.02*(1-nine)}
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
+* the curve is resolved to 0.3 ps, so the solver runs tighter here
+.option reltol=1e-4
+
 .control
 save v(sense_p) v(sense_n) v(strain)
 tran 200p 33.6u
