@@ -146,6 +146,129 @@ foreach {k tap} $taps {
     }
 }
 
+# ------------------------------------------------------------------------------
+# Seed operating point
+# ------------------------------------------------------------------------------
+
+# The whole block's operating point has a second solution with the bias's
+# ready latch low and the kick on. With the extracted core, whose fingers are
+# merged into multiplied devices, Newton finds neither at ss_cold and the
+# transient operating point lands off balance. The bias alone converges, the
+# block with the schematic core then converges from the bias's voltages, and
+# its node voltages seed every case. A node of
+# a schematic subcircuit, xcore.xs0.tail, is xcore.xs0_tail in the extracted
+# core, and seeds for nets that the given core lacks are left out.
+proc run_ngspice {deck log notes} {
+    if {[catch {exec ngspice -b $deck > $log 2> $notes} message]} {
+        fail "ngspice failed: $message; see $log"
+    }
+    set text ""
+    foreach path [list $log $notes] {
+        set handle [open $path]
+        append text [read $handle] \n
+        close $handle
+    }
+    # ngspice's own notes on gmin stepping are no error
+    set errors {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open|failed!}
+    if {[regexp -line -- "^.*($errors).*\$" $text bad]} {
+        fail "ngspice: $bad; see $log"
+    }
+    return $text
+}
+
+# the bias alone first, whose voltages seed the block's run
+set deck [open [file join $dir bias_op.sp] w]
+puts $deck "frisk-ring bias operating point"
+puts $deck ".include $env(SIGNOFF_HEADER)"
+puts $deck ".include $env(SIGNOFF_NETLIST)"
+puts $deck "vdd vdd 0 {vdd}"
+puts $deck "ven en 0 {vdd}"
+puts $deck "xbias vdd 0 en nbias vcm ready frisk_bias"
+puts $deck ".control"
+puts $deck "op"
+puts $deck "print all"
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+set text [run_ngspice [file join $dir bias_op.sp] [file join $dir bias_op.log] [file join $dir bias_op.stderr]]
+set bias_seeds {}
+foreach line [split $text \n] {
+    if {[regexp {^\s*(?:v\()?(xbias\.\w+|nbias|vcm|ready)\)?\s*=\s*(\S+)\s*$} $line -> node value]
+            && [string is double -strict $value]} {
+        lappend bias_seeds "v(xdut.$node)=$value"
+    }
+}
+if {[llength $bias_seeds] < 10} {
+    fail "the bias operating point gave [llength $bias_seeds] node voltages; see [file join $dir bias_op.log]"
+}
+
+set deck [open [file join $dir seed_op.sp] w]
+puts $deck "frisk-ring operating point with the schematic core"
+puts $deck ".include $env(SIGNOFF_HEADER)"
+foreach cell {frisk_core frisk_stage frisk_load frisk_cmfb} {
+    puts $deck ".include [file join $root cells $cell.spice]"
+}
+puts $deck ".include $env(SIGNOFF_NETLIST)"
+puts $deck ".include [file join $root benches frisk_tb.spice]"
+puts $deck ".include [file join $root benches code_dc.spice]"
+puts $deck ".param rs=2500 code=32"
+puts $deck ".option rshunt=1e12"
+puts $deck ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)=0.88 v(xdut.r2p)=0.88 v(xdut.r2n)=0.88"
+puts $deck ".nodeset [join $bias_seeds]"
+puts $deck "vens ens 0 {vdd}"
+puts $deck "vref refs 0 0"
+puts $deck "vstrain strain 0 0"
+puts $deck ".control"
+puts $deck "op"
+puts $deck "print all"
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+set text [run_ngspice [file join $dir seed_op.sp] [file join $dir seed_op.log] [file join $dir seed_op.stderr]]
+
+# A block that does not converge here (a broken loop, say) is seeded by the
+# bias alone, and its cases are judged as they come out.
+if {[regexp -line {Transient op|stepping failed} $text]} {
+    puts stderr "cmfb: the seed operating point did not converge, so only the bias seeds the cases"
+    set text ""
+}
+
+# nets of the given core, as the deck's hierarchy names them
+set core_nets {}
+foreach line [lrange $opened 1 end-1] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[regexp {^[xX]} [lindex $words 0]]} {
+        foreach word [lrange $words 1 end] {
+            if {[string match *=* $word] || [regexp {^sky130_|^frisk_} $word]} {
+                break
+            }
+            if {$word ni $ports} {
+                dict set core_nets "xdut.xcore.$word" 1
+            }
+        }
+    }
+}
+set seeds {}
+foreach line [split $text \n] {
+    if {![regexp {^\s*(?:v\()?([\w.]+)\)?\s*=\s*(\S+)\s*$} $line -> node value]
+            || ![string is double -strict $value]} {
+        continue
+    }
+    if {[regexp {^xdut\.xcore\.(.*)$} $node -> inner]} {
+        set node "xdut.xcore.[string map {. _} $inner]"
+        if {![dict exists $core_nets $node]} {
+            continue
+        }
+    } elseif {![regexp {^xdut\.(nbias|vcm|ready|xbias\.\w+)$} $node]} {
+        continue
+    }
+    lappend seeds "v($node)=$value"
+}
+if {$text ne "" && [llength $seeds] < 20} {
+    fail "the seed operating point gave [llength $seeds] node voltages; see [file join $dir seed_op.log]"
+}
+set seeds [concat $bias_seeds [lsearch -all -inline -not -regexp $seeds {xbias|nbias|vcm|ready}]]
+
 set deck [open [file join $dir cmfb.sp] w]
 puts $deck "frisk-ring common-mode loop gain of each stage"
 puts $deck ".include $env(SIGNOFF_HEADER)"
@@ -160,6 +283,7 @@ puts $deck ".option rshunt=1e12"
 # the loops are judged at the ring's balanced point, which the operating
 # point can miss without a guess
 puts $deck ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)=0.88 v(xdut.r2p)=0.88 v(xdut.r2n)=0.88"
+puts $deck ".nodeset [join $seeds]"
 puts $deck "vens ens 0 {vdd}"
 puts $deck "vref refs 0 0"
 puts $deck "vstrain strain 0 0"
@@ -176,21 +300,7 @@ close $deck
 # stderr goes to a file of its own, so that its notes never land inside a
 # printed number
 set log [file join $dir cmfb.log]
-set notes [file join $dir cmfb.stderr]
-if {[catch {exec ngspice -b [file join $dir cmfb.sp] > $log 2> $notes} message]} {
-    fail "ngspice failed: $message; see $log"
-}
-set text ""
-foreach path [list $log $notes] {
-    set handle [open $path]
-    append text [read $handle] \n
-    close $handle
-}
-# ngspice's own notes on gmin stepping are no error
-set errors {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open|failed!}
-if {[regexp -line -- "^.*($errors).*\$" $text bad]} {
-    fail "ngspice: $bad; see $log"
-}
+set text [run_ngspice [file join $dir cmfb.sp] $log [file join $dir cmfb.stderr]]
 
 set label ""
 set found {}
