@@ -15,6 +15,10 @@ help:
 	@echo "make typical       every bench at tt (slow: ss_cold, fast: ff_hot), no mismatch"
 	@echo "make pending       the open items"
 	@echo "make readme RUN=.. the README's results table from the last sign-off run"
+	@echo "make -j3 crossings       each block's shortest bench at the four crossings"
+	@echo "make -j3 cmfb-step       50 mV step on each CMFB input, tt, ss_cold, ff_hot"
+	@echo "make -j3 kick-disabled   startup with and without the start kick"
+	@echo "make -j3 linearity-half  linearity sweep at half the time step, and at the CI step"
 
 # main job
 whole:
@@ -61,3 +65,72 @@ layout:
 
 layout-png: layout
 	$(MAGIC) layout/frisk_core_png.tcl < /dev/null
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+
+# One run a bench and corner, each with its own log and folder under
+# build/records, so that make -j3 can run them side by side. A failed run
+# keeps its log and the target fails after the others have finished.
+RECORDS   := records/frisk_ring.toml
+RECORDED  := build/records
+KICKLESS  := build/kick_disabled
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives
+PUSHING   := ss_cold_high_supply ff_hot_low_supply
+BLOCKS    := sensitivity cmfb startup bias trim_ends
+SIGN_OFF  := tt ss_cold ff_hot
+
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS),$(bench).$(corner))) \
+                 $(foreach corner,$(PUSHING),pushing.$(corner))
+STEP_RUNS     := $(foreach corner,$(SIGN_OFF),cmfb_step.$(corner))
+KICK_RUNS     := startup.tt startup.ss_cold
+LINEAR_RUNS   := $(foreach corner,$(SIGN_OFF),linearity_half.$(corner) linearity.$(corner))
+
+.PHONY: crossings cmfb-step kick-disabled kick-copy linearity-half FORCE
+
+crossings: $(CROSSING_RUNS:%=$(RECORDED)/%.log)
+	@tclsh tools/records.tcl $^
+
+cmfb-step: $(STEP_RUNS:%=$(RECORDED)/%.log)
+	@tclsh tools/records.tcl $^
+	tclsh tools/cmfb_step_png.tcl $(RECORDED)/cmfb_step.tt/spec/cmfb_step/tt doc/cmfb_step.png
+
+kick-disabled: $(KICK_RUNS:%=$(RECORDED)/%.log) $(KICK_RUNS:%=$(RECORDED)/kick_disabled/%.log)
+	@tclsh tools/records.tcl $^
+
+linearity-half: $(LINEAR_RUNS:%=$(RECORDED)/%.log)
+	@tclsh tools/records.tcl $^
+
+# bench.corner, on the project
+$(RECORDED)/%.log: FORCE
+	@mkdir -p $(@D)
+	@echo "signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0"
+	@{ echo "command: signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0"; \
+	   echo "commit: $$(git rev-parse --short HEAD)"; \
+	   /usr/bin/time -f "cpu_s: %U user %S system" \
+	   signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+	       --out $(RECORDED)/$* 2>&1; echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
+
+# bench.corner, on the scratch copy with the start kick's switches held off
+$(RECORDED)/kick_disabled/%.log: FORCE | kick-copy
+	@mkdir -p $(@D)
+	@echo "signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0, in $(KICKLESS)"
+	@{ echo "command: cd $(KICKLESS) && signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0"; \
+	   echo "commit: $$(git rev-parse --short HEAD)"; \
+	   cd $(KICKLESS) && /usr/bin/time -f "cpu_s: %U user %S system" \
+	   signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+	       --out $(CURDIR)/$(RECORDED)/kick_disabled/$* 2>&1; echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
+
+# Both kick switches get the gate drive of their dummies. The copy is never
+# committed, and a core whose kick lines have changed stops the target.
+kick-copy:
+	rm -rf $(KICKLESS)
+	mkdir -p $(KICKLESS)
+	cp -r cells benches tools records $(KICKLESS)/
+	sed -i -e 's/^xmk1 r2n kick vss vss /xmk1 r2n vss vss vss /' \
+	       -e 's/^xmk2 r2p kickb vdd vdd /xmk2 r2p vdd vdd vdd /' $(KICKLESS)/cells/frisk_core.spice
+	grep -q '^xmk1 r2n vss vss vss ' $(KICKLESS)/cells/frisk_core.spice
+	grep -q '^xmk2 r2p vdd vdd vdd ' $(KICKLESS)/cells/frisk_core.spice
+
+FORCE:

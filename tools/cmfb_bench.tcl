@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# cmfb_bench.tcl    common-mode loop gain of every ring stage
+# cmfb_bench.tcl    common-mode loop gain and step of every ring stage
 # ------------------------------------------------------------------------------
 
 # The loop of stage k is opened at its CMFB input: the input device's gate
@@ -11,6 +11,9 @@
 # and no source (1e-30 F). The core is the one signoff gives, extracted or
 # schematic, and its opened copy is read first, so the later copies are
 # ignored.
+#
+# With the argument step, each loop stays closed and a 50 mV step is placed in
+# series with the input gate instead, one stage at a time.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -20,9 +23,15 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 set dir $env(SIGNOFF_DIR)
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "loop"}]
+if {$mode ni {loop step} || [llength $argv] > 1} {
+    puts "Error: usage: cmfb_bench.tcl ?step?"
+    exit 1
+}
 
-# centre taps in stage order, as labelled in the layout
+# centre taps in stage order, as labelled in the layout, and the outputs
 set taps {0 sense_ct 1 ct1 2 ct2}
+set outputs {{sense_p sense_n} {r1p r1n} {r2p r2n}}
 
 proc fail {message} {
     puts "Error: cmfb: $message"
@@ -69,6 +78,11 @@ if {![llength $lines]} {
     fail "no frisk_core in $env(SIGNOFF_NETLIST) nor in $source"
 }
 set ports [lrange [lindex $lines 0] 2 end]
+foreach net [concat {*}$outputs] {
+    if {$mode eq "step" && $net ni $ports} {
+        fail "$source: frisk_core has no port $net"
+    }
+}
 
 # The input gate is the third node of a frisk_cmfb instance, or the second
 # node of a transistor (a drawn CMFB pair may be split into fingers).
@@ -95,9 +109,14 @@ foreach {k tap} $taps {
     if {![dict exists $moved $k]} {
         fail "$source: no CMFB input gate on $tap"
     }
-    lappend opened "lbrk$k $tap ctb$k {brk$k ? 1e9 : 1e-12}"
-    lappend opened "cbrk$k ctb$k inj$k {brk$k ? 1 : 1e-30}"
-    lappend opened "vinj$k inj$k [lindex $ports 1] dc 0 ac 1"
+    if {$mode eq "step"} {
+        lappend opened "vstep$k ctb$k $tap pwl(0 0 {step_at} 0 {step_at + 1n} {0.05 * step$k})"
+        lappend opened "rhold$k [join [lindex $outputs $k]] {hold ? 1 : 1e12}"
+    } else {
+        lappend opened "lbrk$k $tap ctb$k {brk$k ? 1e9 : 1e-12}"
+        lappend opened "cbrk$k ctb$k inj$k {brk$k ? 1 : 1e-30}"
+        lappend opened "vinj$k inj$k [lindex $ports 1] dc 0 ac 1"
+    }
 }
 lappend opened [lindex $lines end]
 
@@ -114,57 +133,191 @@ proc probe {tap ports} {
     return [expr {$tap in $ports ? "v($tap)" : "v(xdut.xcore.$tap)"}]
 }
 
-set control {}
-foreach {k tap} $taps {
-    foreach code {0 63} {
-        foreach r {2250 2750} {
-            set others [lmap {j -} $taps {expr {$j == $k ? "brk$j=1" : "brk$j=0"}}]
-            foreach setting [list {*}$others code=$code rs=$r] {
-                lappend control "alterparam $setting"
+# one stage stepped in each transient, from the balanced operating point
+proc step_control {taps ports} {
+    set saved [lmap {k tap} $taps {probe $tap $ports}]
+    set rings {v(sense_p)-v(sense_n) v(xdut.r1p)-v(xdut.r1n) v(xdut.r2p)-v(xdut.r2n)}
+    set control [list "save [join $saved] v(sense_p) v(sense_n) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n)"]
+    foreach {k tap} $taps {
+        foreach {j -} $taps {
+            lappend control "alterparam step$j=[expr {$j == $k}]"
+        }
+        lappend control "echo case stage$k" "reset" "tran 50p 350n"
+        lappend control "wrdata [file join $::dir step$k.txt] [join $saved] [join $rings]"
+    }
+    return $control
+}
+
+set imbalance "let imbalance = abs(v(sense_p) - v(sense_n)) + abs(v(xdut.r1p) - v(xdut.r1n)) + abs(v(xdut.r2p) - v(xdut.r2n))"
+
+if {$mode eq "step"} {
+    set stem    cmfb_step
+    set title   "frisk-ring common-mode step on each stage's CMFB input"
+    set params  ".param rs=2500 code=32 step0=0 step1=0 step2=0 step_at=50n"
+    set control [step_control $taps $ports]
+} else {
+    set stem    cmfb
+    set title   "frisk-ring common-mode loop gain of each stage"
+    set params  ".param rs=2500 code=32 brk0=0 brk1=0 brk2=0"
+    set control {}
+    foreach {k tap} $taps {
+        foreach code {0 63} {
+            foreach r {2250 2750} {
+                set others [lmap {j -} $taps {expr {$j == $k ? "brk$j=1" : "brk$j=0"}}]
+                foreach setting [list {*}$others code=$code rs=$r] {
+                    lappend control "alterparam $setting"
+                }
+                lappend control "echo case stage${k}_code${code}_r$r"
+                lappend control "reset" "op"
+                lappend control $imbalance
+                lappend control {echo "imbalance = $&imbalance"}
+                lappend control "ac dec 20 1k 1g"
+                lappend control "let lg = -[probe $tap $ports]/v(xdut.xcore.ctb$k)"
+                lappend control "let lgm = mag(lg)" "let lgp = cph(lg)*180/pi"
+                # a loop that never crosses unity gain, or feeds back positively
+                # at DC, has no margin at all
+                lappend control "let lg0 = real(lg\[0\])"
+                lappend control "let crosses = (lgm\[0\] gt 1) * (vecmin(lgm) lt 1)"
+                lappend control "let fu = 0" "let phase_margin_deg = 0"
+                lappend control "if crosses"
+                lappend control "meas ac fu when lgm=1 fall=1"
+                lappend control "meas ac pu find lgp at=fu"
+                lappend control "let phase_margin_deg = 180 + pu"
+                lappend control "end"
+                lappend control "if lg0 lt 0" "let phase_margin_deg = 0" "end"
+                lappend control "let dc_gain = lg0" "let ugf = fu"
+                lappend control "print phase_margin_deg dc_gain ugf"
             }
-            lappend control "echo case stage${k}_code${code}_r$r"
-            lappend control "reset" "op"
-            lappend control "let imbalance = abs(v(sense_p) - v(sense_n)) + abs(v(xdut.r1p) - v(xdut.r1n)) + abs(v(xdut.r2p) - v(xdut.r2n))"
-            lappend control {echo "imbalance = $&imbalance"}
-            lappend control "ac dec 20 1k 1g"
-            lappend control "let lg = -[probe $tap $ports]/v(xdut.xcore.ctb$k)"
-            lappend control "let lgm = mag(lg)" "let lgp = cph(lg)*180/pi"
-            # a loop that never crosses unity gain, or feeds back positively
-            # at DC, has no margin at all
-            lappend control "let lg0 = real(lg\[0\])"
-            lappend control "let crosses = (lgm\[0\] gt 1) * (vecmin(lgm) lt 1)"
-            lappend control "let fu = 0" "let phase_margin_deg = 0"
-            lappend control "if crosses"
-            lappend control "meas ac fu when lgm=1 fall=1"
-            lappend control "meas ac pu find lgp at=fu"
-            lappend control "let phase_margin_deg = 180 + pu"
-            lappend control "end"
-            lappend control "if lg0 lt 0" "let phase_margin_deg = 0" "end"
-            lappend control "let dc_gain = lg0" "let ugf = fu"
-            lappend control "print phase_margin_deg dc_gain ugf"
         }
     }
 }
 
-set deck [open [file join $dir cmfb.sp] w]
-puts $deck "frisk-ring common-mode loop gain of each stage"
-puts $deck ".include $env(SIGNOFF_HEADER)"
-puts $deck ".include [file join $dir open_core.spice]"
-puts $deck ".include $env(SIGNOFF_NETLIST)"
-puts $deck ".include [file join $root benches frisk_tb.spice]"
-puts $deck ".include [file join $root benches code_dc.spice]"
-puts $deck ".param rs=2500 code=32 brk0=0 brk1=0 brk2=0"
-# the loops are judged at the ring's balanced point, which the operating
-# point can miss without a guess
-puts $deck ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)=0.88 v(xdut.r2p)=0.88 v(xdut.r2n)=0.88"
-puts $deck "vens ens 0 {vdd}"
-puts $deck "vref refs 0 0"
-puts $deck "vstrain strain 0 0"
-puts $deck ".control"
-puts $deck [join $control \n]
-puts $deck ".endc"
-puts $deck ".end"
-close $deck
+proc write_deck {stem title params control {extra {}}} {
+    global env dir root
+    set deck [open [file join $dir $stem.sp] w]
+    puts $deck $title
+    puts $deck ".include $env(SIGNOFF_HEADER)"
+    puts $deck ".include [file join $dir open_core.spice]"
+    puts $deck ".include $env(SIGNOFF_NETLIST)"
+    puts $deck ".include [file join $root benches frisk_tb.spice]"
+    puts $deck ".include [file join $root benches code_dc.spice]"
+    puts $deck $params
+    foreach line $extra {
+        puts $deck $line
+    }
+    puts $deck "vens ens 0 {vdd}"
+    puts $deck "vref refs 0 0"
+    puts $deck "vstrain strain 0 0"
+    puts $deck ".control"
+    puts $deck [join $control \n]
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+}
+
+# ------------------------------------------------------------------------------
+# Step figures
+# ------------------------------------------------------------------------------
+
+# Each tap is judged against its own level over the last 100 ns, to a band of
+# 1 % of the 50 mV step. A tap that overshoots crosses its final level once,
+# so it rings when it crosses back by more than the band. The ring must stay
+# within 10 mV of its balanced point for the run to be a common-mode one.
+set step_at  50e-9
+set step_v   0.05
+set band     [expr {0.01 * $step_v}]
+set ring_limit 0.01
+
+proc mean_between {time values from to} {
+    set sum 0.0
+    set count 0
+    foreach t $time v $values {
+        if {$t >= $from && $t <= $to} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    if {!$count} {
+        fail "no time point between $from and $to"
+    }
+    return [expr {$sum / $count}]
+}
+
+proc tap_response {time values} {
+    set end [lindex $time end]
+    set before [mean_between $time $values [expr {$::step_at - 50e-9}] $::step_at]
+    set final [mean_between $time $values [expr {$end - 100e-9}] $end]
+    set change [expr {$final - $before}]
+    if {abs($change) < 10 * $::band} {
+        fail "the tap moved [format %.2f [expr {$change * 1e3}]] mV, too little to judge"
+    }
+    set sign [expr {$change > 0 ? 1.0 : -1.0}]
+
+    # overshoot, last time outside the band, returns through the final level
+    set peak 0.0
+    set settled $::step_at
+    set returns 0
+    set side 0
+    foreach t $time v $values {
+        if {$t <= $::step_at} {
+            continue
+        }
+        set beyond [expr {$sign * ($v - $final)}]
+        set peak [expr {max($peak, $beyond)}]
+        if {abs($v - $final) > $::band} {
+            set settled $t
+            set now [expr {$beyond > 0 ? 1 : -1}]
+            if {$side != 0 && $now != $side} {
+                incr returns
+            }
+            set side $now
+        }
+    }
+    if {$settled >= $end - 100e-9} {
+        fail "the tap is still outside its band in the last 100 ns"
+    }
+    return [dict create change $change overshoot [expr {100.0 * $peak / abs($change)}] \
+        settling [expr {$settled - $::step_at}] returns $returns]
+}
+
+proc step_figures {} {
+    source [file join $::root tools measure.tcl]
+    set figures {}
+    foreach {k tap} $::taps {
+        set wave [measure::read_wave [file join $::dir step$k.txt]]
+        set time [dict get $wave time]
+        set values [dict get $wave values]
+        if {[llength $values] != 6} {
+            fail "step$k.txt holds [llength $values] signals instead of 6"
+        }
+        set imbalance 0.0
+        foreach signal [lrange $values 3 5] {
+            set imbalance [expr {$imbalance + abs([lindex $signal 0])}]
+        }
+        if {$imbalance > 1e-3} {
+            fail "stage $k: the run starts [format %.2f [expr {$imbalance * 1e3}]] mV off the balanced point"
+        }
+        set ring 0.0
+        foreach signal [lrange $values 3 5] {
+            foreach v $signal {
+                set ring [expr {max($ring, abs($v))}]
+            }
+        }
+        if {$ring > $::ring_limit} {
+            fail "stage $k: the ring left its balanced point by [format %.1f [expr {$ring * 1e3}]] mV"
+        }
+        set response [tap_response $time [lindex $values $k]]
+        lappend figures [format "imbalance_mv_stage%d = %.4f" $k [expr {$imbalance * 1e3}]]
+        lappend figures [format "tap_v_stage%d = %.4f" $k [lindex $values $k 0]]
+        lappend figures [format "change_mv_stage%d = %.3f" $k [expr {[dict get $response change] * 1e3}]]
+        lappend figures [format "overshoot_pct_stage%d = %.3f" $k [dict get $response overshoot]]
+        lappend figures [format "settling_ns_stage%d = %.2f" $k [expr {[dict get $response settling] * 1e9}]]
+        lappend figures [format "crossings_stage%d = %d" $k [dict get $response returns]]
+        lappend figures [format "rings_stage%d = %d" $k [expr {[dict get $response returns] > 1}]]
+        lappend figures [format "ring_mv_stage%d = %.4f" $k [expr {$ring * 1e3}]]
+    }
+    puts [join $figures \n]
+}
 
 # ------------------------------------------------------------------------------
 # Run
@@ -172,22 +325,53 @@ close $deck
 
 # stderr goes to a file of its own, so that its notes never land inside a
 # printed number
-set log [file join $dir cmfb.log]
-set notes [file join $dir cmfb.stderr]
-if {[catch {exec ngspice -b [file join $dir cmfb.sp] > $log 2> $notes} message]} {
-    fail "ngspice failed: $message; see $log"
+proc run_deck {stem} {
+    global dir
+    set log [file join $dir $stem.log]
+    set notes [file join $dir $stem.stderr]
+    if {[catch {exec ngspice -b [file join $dir $stem.sp] > $log 2> $notes} message]} {
+        fail "ngspice failed: $message; see $log"
+    }
+    set text ""
+    foreach path [list $log $notes] {
+        set handle [open $path]
+        append text [read $handle] \n
+        close $handle
+    }
+    # ngspice's own notes on gmin stepping are no error
+    set errors {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open|failed!}
+    if {[regexp -line -- "^.*($errors).*\$" $text bad]} {
+        fail "ngspice: $bad; see $log"
+    }
+    return $text
 }
-set text ""
-foreach path [list $log $notes] {
-    set handle [open $path]
-    append text [read $handle] \n
+
+# the loops are judged at the ring's balanced point, which the operating
+# point can miss without a guess
+set guess ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)=0.88 v(xdut.r2p)=0.88 v(xdut.r2n)=0.88"
+
+# Without help the step runs' operating point falls back to a transient one,
+# which leaves the ring oscillating. A first run with every stage's outputs
+# held together through 1 Ohm gives a guess of every node, and the step runs
+# start from the free operating point next to it.
+if {$mode eq "step"} {
+    write_deck cmfb_step_op $title "$params hold=1" [list "op" "wrnodev [file join $dir held.ic]"] [list $guess]
+    run_deck cmfb_step_op
+    set handle [open [file join $dir held.ic]]
+    set held [regsub -all -line {^\.ic } [read $handle] {.nodeset }]
     close $handle
+    set handle [open [file join $dir held_nodeset.spice] w]
+    puts $handle $held
+    close $handle
+    write_deck $stem $title "$params hold=0" $control [list ".include [file join $dir held_nodeset.spice]"]
+    run_deck $stem
+    step_figures
+    exit 0
 }
-# ngspice's own notes on gmin stepping are no error
-set errors {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open|failed!}
-if {[regexp -line -- "^.*($errors).*\$" $text bad]} {
-    fail "ngspice: $bad; see $log"
-}
+
+write_deck $stem $title $params $control [list $guess]
+set text [run_deck $stem]
+set log [file join $dir $stem.log]
 
 set label ""
 set found {}
