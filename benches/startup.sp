@@ -13,7 +13,10 @@ vref refs 0 0
 
 * gain fixture: the sense stage alone at the ring's bias point, loaded by
 * the sensor, its trim arrays at code 32 and the next stage, which carries
-* its own load
+* its own load. The core is drawn, so the stage's schematic is the fixture.
+.include ../cells/frisk_stage.spice
+.include ../cells/frisk_cmfb.spice
+.include ../cells/frisk_load.spice
 xgbias vdd 0 vdd gnbias gvcm gready frisk_bias
 xgs vdd 0 ginp ginn gop gon gpg gnbias frisk_stage
 xgf vdd 0 gct gvcm gpg gnbias frisk_cmfb
@@ -24,8 +27,8 @@ rgp gop gct {rs}
 rgn gct gon {rs}
 cgp gop 0 0.5p
 cgn gon 0 0.5p
-xgtp gop 0 vdd vdd vdd vdd vdd 0 frisk_trim
-xgtn gon 0 vdd vdd vdd vdd vdd 0 frisk_trim
+xgtp gop 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
+xgtn gon 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
 egcm gcm 0 gop 0 0.5
 egcm2 gcm2 gcm gon 0 0.5
 vgp ginp gcm2 dc 0 ac 0.5

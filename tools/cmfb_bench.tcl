@@ -202,6 +202,9 @@ proc write_deck {stem title params control {extra {}}} {
     puts $deck ".include [file join $root benches frisk_tb.spice]"
     puts $deck ".include [file join $root benches code_dc.spice]"
     puts $deck $params
+    # The switched-out trim plates have no DC path, so without a shunt on every
+    # node the operating point fails and falls back to a transient one.
+    puts $deck ".option rshunt=1e12"
     foreach line $extra {
         puts $deck $line
     }
