@@ -110,7 +110,7 @@ linearity-half: $(LINEAR_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
 
 # bench.corner, on the project
-$(RECORDED)/%.log: FORCE
+$(RECORDED)/%.log: FORCE | extract
 	@mkdir -p $(@D)
 	@echo "signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0"
 	@{ echo "command: signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0"; \
@@ -129,15 +129,21 @@ $(RECORDED)/kick_disabled/%.log: FORCE | kick-copy
 	   signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
 	       --out $(CURDIR)/$(RECORDED)/kick_disabled/$* 2>&1; echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
 
-# Both kick switches get the gate drive of their dummies. The copy is never
+# Both kick switches get the gate drive of their dummies, in the schematic and
+# in the extracted core that the benches simulate. The copy is never
 # committed, and a core whose kick lines have changed stops the target.
-kick-copy:
+KICK_OFF := -e 's/^\(x\S* r2n\) kick vss vss \(sky130_fd_pr__nfet_01v8 \)/\1 vss vss vss \2/I' \
+            -e 's/^\(x\S* r2p\) kickb vdd vdd \(sky130_fd_pr__pfet_01v8 \)/\1 vdd vdd vdd \2/I'
+
+kick-copy: extract
 	rm -rf $(KICKLESS)
-	mkdir -p $(KICKLESS)
+	mkdir -p $(KICKLESS)/build/layout
 	cp -r cells benches tools records $(KICKLESS)/
-	sed -i -e 's/^xmk1 r2n kick vss vss /xmk1 r2n vss vss vss /' \
-	       -e 's/^xmk2 r2p kickb vdd vdd /xmk2 r2p vdd vdd vdd /' $(KICKLESS)/cells/frisk_core.spice
-	grep -q '^xmk1 r2n vss vss vss ' $(KICKLESS)/cells/frisk_core.spice
-	grep -q '^xmk2 r2p vdd vdd vdd ' $(KICKLESS)/cells/frisk_core.spice
+	cp build/layout/frisk_core.gds build/layout/frisk_core_merged.spice $(KICKLESS)/build/layout/
+	for netlist in cells/frisk_core.spice build/layout/frisk_core_merged.spice; do \
+	    sed -i $(KICK_OFF) $(KICKLESS)/$$netlist || exit 1; \
+	    test $$(grep -ci ' r2n kick vss vss \| r2p kickb vdd vdd ' $(KICKLESS)/$$netlist) = 0 || exit 1; \
+	    test $$(grep -ci '^x\S* r2n vss vss vss sky130_fd_pr__nfet_01v8 \|^x\S* r2p vdd vdd vdd sky130_fd_pr__pfet_01v8 ' $(KICKLESS)/$$netlist) = 2 || exit 1; \
+	done
 
 FORCE:
