@@ -125,9 +125,9 @@ $(RECORDED)/kick_disabled/%.log: FORCE | kick-copy
 	@echo "signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0, in $(KICKLESS)"
 	@{ echo "command: cd $(KICKLESS) && signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0"; \
 	   echo "commit: $$(git rev-parse --short HEAD)"; \
-	   cd $(KICKLESS) && /usr/bin/time -f "cpu_s: %U user %S system" \
+	   (cd $(KICKLESS) && /usr/bin/time -f "cpu_s: %U user %S system" \
 	   signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
-	       --out $(CURDIR)/$(RECORDED)/kick_disabled/$* 2>&1; echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
+	       --out $(CURDIR)/$(RECORDED)/kick_disabled/$* 2>&1); echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
 
 # Both kick switches get the gate drive of their dummies, in the schematic and
 # in the extracted core that the benches simulate. The copy is never
