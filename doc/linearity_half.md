@@ -21,13 +21,13 @@ The table below gives the figures of both benches. The difference is the half-st
 |---|---|---|---|---|---|---|
 | tt | 0.3200 | 0.3119 | +0.0081 | 593.29 / 593.64 | -6.260 / -6.161 | within 0.05 % |
 | ss_cold | 0.2974 | 0.2909 | +0.0065 | 730.25 / 730.42 | -7.177 / -7.557 | within 0.05 % |
-| ff_hot | not finished | not run | - | - | - | not shown |
+| ff_hot | failed its settling check | not run | - | - | - | not shown |
 
 At tt and ss_cold the two figures agree to better than a sixth of the 0.05 % tolerance, and both stay under the specification's 0.5 % limit and above its 0.25 % stretch goal. The half step lengthens the span by 0.35 ps at tt and 0.16 ps at ss_cold, as the common shortening of the period predicts, and moves the curve's second difference by 0.10 and 0.38 ps.
 
 The sign-off bench also printed its own repeat of the second difference at half the step over 30 cycles (repeat_ps), 0.175 ps at tt and 0.468 ps at ss_cold. The ss_cold figure is over the 0.3 ps of the project's row linearity_repeat.
 
-At ff_hot the half-step sweep was still running when this record was made, and the sign-off bench was not run there for lack of time. Its settling check is known to fail at ff_hot (the floating trim plates drift the period at 125 C), so no agreement can be shown at that corner.
+At ff_hot the half-step sweep failed the settling check of its first level (-2 %): the two half windows of the read gave periods of 41.77450 and 41.77763 ns, 3.137 ps apart against the limit of 0.5 ps, so the bench printed no figure. This is the drift of the floating trim plates at 125 C (see the note on the floating trim plates), and the pending list reports the same failure of the sign-off bench at ff_hot. The sign-off bench was not run at ff_hot for lack of time, so no agreement is shown at that corner.
 
 ## 3. CPU
 
@@ -37,4 +37,4 @@ The table below gives the CPU time of each run, user and system, from the make t
 |---|---|---|
 | tt | 1908 s | 1572 s |
 | ss_cold | 1973 s | 1221 s |
-| ff_hot | not finished | not run |
+| ff_hot | 2063 s (failed) | not run |
