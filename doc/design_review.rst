@@ -48,7 +48,9 @@ severity, the fix or the reason for none, and what covers it.
      - high
      - Diode-loaded CMFB amplifier mirrored into the stage loads.
      - Bench cmfb, each stage at codes 0 and 63 and at 2.25 and 2.75 kOhm.
-       The 50 mV common-mode step on a centre tap is not run yet.
+       The recorded 50 mV common-mode step on each CMFB input moves each
+       tap by 49 mV, which settles within 105 ns with at most 2.2 %
+       overshoot and no ringing at tt, ss_cold and ff_hot.
    * - DR4
      - Stage gain below 2 at ff_hot and ss_cold.
      - high
@@ -63,7 +65,12 @@ severity, the fix or the reason for none, and what covers it.
        feedback pulls the other output along. The kick now holds reference
        stage 2 fully differential and lets go about 0.14 us after ready.
      - Figures kick_v_r2500 and kick_v_r2250 and row startup (bench
-       startup). The run with the kick disabled is not made yet.
+       startup). The recorded run with the kick disabled does not start
+       later on the extracted core: the layout's asymmetry starts the ring
+       0.04 to 0.13 us sooner than the kick does (0.42 against 0.48 us at
+       tt, 0.56 against 0.69 us at ss_cold). The kick is kept, because it
+       sets the start without relying on an asymmetry of unknown sign and
+       size, and it costs that much of the 2 us row.
    * - DR6
      - Ring benches read frequency while the ring still settles.
      - medium
