@@ -15,8 +15,8 @@ The sign-off run of the same bench on the same core reads 77 to 81 degrees with 
 
 ## 2. Cause
 
-Not established. At ss_hot_low_passives the same stage reads a loop gain of 0.5 at code 0 and 58 at code 63, and a trim code can't move a common-mode loop gain by a factor of a hundred, while the startup and sensitivity benches show a ring running normally at every crossing. The figures therefore point at the operating point that the bench linearises rather than at the loops. A state with no current in the bias, or with a CMFB amplifier fully steered, is balanced too, so the 1 mV check does not reject it. The operating points fall back to transient ones (ngspice's gmin and source stepping both fail), and their end state is not checked for current.
+The block's operating point has a second solution, with the bias's ready latch low and the kick on, and with the extracted core, whose fingers are merged into multiplied devices, ngspice's gmin and source stepping both fail. It then falls back to a transient operating point, which can end on a point with the CMFB amplifiers steered off. That point is balanced too, so the 1 mV check passed it. The same failure gave 0 degrees at tt and no value at ss_cold in a sign-off run of the front end after the bias was cascoded.
 
 ## 3. Fix
 
-None in the circuit. The bench needs a check that the operating point carries the bias current and that every centre tap lies near vcm, so that a false point fails as a false point and not as a missing margin. Until then the crossings give no figure for the CMFB phase margin.
+The bench now finds the operating point in three steps: the bias alone, then the whole block with the schematic core, seeded by the bias's voltages, and then every case with the given core, seeded by both. A node of a schematic subcircuit (xcore.xs0.tail) is named xcore.xs0_tail in the extracted core, and seeds for nets that the given core lacks are left out. With the seeds every case converges without stepping at tt, ss_cold and ff_hot and at crossings (a), (b) and (c) (signoff sim, bench cmfb, commit 6e7afca). At (d), ff_cold_high_passives, the block with the schematic core does not converge either, so the bench still reads 0 degrees there on transient operating points. That case stays open. The crossing record gives the figures.
