@@ -51,7 +51,7 @@ typical slow fast: extract
 
 # results table of the README from the last sign-off run
 readme:
-	tclsh tools/readme_table.tcl build/signoff/frisk_ring/spec/values.csv "$(RUN)"
+	tclsh tools/readme_table.tcl build/signoff/frisk_ring/spec/values.csv "$(RUN)" "$(NETLIST)"
 
 clean:
 	rm -rf build

@@ -3,14 +3,16 @@
 # readme_table.tcl    results table of the README from a sign-off run
 # ------------------------------------------------------------------------------
 
-# usage: tclsh tools/readme_table.tcl VALUES_CSV RUN_NAME
-# Writes the table between the results markers of README.md.
+# usage: tclsh tools/readme_table.tcl VALUES_CSV RUN_NAME ?NETLIST_NAME?
+# Writes the table between the results markers of README.md. signoff names
+# every netlist of a configuration of kind models "schematic"; NETLIST_NAME
+# says what that run simulated instead.
 
 package require csv
 
-lassign $argv values run
+lassign $argv values run netlist_name
 if {$values eq "" || $run eq ""} {
-    puts stderr "usage: readme_table.tcl VALUES_CSV RUN_NAME"
+    puts stderr "usage: readme_table.tcl VALUES_CSV RUN_NAME ?NETLIST_NAME?"
     exit 1
 }
 
@@ -54,6 +56,9 @@ while {[gets $handle line] >= 0} {
         set value nan
     }
     lappend found($name,$corner) $value
+    if {$netlist_name ne "" && $netlist eq "schematic"} {
+        set netlist $netlist_name
+    }
     set source($name) $netlist
 }
 close $handle
