@@ -69,7 +69,7 @@ Every figure below is the worst of its row at that corner, mismatch samples incl
 | sensitivity_code63 | at least 0.25 | 0.287 | 0.297 | 0.2786 | extracted core |
 <!-- end of results -->
 
-In that run every bench simulated frisk_core as extracted from its layout with the fingers merged, with the bias, the trim arrays, the limiter and the kit cells as schematics. The linearity bench gave a nonlinearity of 0.312 % at tt and 0.291 % at ss_cold, and its curve's second difference moved 0.175 ps and 0.468 ps at half the time step. At ff_hot its settling check failed, because the switched-out trim plates float and creep the period (3.1 ps between half windows against 0.5 ps), so nonlinearity and linearity_repeat have no value there and the pending list holds them. The drawn core's own configuration passed in the same run (SIGNOFF PASS) with DRC, LVS, the layout fault and its sensitivity row (0.2925, 0.3021 and 0.2823 at tt, ss_cold and ff_hot), and an area of 34,944 um2 (210 x 166.4 um). The rows still missed, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes.
+In that run every bench simulated frisk_core as extracted from its layout with the fingers merged, with the bias, the trim arrays, the limiter and the kit cells as schematics. The linearity bench gave a nonlinearity of 0.312 % at tt and 0.291 % at ss_cold, and its curve's second difference moved 0.175 ps and 0.468 ps at half the time step. At ff_hot its settling check failed, because the switched-out trim plates float and creep the period (3.1 ps between half windows against 0.5 ps), so nonlinearity and linearity_repeat have no value there and the pending list holds them. The drawn core's own configuration passed in the same run (SIGNOFF PASS) with DRC, LVS, the layout fault and its sensitivity row on the extracted core (0.2915, 0.3020 and 0.2823 at tt, ss_cold and ff_hot), and an area of 34,944 um2. The rows still missed, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes.
 
 ## 4. Drawn core
 
