@@ -359,24 +359,30 @@ set guess ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)
 # merged into multiplied devices, Newton finds neither at ss_cold and the
 # transient operating point lands off balance. The bias alone converges, the
 # block with the schematic core then converges from the bias's voltages, and
-# its node voltages seed every case. A node of
-# a schematic subcircuit, xcore.xs0.tail, is xcore.xs0_tail in the extracted
-# core, and seeds for nets that the given core lacks are left out.
-# the bias alone first, whose voltages seed the block's run
-set deck [open [file join $dir bias_op.sp] w]
-puts $deck "frisk-ring bias operating point"
-puts $deck ".include $env(SIGNOFF_HEADER)"
-puts $deck ".include $env(SIGNOFF_NETLIST)"
-puts $deck "vdd vdd 0 {vdd}"
-puts $deck "ven en 0 {vdd}"
-puts $deck "xbias vdd 0 en nbias vcm ready frisk_bias"
-puts $deck ".control"
-puts $deck "op"
-puts $deck "print all"
-puts $deck ".endc"
-puts $deck ".end"
-close $deck
-set text [run_deck bias_op]
+# its node voltages seed every case. A node of a schematic subcircuit,
+# xcore.xs0.tail, is xcore.xs0_tail in the extracted core, and seeds for nets
+# that the given core lacks are left out.
+proc op_deck {stem title body} {
+    global env dir
+    set deck [open [file join $dir $stem.sp] w]
+    puts $deck $title
+    puts $deck ".include $env(SIGNOFF_HEADER)"
+    puts $deck [join $body \n]
+    puts $deck ".control"
+    puts $deck "op"
+    puts $deck "print all"
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+    return [run_deck $stem]
+}
+
+# bias alone
+set text [op_deck bias_op "frisk-ring bias operating point" [list \
+    ".include $env(SIGNOFF_NETLIST)" \
+    "vdd vdd 0 {vdd}" \
+    "ven en 0 {vdd}" \
+    "xbias vdd 0 en nbias vcm ready frisk_bias"]]
 set bias_seeds {}
 foreach line [split $text \n] {
     if {[regexp {^\s*(?:v\()?(xbias\.\w+|nbias|vcm|ready)\)?\s*=\s*(\S+)\s*$} $line -> node value]
@@ -388,29 +394,22 @@ if {[llength $bias_seeds] < 10} {
     fail "the bias operating point gave [llength $bias_seeds] node voltages; see [file join $dir bias_op.log]"
 }
 
-set deck [open [file join $dir seed_op.sp] w]
-puts $deck "frisk-ring operating point with the schematic core"
-puts $deck ".include $env(SIGNOFF_HEADER)"
-foreach cell {frisk_core frisk_stage frisk_load frisk_cmfb} {
-    puts $deck ".include [file join $root cells $cell.spice]"
-}
-puts $deck ".include $env(SIGNOFF_NETLIST)"
-puts $deck ".include [file join $root benches frisk_tb.spice]"
-puts $deck ".include [file join $root benches code_dc.spice]"
-puts $deck ".param rs=2500 code=32"
-puts $deck ".option rshunt=1e12"
-puts $deck ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)=0.88 v(xdut.r2p)=0.88 v(xdut.r2n)=0.88"
-puts $deck ".nodeset [join $bias_seeds]"
-puts $deck "vens ens 0 {vdd}"
-puts $deck "vref refs 0 0"
-puts $deck "vstrain strain 0 0"
-puts $deck ".control"
-puts $deck "op"
-puts $deck "print all"
-puts $deck ".endc"
-puts $deck ".end"
-close $deck
-set text [run_deck seed_op]
+# whole block with the schematic core
+set body [lmap cell {frisk_core frisk_stage frisk_load frisk_cmfb} {
+    string cat ".include " [file join $root cells $cell.spice]
+}]
+lappend body \
+    ".include $env(SIGNOFF_NETLIST)" \
+    ".include [file join $root benches frisk_tb.spice]" \
+    ".include [file join $root benches code_dc.spice]" \
+    ".param rs=2500 code=32" \
+    ".option rshunt=1e12" \
+    $guess \
+    ".nodeset [join $bias_seeds]" \
+    "vens ens 0 {vdd}" \
+    "vref refs 0 0" \
+    "vstrain strain 0 0"
+set text [op_deck seed_op "frisk-ring operating point with the schematic core" $body]
 
 # A block that does not converge here (a broken loop, say) is seeded by the
 # bias alone, and its cases are judged as they come out.
