@@ -85,7 +85,7 @@ RECORDED  := build/records
 KICKLESS  := build/kick_disabled
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives
 PUSHING   := ss_cold_high_supply ff_hot_low_supply
-BLOCKS    := sensitivity cmfb startup bias trim_ends
+BLOCKS    := sensitivity cmfb startup gain bias trim_ends
 SIGN_OFF  := tt ss_cold ff_hot
 
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS),$(bench).$(corner))) \

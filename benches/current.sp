@@ -15,7 +15,8 @@ vref refs 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 
 * the kit buffers on the inputs hang on vdd too: their share is small and
 * stays in the figure
-.tran 200p 5u
+* an 800 ps step moves the mean current by 2e-4 of itself (tt)
+.tran 800p 5u
 .meas tran iavg avg i(vdd) from=2u to=5u
 .meas tran supply_ma param='-iavg*1e3'
 .end

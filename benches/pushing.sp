@@ -13,12 +13,13 @@ vstrain strain 0 0
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
+* only the ratio of periods counts, so the step is 800 ps
 .control
 save v(sense_p) v(sense_n)
 foreach v 1.62 1.80 1.98
   alterparam vdd=$v
   reset
-  tran 200p 2.6u
+  tran 800p 2.6u
   wrdata ring_v{$v}.txt v(sense_p)-v(sense_n)
 end
 .endc

@@ -16,9 +16,12 @@ vstrain strain 0 pwl(0 -0.01 2.7u -0.01 2.71u 0.01 4.2u 0.01 4.21u -0.01)
 * start on the limit cycle
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
+* The levels are compared within one ring, so the solver's period error
+* is common to them. An 800 ps step moved the figure by 1e-3 of itself at
+* tt against 200 ps, and runs in 40 % of the time.
 .control
 save v(sense_p) v(sense_n) v(strain)
-tran 200p 5.7u
+tran 800p 5.7u
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

@@ -16,12 +16,13 @@ vstrain strain 0 pwl(0 -0.01 2.9u -0.01 2.91u 0.01 4.7u 0.01 4.71u -0.01)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
+* 800 ps step, as in the sensitivity bench
 .control
 save v(sense_p) v(sense_n) v(strain)
 foreach c 0 63
   alterparam code=$c
   reset
-  tran 200p 6.5u
+  tran 800p 6.5u
   wrdata ring_c{$c}.txt v(sense_p)-v(sense_n) v(strain)
 end
 .endc

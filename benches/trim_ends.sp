@@ -21,9 +21,11 @@ vt5 t5s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
+* These are absolute frequencies. A 400 ps step reads them 0.02 % low at
+* tt against 200 ps.
 .control
 save v(sense_p) v(sense_n) v(strain)
-tran 200p 4.3u
+tran 400p 4.3u
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end
