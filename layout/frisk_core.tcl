@@ -23,9 +23,9 @@ array set device {
     kick_p     {sky130_fd_pr__pfet_01v8        4    0.15   1}
 }
 
-# poly leg length, and MIM width and length (um)
-set leg_length   9.63
-set load_mim     {46 50.2}
+# poly segment length, and MIM width and length (um)
+set leg_length   4.25
+set load_mim     {46 49.8}
 set sense_mim    {46 28.77}
 set kick_mim     {5 5}
 
@@ -69,16 +69,15 @@ set bus_p1       {pgate 29.6 d1 30.5 outn 34.0 outp 37.0 d1_sd 39.0 pgate_sd 40.
 # metal4 lines under the core
 set line_y       {nbias -2.4 vcm -3.6 wrap_inp -5.0 wrap_inn -6.2}
 
-# MIM slots, poly legs and the gap they leave in the middle rail
+# MIM slots and poly legs
 # A slot holds a MIM a quarter longer than the load MIM (46.35 um), so the
 # sense or load MIMs can grow that much without moving anything else.
 set mim_y0       48.5
 set mim_slot     58.4
 set mim_gap      2.4
 set leg_x        49.5
-set leg_y        9.2
+set leg_y        6.485
 set tap_y        15.4
-set leg_gap      {44.5 54.5}
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -366,39 +365,44 @@ proc slice {index inp inn outp outn ct} {
 }
 
 # ------------------------------------------------------------------------------
-# Reference load: two poly legs between dummies, centre tap on top
+# Reference load: four poly segments ABBA between dummies
 # ------------------------------------------------------------------------------
+# Leg A (outp to ct) is the outer pair of segments and leg B (ct to outn) the
+# inner pair. Every leg end is at the bottom heads, and each leg's two
+# segments join at the top, A over metal2 and B over metal1.
 
 proc load_legs {index} {
-    global slice_pitch slice_x0 channel_x leg_x leg_y leg_length tap_y
+    global slice_pitch slice_x0 channel_x leg_x leg_y leg_length
     set x [expr {$slice_x0 + $index * $slice_pitch}]
     set cx [expr {$x + $leg_x}]
-    place l${index}_legs sky130_fd_pr__res_high_po_1p41 $cx $leg_y w 1.41 l $leg_length nx 4
-    lassign [lmap offset {-2.835 -0.945 0.945 2.835} {expr {$cx + $offset}}] dummy_left leg_a leg_b dummy_right
+    place l${index}_legs sky130_fd_pr__res_high_po_1p41 $cx $leg_y w 1.41 l $leg_length nx 6
+    lassign [lmap offset {-4.725 -2.835 -0.945 0.945 2.835 4.725} {expr {$cx + $offset}}] \
+        dummy_left a_out b_out b_ct a_ct dummy_right
     set head [expr {$leg_length / 2.0 + 0.995}]
     set top [expr {$leg_y + $head}]
     set bottom [expr {$leg_y - $head}]
 
     # dummies: both heads to the guard ring
     foreach bar [list $dummy_left $dummy_right] side {-1 1} {
-        set ring [expr {$cx + $side * 4.105}]
+        set ring [expr {$cx + $side * 5.995}]
         vwire metal1 $bar $bottom $top 0.6
         hwire metal1 $leg_y $bar $ring 0.6
         via mcon $ring $leg_y 0.17
     }
 
-    # centre tap
-    hwire metal1 $top $leg_a $leg_b 1.0
-    via via1 $leg_a $tap_y 0.3
-    hwire metal2 $tap_y [expr {$x + [dict get $channel_x ct]}] $leg_a 0.5
-    via via2 [expr {$x + [dict get $channel_x ct]}] $tap_y
+    # segment joins
+    hwire metal1 $top $b_out $b_ct 1.0
+    via via1 $a_out $top 0.3
+    via via1 $a_ct $top 0.3
+    hwire metal2 $top $a_out $a_ct 0.5
 
-    # leg ends to the outputs
-    foreach leg [list $leg_a $leg_b] net {outp outn} y {3.0 3.9} {
+    # leg ends to the outputs and the centre tap
+    foreach leg [list $a_out $b_out $b_ct $a_ct] net {outp outn ct ct} y {3.0 3.9 2.3 2.3} {
         via via1 $leg $y 0.3
         hwire metal2 $y [expr {$x + [dict get $channel_x $net]}] $leg 0.5
         via via2 [expr {$x + [dict get $channel_x $net]}] $y
     }
+    vwire metal3 [expr {$x + [dict get $channel_x ct]}] 2.3 [dict get $::bus_n2 ct]
 }
 
 # ------------------------------------------------------------------------------
@@ -512,15 +516,8 @@ proc core {} {
     }
 
     # rails, taps and well
-    # The middle vss rail stops short of each pair of poly legs.
     tap_strip p 0 $right $::vss_low
-    set from 0
-    for {set index 0} {$index < 3} {incr index} {
-        set x [expr {$slice_x0 + $index * $slice_pitch}]
-        tap_strip p $from [expr {$x + [lindex $::leg_gap 0]}] $::vss_mid
-        set from [expr {$x + [lindex $::leg_gap 1]}]
-    }
-    tap_strip p $from $right $::vss_mid
+    tap_strip p 0 $right $::vss_mid
     tap_strip n 0 $right $::vdd_rail
     tap_strip p 0 $right $::vss_high
     rect nwell -0.5 [lindex $::nwell_span 0] [expr {$right + 0.5}] [lindex $::nwell_span 1]
