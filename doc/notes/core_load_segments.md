@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-Each reference load's two legs were split into two series segments of 4.25 um, drawn ABBA between dummy segments, with each leg's resistance at tt matched to the single 9.63 um leg within 0.03 % (kit model sky130_fd_pr__res_high_po_1p41, one operating point a length). The ring on the extracted core then ran 0.36 % slower at tt: the sensitivity bench read 19.677 MHz at -1 % against 19.748 MHz before (`signoff sim signoff/frisk_ring.toml sensitivity --corner tt --samples 0`), and the whole block at code 32 + 4 beat 212 kHz against 288 kHz (`signoff sim signoff/frisk_ring.toml whole --corner tt --samples 0`).
+Each reference load's two legs were split into two series segments of 4.25 um, drawn ABBA between dummy segments, with each leg's resistance at tt matched to the single 9.63 um leg within 0.03 % (kit model sky130_fd_pr__res_high_po_1p41, one operating point a length). The ring on the extracted core then ran 0.36 % slower at tt: the sensitivity bench read 19.677 MHz at -1 % against 19.748 MHz before (`signoff sim signoff/frisk_ring.toml sensitivity --corner tt --samples 0`), and the whole block at code 36 beat 212 kHz against 288 kHz (`signoff sim signoff/frisk_ring.toml whole --corner tt --samples 0`).
 
 ## 2. Cause
 
