@@ -17,6 +17,12 @@ set settle  0.3e-6
 # 8 ps a microsecond. The sensitivity benches read their levels in the order
 # -1 %, +1 %, -1 % and average the outer two, which removes a steady creep
 # from the difference, so they allow it within a window.
+# A trim code change settles within 0.2 us at every corner (1.3 ps between
+# half windows at worst, ff_hot), so the trim bench reads sooner.
+array set settles {
+    trim               0.2e-6
+}
+
 array set resolutions {
     sensitivity        50e-12
     sensitivity_codes  50e-12
@@ -335,6 +341,9 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 if {[info exists resolutions($name)]} {
     set resolution $resolutions($name)
+}
+if {[info exists settles($name)]} {
+    set settle $settles($name)
 }
 if {[catch {bench_$name} message]} {
     puts "Error: $name: $message"
