@@ -11,8 +11,8 @@ frisk-ring design review
 
 The plan was reviewed twice before design work, by reviewers who had only the
 specification and the plan, and the first transistor version was reviewed
-once more (findings R3-1 to R3-10). Every case below was worked by hand, so each
-carries the bench or test that now shows it. Figures quoted here are from
+once more (findings R3-1 to R3-10). Each finding below carries the bench or
+test that now shows it. Figures quoted here are from
 ``signoff sim`` runs of the named bench on the schematic, without mismatch,
 unless the run is named otherwise. The table below lists each finding, its
 severity, the fix or the reason for none, and what covers it.
