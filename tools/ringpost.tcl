@@ -227,7 +227,9 @@ proc bench_trim_ends {} {
 }
 
 # The beat comes from sampling, so each of its edges moves by up to one
-# reference period. One beat cycle a half window, judged to 1 us.
+# reference period. One beat cycle a half window, judged to 1 us. The whole
+# and trimmed decks end on the third rising edge after the same start, so the
+# cycle count here and theirs change together.
 proc beat_of {file start} {
     set wave [wave $file]
     set values [lindex [dict get $wave values] 0]
