@@ -362,13 +362,16 @@ set guess ".nodeset v(sense_p)=0.88 v(sense_n)=0.88 v(xdut.r1p)=0.88 v(xdut.r1n)
 # its node voltages seed every case. A node of a schematic subcircuit,
 # xcore.xs0.tail, is xcore.xs0_tail in the extracted core, and seeds for nets
 # that the given core lacks are left out.
-proc op_deck {stem title body} {
+proc op_deck {stem title body {options {}}} {
     global env dir
     set deck [open [file join $dir $stem.sp] w]
     puts $deck $title
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck [join $body \n]
     puts $deck ".control"
+    foreach option $options {
+        puts $deck "option $option"
+    }
     puts $deck "op"
     puts $deck "print all"
     puts $deck ".endc"
@@ -410,10 +413,40 @@ lappend body \
     "vref refs 0 0" \
     "vstrain strain 0 0"
 set text [op_deck seed_op "frisk-ring operating point with the schematic core" $body]
+set unconverged {Transient op|stepping failed}
+
+# every net of a printed operating point but device internals
+proc node_voltages {text} {
+    set pairs {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(?:v\()?([^\s()=]+)\)?\s*=\s*(\S+)\s*$} $line -> node value]
+                && [string is double -strict $value]
+                && ![regexp {#branch$|^m\.} $node]} {
+            lappend pairs $node $value
+        }
+    }
+    return $pairs
+}
+
+# Stepped from room temperature
+# At ff with high passives and -40 C, Newton fails from these seeds, while
+# the same deck converges at 27 C. Every net of the 27 C solution then seeds
+# the corner's own operating point, which converges from there.
+set stepped 0
+if {[regexp -line $unconverged $text]} {
+    set warm [op_deck seed_warm "frisk-ring operating point with the schematic core at 27 C" \
+        $body {temp=27}]
+    if {![regexp -line $unconverged $warm]} {
+        set warm_seeds [lmap {node value} [node_voltages $warm] {string cat "v($node)=" $value}]
+        set text [op_deck seed_stepped "frisk-ring operating point with the schematic core, seeded at 27 C" \
+            [concat $body [list ".nodeset [join $warm_seeds]"]]]
+        set stepped 1
+    }
+}
 
 # A block that does not converge here (a broken loop, say) is seeded by the
 # bias alone, and its cases are judged as they come out.
-if {[regexp -line {Transient op|stepping failed} $text]} {
+if {[regexp -line $unconverged $text]} {
     puts stderr "cmfb: the seed operating point did not converge, so only the bias seeds the cases"
     set text ""
 }
@@ -453,6 +486,26 @@ if {$text ne "" && [llength $seeds] < 20} {
     fail "the seed operating point gave [llength $seeds] node voltages; see [file join $dir seed_op.log]"
 }
 set seeds [concat $bias_seeds [lsearch -all -inline -not -regexp $seeds {xbias|nbias|vcm|ready}]]
+
+# Seeds outside the core
+# Where the operating point had to be stepped, the cases fail as well unless
+# the trim, limiter and readout nets are seeded too. The trim decode nets
+# follow each case's code bits, because the code 0 cases failed with these
+# nets at the seed's code 32 levels just as with no seed on them.
+if {$stepped && $text ne ""} {
+    set known [lmap seed [concat $seeds [lrange $guess 1 end]] {lindex [split $seed =] 0}]
+    foreach {node value} [node_voltages $text] {
+        if {[string match xdut.xcore.* $node] || "v($node)" in $known} {
+            continue
+        }
+        if {[regexp {^xdut\.on([0-5])$} $node -> bit]} {
+            set value "{vdd*(1-b$bit)}"
+        } elseif {[regexp {^(?:trim([0-5])|t([0-5])s)$} $node -> bit other]} {
+            set value "{vdd*b$bit$other}"
+        }
+        lappend seeds "v($node)=$value"
+    }
+}
 
 # The extracted core is not exactly symmetric, so a step on one tap also
 # starts the ring, which then swamps the taps within 150 ns. Each stage's
