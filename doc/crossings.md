@@ -47,14 +47,14 @@ The table below gives the sensitivity bench (code 32, sensor at 2.5 kOhm -1, +1 
 
 ### 3.2 CMFB loops
 
-The table below gives the cmfb bench, each stage at codes 0 and 63 and at 2.25 and 2.75 kOhm. These runs were made again from commit 6e7afca, after the bench learned to seed its operating points (see the note on the CMFB bench at the crossings). The runs from commit 116ff86 read 0 degrees in most cases, on false operating points.
+The table below gives the cmfb bench, each stage at codes 0 and 63 and at 2.25 and 2.75 kOhm. These runs were made again from commit 6e7afca, after the bench learned to seed its operating points (see the note on the CMFB bench at the crossings). The runs from commit 116ff86 read 0 degrees in most cases, on false operating points. The run at (d) was made from commit 12e8194, after the bench learned to step an unconverged operating point from 27 C.
 
 | Crossing | Figures | Result | Command |
 |---|---|---|---|
 | (a) ss_cold_high_supply | phase_margin_deg = 75.39 (worst of 12 cases, best 84.27), DC loop gain 74.4 | met | `signoff sim records/frisk_ring.toml cmfb --corner ss_cold_high_supply --samples 0` |
 | (b) ff_hot_low_supply | phase_margin_deg = 71.40 (worst of 12 cases, best 82.42), DC loop gain 48.5 to 49.1 | met | `signoff sim records/frisk_ring.toml cmfb --corner ff_hot_low_supply --samples 0` |
 | (c) ss_hot_low_passives | phase_margin_deg = 70.43 (worst of 12 cases, best 81.85), DC loop gain 58.2 to 58.3 | met | `signoff sim records/frisk_ring.toml cmfb --corner ss_hot_low_passives --samples 0` |
-| (d) ff_cold_high_passives | phase_margin_deg = 0 in 12 of 12 cases, DC loop gain under 0.1; the seed operating point with the schematic core did not converge either, so the cases fell back to transient operating points | NO VALUE | `signoff sim records/frisk_ring.toml cmfb --corner ff_cold_high_passives --samples 0` |
+| (d) ff_cold_high_passives | phase_margin_deg = 76.12 (worst of 12 cases, best 84.65), DC loop gain 65.7 | met | `signoff sim records/frisk_ring.toml cmfb --corner ff_cold_high_passives --samples 0` |
 
 ### 3.3 Start-up with the bias
 
@@ -100,7 +100,7 @@ The table below gives the pushing bench, from 1.62 to 1.98 V.
 
 ## 4. Where a block misses
 
-The CMFB loops first read no margin at the crossings, because the bench linearised false operating points. With its operating points seeded from the bias alone and from the block with the schematic core, the loops keep 70.4 degrees or more at crossings (a), (b) and (c) (section 3.2). At (d), fast transistors with high passives at -40 C, the seed operating point did not converge either, and the bench still reads no loop there. That case is open on the pending list. The common-mode step of the cmfb-step record settles without ringing at tt, ss_cold and ff_hot, but it was not run at the crossings.
+The CMFB loops first read no margin at the crossings, because the bench linearised false operating points. With its operating points seeded from the bias alone and from the block with the schematic core, the loops keep 70.4 degrees or more at crossings (a), (b) and (c) (section 3.2). At (d), fast transistors with high passives at -40 C, the seed operating point does not converge from these seeds, so the bench now finds it at 27 C first and seeds every net of the block from there. The loops then keep 76.1 degrees or more at (d) as well. The common-mode step of the cmfb-step record settles without ringing at tt, ss_cold and ff_hot, but it was not run at the crossings.
 
 Every block met its row at every crossing run. The ring's sensitivity stayed between 0.280 and 0.306, start-up took at most 0.69 us (at ss_cold_high_supply), and supply pushing was 0.12 %/V at ss_cold_high_supply and 0.67 %/V at ff_hot_low_supply. The bias came within 5 % of its final current 0.18 to 0.22 us after enable at every crossing, and before the supply ramp reached 90 % of its final value (startup_ramp_us is negative). Its vcm moved from 0.850 V at ff_cold_high_passives to 0.942 V at ss_hot_low_passives, the two edges of the 0.85 to 0.95 V window that the bias was designed for (see the note on vcm drift with the nbias diode), which is where the passives cross the transistors.
 
