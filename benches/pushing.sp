@@ -13,13 +13,14 @@ vstrain strain 0 0
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
-* only the ratio of periods counts, so the step is 800 ps
+* only the ratio of periods counts, so the step is 400 ps (at 800 ps the
+* 10-cycle read at ff_hot missed its settling check)
 .control
 save v(sense_p) v(sense_n)
 foreach v 1.62 1.80 1.98
   alterparam vdd=$v
   reset
-  tran 800p 2.6u
+  tran 400p 2.6u
   wrdata ring_v{$v}.txt v(sense_p)-v(sense_n)
 end
 .endc
