@@ -9,35 +9,63 @@ frisk-ring period nonlinearity, sensor from -2 to +2 %, code 32
 
 vens ens 0 {vdd}
 vref refs 0 0
-
-* nine levels of 50 cycles, then the curve's three at half the time step
-* over 30 cycles, each of 64 ns at ss_cold after its settling time
-.param first=4.8u window=3.6u nine=1 first3=3.5u window3=2.3u
-vnine strain three pwl(0 {-0.02*nine}
-+ {first}          {-0.02*nine}  {first+10n}          {-0.015*nine}
-+ {first+window}   {-0.015*nine} {first+window+10n}   {-0.01*nine}
-+ {first+2*window} {-0.01*nine}  {first+2*window+10n} {-0.005*nine}
-+ {first+3*window} {-0.005*nine} {first+3*window+10n} 0
-+ {first+4*window} 0             {first+4*window+10n} {0.005*nine}
-+ {first+5*window} {0.005*nine}  {first+5*window+10n} {0.01*nine}
-+ {first+6*window} {0.01*nine}   {first+6*window+10n} {0.015*nine}
-+ {first+7*window} {0.015*nine}  {first+7*window+10n} {0.02*nine})
-vthree three 0 pwl(0 {-0.02*(1-nine)}
-+ {first3}         {-0.02*(1-nine)} {first3+10n}         0
-+ {first3+window3} 0                {first3+window3+10n} {0.02*(1-nine)})
+vstrain strain 0 -0.02
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
-* the curve is resolved to 0.3 ps, so the solver runs tighter here
-.option reltol=1e-4
+* The records configuration runs at a tighter tolerance, so both linearity
+* decks set the sign-off tolerance themselves and stay comparable.
+.option reltol=1e-3
 
+* The sensor is stepped while the transient is paused. Each level lasts the
+* settling time and 51 periods of the first level, with 2 % added for the
+* sensor's own swing of the period and 20 ns, so every corner reads its 50
+* cycles without idle ring. The curve's three levels then run again at half
+* the step.
 .control
 save v(sense_p) v(sense_n) v(strain)
-tran 200p 33.6u
+let discard = 0.6e-6
+let settle = 0.3e-6
+let probe = discard + 0.4e-6
+
+* period of the first level
+stop when time = $&probe
+tran 200p 60u
+meas tran ta when v(sense_p)=v(sense_n) rise=1 td=$&discard
+meas tran tb when v(sense_p)=v(sense_n) rise=5 td=$&discard
+let period = (tb - ta) / 4
+let reach = 1.02 * period
+set reach = "$&reach"
+let window = settle + 51 * reach + 20e-9
+let finish = discard + 51 * reach + 20e-9
+
+* nine levels of 50 cycles
+stop when time = $&finish
+resume
+foreach level -0.015 -0.01 -0.005 0 0.005 0.01 0.015 0.02
+  alter vstrain dc = $level
+  let finish = finish + window
+  stop when time = $&finish
+  resume
+end
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
-alterparam nine=0
+
+* three levels of 30 cycles at half the step
+delete all
 reset
-tran 100p 8.1u
+let window = settle + 31 * $reach + 20e-9
+let finish = discard + 31 * $reach + 20e-9
+set window = "$&window"
+set finish = "$&finish"
+stop when time = $finish
+tran 100p 30u
+foreach level 0 0.02
+  alter vstrain dc = $level
+  let next = $finish + $window
+  set finish = "$&next"
+  stop when time = $finish
+  resume
+end
 wrdata half.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

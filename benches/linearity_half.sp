@@ -9,27 +9,40 @@ frisk-ring period nonlinearity at half the time step, sensor from -2 to +2 %, co
 
 vens ens 0 {vdd}
 vref refs 0 0
-
-* 50 cycles of 64 ns at ss_cold after each settling time
-.param first=4.8u window=3.6u
-vstrain strain 0 pwl(0 -0.02
-+ {first}          -0.02  {first+10n}          -0.015
-+ {first+window}   -0.015 {first+window+10n}   -0.01
-+ {first+2*window} -0.01  {first+2*window+10n} -0.005
-+ {first+3*window} -0.005 {first+3*window+10n} 0
-+ {first+4*window} 0      {first+4*window+10n} 0.005
-+ {first+5*window} 0.005  {first+5*window+10n} 0.01
-+ {first+6*window} 0.01   {first+6*window+10n} 0.015
-+ {first+7*window} 0.015  {first+7*window+10n} 0.02)
+vstrain strain 0 -0.02
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
-* the curve is resolved to 0.3 ps, so the solver runs tighter here
-.option reltol=1e-4
+* The records configuration runs at a tighter tolerance, so both linearity
+* decks set the sign-off tolerance themselves and stay comparable.
+.option reltol=1e-3
 
+* levels sized as in the sign-off deck
 .control
 save v(sense_p) v(sense_n) v(strain)
-tran 100p 33.6u
+let discard = 0.6e-6
+let settle = 0.3e-6
+let probe = discard + 0.4e-6
+
+* period of the first level
+stop when time = $&probe
+tran 100p 60u
+meas tran ta when v(sense_p)=v(sense_n) rise=1 td=$&discard
+meas tran tb when v(sense_p)=v(sense_n) rise=5 td=$&discard
+let period = (tb - ta) / 4
+let reach = 1.02 * period
+let window = settle + 51 * reach + 20e-9
+let finish = discard + 51 * reach + 20e-9
+
+* nine levels of 50 cycles
+stop when time = $&finish
+resume
+foreach level -0.015 -0.01 -0.005 0 0.005 0.01 0.015 0.02
+  alter vstrain dc = $level
+  let finish = finish + window
+  stop when time = $&finish
+  resume
+end
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

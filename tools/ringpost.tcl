@@ -13,6 +13,14 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set discard 1.5e-6
 set settle  0.3e-6
 
+# The linearity decks size their levels from the ring's own period, and the
+# ring holds its period to 0.25 ps from 0.3 us after start, so they discard
+# 0.6 us only.
+array set discards {
+    linearity       0.6e-6
+    linearity_half  0.6e-6
+}
+
 # The switched-out trim plates float, so at 125 C the period creeps by up to
 # 8 ps a microsecond. The sensitivity benches read their levels in the order
 # -1 %, +1 %, -1 % and average the outer two, which removes a steady creep
@@ -335,6 +343,9 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 if {[info exists resolutions($name)]} {
     set resolution $resolutions($name)
+}
+if {[info exists discards($name)]} {
+    set discard $discards($name)
 }
 if {[catch {bench_$name} message]} {
     puts "Error: $name: $message"

@@ -6,6 +6,8 @@ The period of the ring is read at nine sensor levels from -2 to +2 % of 2.5 kOhm
 
 Both benches read 50 cycles at each level after the settling time and apply the settling check of the measurement code (the two half windows of a read must agree within 0.5 ps). They simulate the drawn core as extracted with its fingers merged, with the bias, the trim arrays and the limiter as schematics and no mismatch. The records configuration (records/frisk_ring.toml) carries the sign-off deck and post-processing of the linearity bench unchanged and gives both benches 90 minutes, because a run of the whole sweep at half the step takes 30 to 35 minutes of CPU. The runs were made by `make -j3 linearity-half` from commit 116ff86.
 
+Both decks have changed since these runs. They now set reltol 1e-3 themselves, step the sensor while the transient is paused, size each level from the period read on the first, and discard 0.6 us before the first level (note: Second difference of the period moves with the time step at ss_cold). The tables below are from commit 116ff86 and have not been made again with the new decks.
+
 The table below gives the commands.
 
 | Bench | Step | Command |
