@@ -13,16 +13,24 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set discard 1.5e-6
 set settle  0.3e-6
 
-# The switched-out trim plates float, so at 125 C the period creeps by up to
-# 8 ps a microsecond. The sensitivity benches read their levels in the order
-# -1 %, +1 %, -1 % and average the outer two, which removes a steady creep
-# from the difference, so they allow it within a window.
+# The linearity decks size their levels from the ring's own period, and the
+# ring holds its period to 0.25 ps from 0.3 us after start, so they discard
+# 0.6 us only.
+array set discards {
+    linearity       0.6e-6
+    linearity_half  0.6e-6
+}
+
 # A trim code change settles within 0.2 us at every corner (1.3 ps between
 # half windows at worst, ff_hot), so the trim bench reads sooner.
 array set settles {
     trim               0.2e-6
 }
 
+# The switched-out trim plates float, so at 125 C the period creeps by up to
+# 8 ps a microsecond. The sensitivity benches read their levels in the order
+# -1 %, +1 %, -1 % and average the outer two, which removes a steady creep
+# from the difference, so they allow it within a window.
 array set resolutions {
     sensitivity        50e-12
     sensitivity_codes  50e-12
@@ -346,6 +354,9 @@ if {[info exists resolutions($name)]} {
 }
 if {[info exists settles($name)]} {
     set settle $settles($name)
+}
+if {[info exists discards($name)]} {
+    set discard $discards($name)
 }
 if {[catch {bench_$name} message]} {
     puts "Error: $name: $message"
