@@ -123,10 +123,10 @@ severity, the fix or the reason for none, and what covers it.
        junctions, so at ff_hot the period creeps by 70 ps over 3 us.
      - high
      - Open. A keeper to vss within 1 % of the load's conductance was tried
-       in three forms (fixed gate, gate following the node, and an ideal
-       resistor for analysis). Only the ideal 16 MOhm resistor held the
-       period steadier than the floating plates, and no kit device gives it
-       in a sane area. The sensitivity benches read -1 %, +1 %, -1 % in one
+       in four forms (fixed gate, gate following the node, an LVT replica
+       with its gate on the plate, and an ideal resistor for analysis).
+       Only the ideal 16 MOhm resistor held the period steadier than the
+       floating plates, and no kit device gives it in a sane area. The sensitivity benches read -1 %, +1 %, -1 % in one
        transient and average the outer two, which removes a steady creep.
      - The note on the floating trim plates and its table of attempts, and
        the pending list.
@@ -150,7 +150,9 @@ severity, the fix or the reason for none, and what covers it.
        P(-2 %) + P(+2 %) - 2 P(0) at half the step, which carries the
        curve's shape while the solver's common error falls into the fitted
        line. The whole sweep at half the step is a make target, recorded
-       once at each corner.
+       once at each corner. The row is met at tt and missed at ss_cold,
+       where three attempts (note on the second difference at ss_cold)
+       showed the curve's error scattering with the step by about 1 ps.
      - Row linearity_repeat, and the recorded sweep at half the step.
    * - R3-4
      - Supply pushing 2.02 %/V at ss_cold from the bias's supply rejection.
@@ -165,8 +167,13 @@ severity, the fix or the reason for none, and what covers it.
        buffers, step the sensor and the code inside one transient, run the
        trim search inside one paused transient, and read shorter windows.
        The extracted core is simulated with its parallel fingers merged and
-       its shorted dummies dropped, which halves its cost. The trim MSB
-       fault aims at the one-corner row trim_bottom_ff_hot.
+       its shorted dummies dropped, which halves its cost. Ratio benches
+       step at 800 ps (400 ps where a read's settling check needs it), the
+       trim bench reads each code 0.2 us after it is set, the beat benches
+       stop on the third beat edge, the linearity decks size their levels
+       from the ring's own period at the default tolerance, and the stage
+       gain has a bench of its own. The trim MSB fault aims at the
+       one-corner row trim_bottom_ff_hot.
      - The CPU of every bench in the closing note of each landing.
    * - R3-6
      - The cmfb bench opened the loops of the schematic only.
