@@ -169,6 +169,12 @@ proc bench_linearity {} {
     if {[llength $half] != 3} {
         error "expected three sensor levels at half the step, found [llength $half]"
     }
+    foreach item $half index {0 4 8} {
+        set level [lindex $items $index 0]
+        if {abs([lindex $item 0] - $level) > 1e-6} {
+            error "half-step level [lindex $item 0] is not the sweep's level $level"
+        }
+    }
     figure repeat_ps [expr {abs([second_difference $half] - [second_difference $items]) * 1e12}]
 }
 
