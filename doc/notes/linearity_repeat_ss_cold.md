@@ -4,7 +4,7 @@
 
 The linearity bench at ss_cold (`signoff sim records/frisk_ring.toml linearity --corner ss_cold --samples 0`, the sign-off deck on the extracted core) gave repeat_ps = 0.468, against the 0.3 ps of the project's row linearity_repeat. The same bench at tt gave 0.175 ps.
 
-The cheaper deck that replaced it (reltol 1e-3 in the deck, levels sized from the ring's own period, 0.6 us discarded before the first level) still misses at ss_cold. It gave 0.772 ps at ss_cold and 0.196 ps at tt (`signoff sim signoff/frisk_ring.toml linearity --corner CORNER --samples 0`). Once the reference legs were drawn in segments, the same deck gave 0.350 ps at ss_cold and 0.045 ps at tt (`make -j6 linearity-half`, runs linearity.ss_cold and linearity.tt from commit 8d6eb7c), so the figure moves by several tenths of a picosecond with small changes of the extracted netlist.
+The cheaper deck that replaced it (reltol 1e-3 in the deck, levels sized from the ring's own period, 0.6 us discarded before the first level) still misses at ss_cold. It gave 0.772 ps at ss_cold and 0.196 ps at tt (`signoff sim signoff/frisk_ring.toml linearity --corner CORNER --samples 0`). Once the reference legs were drawn in segments, the same deck gave 0.350 ps at ss_cold and 0.045 ps at tt (`make -j6 linearity-half`, runs linearity.ss_cold and linearity.tt from commit c2fa0cf), so the figure moves by several tenths of a picosecond with small changes of the extracted netlist.
 
 ## 2. Cause
 
