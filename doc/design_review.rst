@@ -169,8 +169,7 @@ severity, the fix or the reason for none, and what covers it.
        The extracted core is simulated with its parallel fingers merged and
        its shorted dummies dropped, which halves its cost. Ratio benches
        step at 800 ps (400 ps where a read's settling check needs it), the
-       trim bench reads each code 0.2 us after it is set, the beat benches
-       stop on the third beat edge, the linearity decks size their levels
+       beat benches stop on the third beat edge, the linearity decks size their levels
        from the ring's own period at the default tolerance, and the stage
        gain has a bench of its own. The trim MSB fault aims at the
        one-corner row trim_bottom_ff_hot.

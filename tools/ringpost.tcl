@@ -21,12 +21,6 @@ array set discards {
     linearity_half  0.6e-6
 }
 
-# A trim code change settles within 0.2 us at every corner (1.3 ps between
-# half windows at worst, ff_hot), so the trim bench reads sooner.
-array set settles {
-    trim               0.2e-6
-}
-
 # The switched-out trim plates float, so at 125 C the period creeps by up to
 # 8 ps a microsecond. The sensitivity benches read their levels in the order
 # -1 %, +1 %, -1 % and average the outer two, which removes a steady creep
@@ -357,9 +351,6 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 if {[info exists resolutions($name)]} {
     set resolution $resolutions($name)
-}
-if {[info exists settles($name)]} {
-    set settle $settles($name)
 }
 if {[info exists discards($name)]} {
     set discard $discards($name)

@@ -10,7 +10,7 @@
 # 60/59 and 56/55 carry into bits 2 and 3, where a wrong unit count shows
 set trim_codes  {63 62 61 60 59 56 55 48 47 32 31 16 15 1 0}
 set trim_start  1.9e-6
-set trim_settle 0.2e-6
+set trim_settle 0.3e-6
 
 proc trim_window {code} {
     set period [expr {(1.0 + 0.61 * (63 - $code) / 63.0) / 21.5e6}]
