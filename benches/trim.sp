@@ -18,7 +18,7 @@ vstrain strain 0 0
 * the step is 400 ps.
 .control
 save v(sense_p) v(sense_n) v(t0s) v(t1s) v(t2s) v(t3s) v(t4s) v(t5s) v(vdd)
-tran 400p 11u
+tran 400p 12.6u
 let code = (v(t0s) + 2*v(t1s) + 4*v(t2s) + 8*v(t3s) + 16*v(t4s) + 32*v(t5s))/v(vdd)
 wrdata ring.txt v(sense_p)-v(sense_n) code
 .endc

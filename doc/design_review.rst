@@ -56,7 +56,7 @@ severity, the fix or the reason for none, and what covers it.
      - high
      - 100/0.5 LVT pair at 62.5 uA on a constant-gm bias whose core has the
        pair's current density.
-     - Figure stage_gain_r2250 of the gain bench.
+     - Row stage_gain (figure stage_gain_r2250 of the gain bench).
    * - DR5
      - A kick released with enable leaves no differential state.
      - medium
@@ -192,7 +192,7 @@ severity, the fix or the reason for none, and what covers it.
      - The stage-gain fixture loaded the stage with ideal resistors.
      - low
      - The fixture's next stage carries frisk_load.
-     - Figures stage_gain_r2500 and stage_gain_r2250 of the gain bench.
+     - Row stage_gain and figure stage_gain_r2500 of the gain bench.
    * - R3-9
      - A lighter sense stage with equal trim units bends f(code) and takes
        the top step to about 1.04 %.

@@ -203,7 +203,9 @@ proc bench_pushing {} {
 proc bench_trim {} {
     set codes {}
     set fs {}
-    foreach item [levels ring.txt 4] {
+    # Six cycles a code: over four, the step-placement scatter of one read
+    # reached 2 ps between half windows in one mismatch sample at tt.
+    foreach item [levels ring.txt 6] {
         lassign $item level f
         set code [expr {round($level)}]
         if {abs($level - $code) > 0.01 || $code < 0 || $code > 63} {

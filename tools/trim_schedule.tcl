@@ -4,7 +4,7 @@
 
 # Writes benches/trim_codes.spice. The ring starts on its limit cycle at the
 # first code, which holds until trim_start. Every later code holds for the
-# settling time and 6 cycles of that code at ss_cold, its slowest corner,
+# settling time and 8 cycles of that code at ss_cold, its slowest corner,
 # where code 63 runs near 21.5 MHz and code 0 near 13.4 MHz.
 
 # 60/59 and 56/55 carry into bits 2 and 3, where a wrong unit count shows
@@ -14,7 +14,7 @@ set trim_settle 0.3e-6
 
 proc trim_window {code} {
     set period [expr {(1.0 + 0.61 * (63 - $code) / 63.0) / 21.5e6}]
-    return [expr {$::trim_settle + 6 * $period}]
+    return [expr {$::trim_settle + 8 * $period}]
 }
 
 proc trim_bit_source {bit} {
