@@ -46,6 +46,10 @@ foreach block [lrange [split [string map {"\[\[bench\]\]" \x01} [read $handle]] 
 }
 close $handle
 
+# The gain bench drives the stage's schematic in a fixture of its own, so
+# its row keeps the schematic whatever the core of the run.
+set fixture_rows {stage_gain}
+
 # worst value of each row at each corner
 set handle [open $values]
 gets $handle
@@ -56,7 +60,7 @@ while {[gets $handle line] >= 0} {
         set value nan
     }
     lappend found($name,$corner) $value
-    if {$netlist_name ne "" && $netlist eq "schematic"} {
+    if {$netlist_name ne "" && $netlist eq "schematic" && $name ni $fixture_rows} {
         set netlist $netlist_name
     }
     set source($name) $netlist

@@ -38,24 +38,24 @@ The top cell is frisk_ring (cells/frisk_ring.spice). The table below lists its p
 ## 3. Results
 
 <!-- results -->
-Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit 9372ff7 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold.
+Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit 0df69ba with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| sensitivity | at least 0.25 | 0.2925 | 0.3021 | 0.2823 | extracted core |
-| sensitivity_mismatch | at least 0.25 | 0.2898 | - | - | extracted core |
+| sensitivity | at least 0.25 | 0.2923 | 0.3019 | 0.2822 | extracted core |
+| sensitivity_mismatch | at least 0.25 | 0.2895 | - | - | extracted core |
 | nonlinearity | at most 0.5 % | - | - | - | no value, see the pending list |
 | nonlinearity_stretch | at most 0.25 %, stretch | - | - | - | no value, see the pending list |
-| cmfb_phase_margin | at least 55 deg | 72.88 | 76.6 | 70.04 | extracted core |
-| startup | at most 2.0 us | 0.4774 | 0.6869 | 0.3375 | extracted core |
-| bias_startup | at most 2.0 us | 0.2096 | 0.3214 | 0.1447 | extracted core |
-| supply_pushing | at most 2.0 %/V | 0.3909 | 0.1227 | 0.6661 | extracted core |
-| supply_current | at most 1.5 mA | 0.6541 | - | - | extracted core |
-| trim_span | at least 1.5 | 1.577 | 1.61 | 1.545 | extracted core |
-| trim_step | at most 1.0 % | 0.9045 | 0.9562 | 0.8682 | extracted core |
-| trim_step_mismatch | at most 1.0 % | 0.9079 | - | - | extracted core |
+| cmfb_phase_margin | at least 55 deg | 72.89 | 76.61 | 70.05 | extracted core |
+| startup | at most 2.0 us | 0.4774 | 0.6873 | 0.3375 | extracted core |
+| bias_startup | at most 2.0 us | 0.2074 | 0.3212 | 0.1401 | extracted core |
+| supply_pushing | at most 2.0 %/V | 0.3931 | 0.12 | 0.6688 | extracted core |
+| supply_current | at most 1.5 mA | 0.6538 | - | - | extracted core |
+| trim_span | at least 1.5 | 1.58 | 1.613 | 1.547 | extracted core |
+| trim_step | at most 1.0 % | 0.9091 | 0.9604 | 0.8722 | extracted core |
+| trim_step_mismatch | at most 1.0 % | 0.912 | - | - | extracted core |
 | beat_typical | at least 100, at most 500 kHz | 287.8 | - | - | extracted core |
-| beat_trimmed | at least 100, at most 500 kHz | 285.7 | 360.4 | 320 | extracted core |
+| beat_trimmed | at least 100, at most 500 kHz | 287.8 | 360.4 | 339 | extracted core |
 | beat_calibrated | at least 100, at most 500 kHz | - | - | - | not built |
 | model_agreement | at most 0.3 % | - | - | - | not built |
 | logic_bench | at most 0 | - | - | - | not built |
@@ -63,13 +63,14 @@ Every figure below is the worst of its row at that corner, mismatch samples incl
 | flow_violations | at most 0 | - | - | - | not built |
 | flow_slack | at least 0 ns | - | - | - | not built |
 | trim_top_ss_cold | at least 20.6 MHz | - | 20.95 | - | extracted core |
-| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.13 | extracted core |
+| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.14 | extracted core |
 | linearity_repeat | at most 0.3 ps | - | - | - | no value, see the pending list |
-| sensitivity_code0 | at least 0.25 | 0.2959 | 0.3052 | 0.2842 | extracted core |
-| sensitivity_code63 | at least 0.25 | 0.287 | 0.297 | 0.2786 | extracted core |
+| stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |
+| sensitivity_code0 | at least 0.25 | 0.2956 | 0.3055 | 0.2838 | extracted core |
+| sensitivity_code63 | at least 0.25 | 0.2855 | 0.2973 | 0.2783 | extracted core |
 <!-- end of results -->
 
-In that run every bench simulated frisk_core as extracted from its layout with the fingers merged, with the bias, the trim arrays, the limiter and the kit cells as schematics. The linearity bench gave a nonlinearity of 0.312 % at tt and 0.291 % at ss_cold, and its curve's second difference moved 0.175 ps and 0.468 ps at half the time step. At ff_hot its settling check failed, because the switched-out trim plates float and creep the period (3.1 ps between half windows against 0.5 ps), so nonlinearity and linearity_repeat have no value there and the pending list holds them. The drawn core's own configuration passed in the same run (SIGNOFF PASS) with DRC, LVS, the layout fault and its sensitivity row on the extracted core (0.2915, 0.3020 and 0.2823 at tt, ss_cold and ff_hot), and an area of 34,944 um2. The rows still missed, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes.
+In that run every bench simulated frisk_core as extracted from its layout with the fingers merged, with the bias, the trim arrays, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The linearity bench gave a nonlinearity of 0.311 % at tt and 0.265 % at ss_cold, and its curve's second difference moved 0.045 ps and 0.350 ps at half the time step, so linearity_repeat is met at tt and missed at ss_cold. At ff_hot its settling check failed, because the switched-out trim plates float and creep the period (7.5 ps between the half windows of the first level against 0.5 ps), so nonlinearity and linearity_repeat have no value there and the pending list holds them. The drawn core's own configuration passed in the same run (SIGNOFF PASS) with DRC, LVS, the layout fault and its sensitivity row on the extracted core (0.2921, 0.3022 and 0.2818 at tt, ss_cold and ff_hot), and an area of 34,860 um2. The whole of `.ci/run` took 15 min 13 s on 8 cores and 5,858 CPU seconds. The rows still missed, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes.
 
 ## 4. Drawn core
 
