@@ -1,0 +1,19 @@
+# Coarser time steps and shorter reads broke three bench reads
+
+## 1. Failure
+
+The ring benches were moved to larger time steps and shorter reads to bring CI inside its CPU budget. Three reads then failed.
+
+| Bench | Change | Failure | Run |
+|---|---|---|---|
+| pushing | 200 ps to 800 ps | settling check at ff_hot and at ff_hot_low_supply, 2.70 and 2.30 ps between half windows against 2 ps | `signoff sim signoff/frisk_ring.toml pushing --schematic --samples 0`, `make crossings` |
+| trim | code read 0.3 us after the code change to 0.2 us, four cycles | settling check at code 0 in mismatch sample 4 at tt, 2.82 ps against 2 ps, and 2.03 ps once the read was back at 0.3 us | clean-clone runs of `.ci/run` from commits 83cadee and 7f53ee7 |
+| whole, trimmed | 200 ps to 300 or 400 ps | the mixer flip-flop gave false one-clock pulses, so the beat read failed or moved by 6 kHz | `signoff sim signoff/frisk_ring.toml whole --corner tt --samples 0` with the step changed |
+
+## 2. Cause
+
+A read of two cycles a half window carries the scatter of where the solver places its steps on the ring's edges. At 800 ps, and in one mismatch sample at 400 ps, that scatter alone reached the settling check's limit of a tenth of the bench's resolution, while the other twelve trim runs stayed under 0.82 ps. The flip-flop's internal nodes switch within a few hundred picoseconds, and at 300 ps and above the solver let its output follow D while the clock was high.
+
+## 3. Fix
+
+The pushing bench steps at 400 ps. The trim bench reads six cycles a code, 0.3 us after each code change, and its worst half-window difference over the thirteen runs of `signoff sim signoff/frisk_ring.toml trim` fell to 1.66 ps (ff_hot, code 63, the first code, where the floating plates still creep) and 0.65 ps elsewhere. The beat benches keep 200 ps and stop on the third beat edge instead. The sensitivity, sensitivity_codes and current benches step at 800 ps, which moved the sensitivity at tt by 1e-3 of itself against 200 ps.
