@@ -7,7 +7,7 @@ The ring benches were moved to larger time steps and shorter reads to bring CI i
 | Bench | Change | Failure | Run |
 |---|---|---|---|
 | pushing | 200 ps to 800 ps | settling check at ff_hot and at ff_hot_low_supply, 2.70 and 2.30 ps between half windows against 2 ps | `signoff sim signoff/frisk_ring.toml pushing --schematic --samples 0`, `make crossings` |
-| trim | code read 0.3 us after the code change to 0.2 us, four cycles | settling check at code 0 in mismatch sample 4 at tt, 2.82 ps against 2 ps, and 2.03 ps once the read was back at 0.3 us | clean-clone runs of `.ci/run` from commits 83cadee and 7f53ee7 |
+| trim | code read 0.3 us after the code change to 0.2 us, four cycles | settling check at code 0 in mismatch sample 4 at tt, 2.82 ps against 2 ps, and 2.03 ps once the read was back at 0.3 us | clean-clone runs of `.ci/run` from commits cc6aefb and 7f53ee7 |
 | whole, trimmed | 200 ps to 300 or 400 ps | the mixer flip-flop gave false one-clock pulses, so the beat read failed or moved by 6 kHz | `signoff sim signoff/frisk_ring.toml whole --corner tt --samples 0` with the step changed |
 
 ## 2. Cause
