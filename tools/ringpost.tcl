@@ -13,9 +13,10 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set discard 1.5e-6
 set settle  0.3e-6
 
-# The linearity decks size their levels from the ring's own period, and the
-# ring holds its period to 0.25 ps from 0.3 us after start, so they discard
-# 0.6 us only.
+# The linearity decks size their levels from the ring's own period, and at
+# tt and ss_cold the ring holds its period to 0.25 ps from 0.3 us after
+# start, so they discard 0.6 us only. At ff_hot the floating trim plates
+# still creep there, and the settling check reports it.
 array set discards {
     linearity       0.6e-6
     linearity_half  0.6e-6
