@@ -7,7 +7,8 @@ CONFIG  := signoff/frisk_ring.toml
 BENCHES := sensitivity sensitivity_codes linearity cmfb startup bias pushing \
            current trim trim_ends whole trimmed
 
-.PHONY: help whole test measure-test signoff typical slow fast pending readme clean
+.PHONY: help whole test measure-test signoff typical slow fast pending readme clean \
+        model model-params
 
 help:
 	@echo "make whole         the whole block at tt, printing its beat"
@@ -15,6 +16,8 @@ help:
 	@echo "make test          measurement tests, then signoff run on every configuration"
 	@echo "make typical       every bench at tt (slow: ss_cold, fast: ff_hot), no mismatch"
 	@echo "make pending       the open items"
+	@echo "make model         the model bench at tt, printing its agreement and calibrated beats"
+	@echo "make model-params  the model's parameter sets of every corner, fitted again"
 	@echo "make readme RUN=.. the README's results table from the last sign-off run"
 	@echo "make -j3 crossings       each block's shortest bench at the four crossings"
 	@echo "make -j3 cmfb-step       50 mV step on each CMFB input, tt, ss_cold, ff_hot"
@@ -48,6 +51,16 @@ typical slow fast: extract
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	done
+
+# model fit and calibration at tt
+model: extract
+	signoff sim $(CONFIG) model --corner tt
+
+# The logic bench and the datasheet read the committed parameter sets, so
+# they are fitted again only by this target and committed with its output.
+model-params: extract
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/model
+	tclsh tools/model_params.tcl build/model model/frisk_ring_params.svh
 
 # results table of the README from the last sign-off run
 readme:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 package require Tcl 8.6
+package require math::linearalgebra
 package provide frisk_measure 1.0
 
 namespace eval ::measure {
@@ -259,16 +260,11 @@ proc measure::fit {xs ys} {
         error "all x values are equal, no line can be fitted"
     }
 
+    # centred on the mean of x, so the columns stay apart
     set mean_x [Mean $xs]
-    set mean_y [Mean $ys]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    set slope [expr {$sxy / $sxx}]
-    return [dict create slope $slope intercept [expr {$mean_y - $slope * $mean_x}]]
+    set rows [lmap x $xs {list 1.0 [expr {$x - $mean_x}]}]
+    lassign [math::linearalgebra::leastSquaresSVD $rows $ys] centre slope
+    return [dict create slope $slope intercept [expr {$centre - $slope * $mean_x}]]
 }
 
 proc measure::sensitivity {rs freqs} {

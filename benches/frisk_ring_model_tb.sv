@@ -1,0 +1,131 @@
+// ------------------------------------------------------------------------------
+// frisk_ring_model_tb.sv    model at held-out points and calibrated
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1fs
+`include "params.svh"
+
+module frisk_ring_model_tb;
+
+    localparam int  CYCLES       = 40;       // ring cycles a frequency read
+    localparam int  BEAT_PERIODS = 8;        // beat periods a beat read
+    localparam int  SEARCH_LIMIT = 40000;    // ref_clk cycles, about 2 ms
+
+    logic       ref_clk = 1'b0;
+    logic       reset   = 1'b1;
+    logic       calibrating = 1'b0;
+    logic [5:0] point_trim  = 6'd32;
+    real        sense_kohm  = 2.5;
+    real        vdd         = `VDD;
+    real        temp_c      = `TEMP;
+
+    logic [5:0] cal_trim, trim;
+    logic       lock, no_lock, ring_clk, beat;
+
+    assign trim = calibrating ? cal_trim : point_trim;
+
+    always #25 ref_clk = ~ref_clk;
+
+    frisk_ring_model #(`FRISK_RING_FIT) ring (
+        .en         (1'b1),
+        .trim       (trim),
+        .sense_kohm (sense_kohm),
+        .vdd        (vdd),
+        .temp_c     (temp_c),
+        .ref_clk    (ref_clk),
+        .ring_clk   (ring_clk),
+        .beat       (beat)
+    );
+
+    frisk_cal cal (
+        .clk     (ref_clk),
+        .reset   (reset),
+        .beat    (beat),
+        .trim    (cal_trim),
+        .lock    (lock),
+        .no_lock (no_lock)
+    );
+
+    // ring frequency over CYCLES rising edges, after two to let a change land
+    task automatic ring_frequency(output real hz);
+        realtime start;
+        repeat (2) @(posedge ring_clk);
+        start = $realtime;
+        repeat (CYCLES) @(posedge ring_clk);
+        hz = CYCLES / (($realtime - start) * 1e-9);
+    endtask
+
+    // beat frequency over BEAT_PERIODS, 0 when the beat stops
+    task automatic beat_frequency(output real hz);
+        realtime start;
+        int edges;
+        hz = 0.0;
+        edges = 0;
+        fork
+            begin
+                @(posedge beat);
+                start = $realtime;
+                repeat (BEAT_PERIODS) begin
+                    @(posedge beat);
+                    edges++;
+                end
+            end
+            #(BEAT_PERIODS * 20_000.0 + 20_000.0);
+        join_any
+        disable fork;
+        if (edges == BEAT_PERIODS) begin
+            hz = BEAT_PERIODS / (($realtime - start) * 1e-9);
+        end
+    endtask
+
+    int  file, count, code, index;
+    real kohm, hz;
+
+    initial begin
+        #1000;
+
+        // held-out points
+        file = $fopen("points.txt", "r");
+        if (file == 0) begin
+            $display("Error: points.txt can't be opened");
+            $finish;
+        end
+        index = 0;
+        while ($fscanf(file, "%d %f\n", code, kohm) == 2) begin
+            point_trim = code[5:0];
+            sense_kohm = kohm;
+            ring_frequency(hz);
+            $display("point %0d %.9e", index, hz);
+            index++;
+        end
+        $fclose(file);
+
+        // calibration at each sensor value
+        file = $fopen("calibrated.txt", "r");
+        if (file == 0) begin
+            $display("Error: calibrated.txt can't be opened");
+            $finish;
+        end
+        calibrating = 1'b1;
+        while ($fscanf(file, "%f\n", kohm) == 1) begin
+            sense_kohm = kohm;
+            reset = 1'b1;
+            repeat (2) @(posedge ref_clk);
+            reset = 1'b0;
+            count = 0;
+            while (!lock && !no_lock && count < SEARCH_LIMIT) begin
+                @(posedge ref_clk);
+                count++;
+            end
+            hz = 0.0;
+            if (lock) begin
+                beat_frequency(hz);
+            end
+            $display("calibrated %.4f code %0d lock %0d no_lock %0d beat_hz %.6e",
+                     kohm, cal_trim, lock, no_lock, hz);
+        end
+        $fclose(file);
+        $finish;
+    end
+
+endmodule
