@@ -121,8 +121,8 @@ module frisk_ring_model_tb;
             if (lock) begin
                 beat_frequency(hz);
             end
-            $display("calibrated %.4f code %0d lock %0d no_lock %0d beat_hz %.6e",
-                     kohm, cal_trim, lock, no_lock, hz);
+            $display("calibrated %.4f code %0d lock %0d no_lock %0d cycles %0d beat_hz %.6e",
+                     kohm, cal_trim, lock, no_lock, count, hz);
         end
         $fclose(file);
         $finish;

@@ -342,9 +342,9 @@ set calibrations {}
 foreach line [split $log \n] {
     if {[regexp {^point (\d+) ([-+0-9.eE]+)$} $line -> index f]} {
         lappend model_freqs [measure::Number $f "model frequency"]
-    } elseif {[regexp {^calibrated ([0-9.]+) code (\d+) lock (\d) no_lock (\d) beat_hz ([-+0-9.eE]+)$} \
-            $line -> kohm code lock no_lock beat]} {
-        lappend calibrations [list $kohm $code $lock $no_lock [measure::Number $beat "beat"]]
+    } elseif {[regexp {^calibrated ([0-9.]+) code (\d+) lock (\d) no_lock (\d) cycles (\d+) beat_hz ([-+0-9.eE]+)$} \
+            $line -> kohm code lock no_lock cycles beat]} {
+        lappend calibrations [list $kohm $code $lock $no_lock $cycles [measure::Number $beat "beat"]]
     } elseif {[string trim $line] ne "" && ![string match "*\$finish*" $line]} {
         fail "model.log: unparsed line \"$line\""
     }
@@ -377,10 +377,11 @@ foreach name $names value $parameters {
 
 # A search that ends in no-lock leaves no calibrated beat, printed as 0 kHz.
 foreach calibration $calibrations {
-    lassign $calibration kohm code lock no_lock beat
+    lassign $calibration kohm code lock no_lock search_cycles beat
     set tag r[expr {round($kohm * 1000)}]
     lappend figures "code_$tag = $code"
     lappend figures "lock_$tag = $lock"
+    lappend figures [format "search_us_$tag = %.2f" [expr {$search_cycles * 0.05}]]
     lappend figures [format "beat_khz = %.2f" [expr {$lock && !$no_lock ? $beat / 1e3 : 0.0}]]
 }
 puts [join $figures \n]
