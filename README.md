@@ -87,13 +87,18 @@ Two commands run the project on a fresh machine with the tools below:
     make whole      # the whole block at tt with code 36, printing its beat
     make test       # the measurement tests, then signoff run on every configuration
 
-`make typical`, `make slow` and `make fast` run every bench at one corner without mismatch, `make layout` and `make extract` build the drawn core into build/, and `make pending` prints the open items. `make crossings`, `make cmfb-step`, `make kick-disabled` and `make linearity-half` make the runs recorded outside CI.
+`make typical`, `make slow` and `make fast` run every bench at one corner without mismatch, `make layout` and `make extract` build the drawn core into build/, and `make pending` prints the open items. `make model` fits the real-number model at tt and runs the calibration logic on it, `make logic` runs the logic's testbench and reset test, and `make flow` takes the logic through the stock OpenROAD flow. `make model-params` fits the model at the three corners again and writes the parameter sets that the logic testbench and the datasheet's curves read, and `make plots` draws those curves. `make crossings`, `make cmfb-step`, `make kick-disabled`, `make linearity-half` and `make noise` make the runs recorded outside CI.
+
+The datasheet is doc/datasheet.md.
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. It runs the benches at every corner and with mismatch, and judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
 - Magic 8.3, for the drawn core.
-- tclsh 8.6 with tcltest, for the measurement code and its tests, and tcllib for the README table. `.ci/run` installs tclsh and make from Debian's packages.
+- Icarus Verilog 13 (iverilog and vvp), for the model and the calibration logic.
+- Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), for the stock flow of the logic.
+- tclsh 8.6 with tcltest and tcllib, for the measurement code, its tests, the model's least-squares fit and the README table. `.ci/run` installs tclsh, tcllib and make from Debian's packages.
+- gnuplot, for `make plots` only (Debian's gnuplot-nox). CI does not draw the curves.
 
 ## 6. Contents
 
@@ -101,8 +106,11 @@ The project needs these tools on the machine:
 |---|---|
 | cells/ | one SPICE subcircuit a block: frisk_stage, frisk_load, frisk_cmfb, frisk_trim, frisk_bias, frisk_limiter, and the parents frisk_core and frisk_ring |
 | layout/ | the Magic script of the drawn core and its picture script |
-| benches/ | one ngspice deck a figure family, and the common testbench frisk_tb.spice |
-| tools/ | the frequency and nonlinearity measurement (measure.tcl), the bench post-processing (ringpost.tcl), the cmfb loop-gain bench, the trim code schedule and the finger merge of the extracted core |
+| model/ | the real-number SystemVerilog model of frisk_ring and its fitted parameter sets |
+| rtl/ | the calibration logic (frisk_cal) |
+| flow/ | the stock-flow configuration and constraints of the calibration logic |
+| benches/ | one ngspice deck a figure family, the common testbench frisk_tb.spice, and the model's and the logic's testbenches |
+| tools/ | the frequency and nonlinearity measurement (measure.tcl), the bench post-processing (ringpost.tcl), the cmfb, model, logic and flow benches, the trim code schedule, the finger merge of the extracted core, the area estimate and the datasheet's curves |
 | tests/ | measurement tests (tclsh tests/all.tcl), their cases, and the planted faults |
 | signoff/ | the two sign-off configurations (the front end and the drawn core), the locked limits and the pending list |
 | doc/ | design review, the records made outside CI, and one note for each design failure met |
