@@ -1,0 +1,109 @@
+// ------------------------------------------------------------------------------
+// frisk_cal.sv    trim search of the frisk-ring front end
+// ------------------------------------------------------------------------------
+
+module frisk_cal (
+    input  logic       clk,
+    input  logic       reset,
+    input  logic       beat,
+    output logic [5:0] trim,
+    output logic       lock,
+    output logic       no_lock
+);
+
+    // beat periods in clk cycles
+    localparam logic [8:0] FAST_MAX = 9'd40;    // 500 kHz
+    localparam logic [8:0] SLOW_MIN = 9'd200;   // 100 kHz
+    localparam logic [8:0] TIMEOUT  = 9'd256;
+
+    localparam logic [5:0] CODE_FIRST    = 6'd63;
+    localparam logic [5:0] CODE_POWER_UP = 6'd32;
+
+    logic       beat_q;
+    logic       rise;
+    logic [8:0] count;
+    logic       counting;      // past the ignored edge
+    logic       inside_once;   // one period inside the window at this code
+    logic       retry;         // this code follows a slow or missing beat
+    logic       judge;
+    logic       fast;
+    logic       slow;
+
+    // beat comes from the mixer flip-flop on clk, so it is already
+    // synchronous and one register is enough for the edge
+    assign rise = beat & ~beat_q;
+
+    // count holds the cycles since the count started, so at the closing
+    // edge it is the beat period
+
+    // A timeout while waiting for the first edge is a missing beat, and it
+    // is judged with the slow periods.
+    assign judge = counting ? rise || count == TIMEOUT : !rise && count == TIMEOUT;
+    assign fast  = counting && count <= FAST_MAX;
+    assign slow  = !counting || count >= SLOW_MIN;
+
+    always_ff @(posedge clk) begin
+        // beat_q is reset high, so that a beat already high at the release
+        // of reset is not taken for an edge
+        if (reset) begin
+            beat_q      <= 1'b1;
+            count       <= 9'd1;
+            counting    <= 1'b0;
+            inside_once <= 1'b0;
+            retry       <= 1'b0;
+            trim        <= CODE_FIRST;
+            lock        <= 1'b0;
+            no_lock     <= 1'b0;
+        end else begin
+            beat_q <= beat;
+
+            if (!lock && !no_lock) begin
+                count <= count + 9'd1;
+
+                if (judge) begin
+                    count       <= 9'd1;
+                    counting    <= 1'b0;
+                    inside_once <= 1'b0;
+
+                    // faster than the window
+                    if (fast) begin
+                        if (trim == 6'd0) begin
+                            no_lock <= 1'b1;
+                            trim    <= CODE_POWER_UP;
+                        end else begin
+                            trim  <= trim - 6'd1;
+                            retry <= 1'b0;
+                        end
+
+                    // slow or missing
+                    end else if (slow) begin
+                        if (retry || trim == 6'd0) begin
+                            no_lock <= 1'b1;
+                            trim    <= CODE_POWER_UP;
+                        end else begin
+                            trim  <= trim - 6'd1;
+                            retry <= 1'b1;
+                        end
+
+                    // Inside the window. Code 63 inside can't tell a ring above
+                    // 20 MHz from one below it, so it ends the search too.
+                    end else if (retry || (inside_once && trim == CODE_FIRST)) begin
+                        no_lock <= 1'b1;
+                        trim    <= CODE_POWER_UP;
+                    end else if (inside_once) begin
+                        lock <= 1'b1;
+                    end else begin
+                        inside_once <= 1'b1;
+                        counting    <= 1'b1;
+                    end
+
+                // the first edge after a code change or reset starts the count
+                end else if (rise && !counting) begin
+                    count    <= 9'd1;
+                    counting <= 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule
