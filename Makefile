@@ -7,11 +7,12 @@ CONFIG  := signoff/frisk_ring.toml
 BENCHES := sensitivity sensitivity_codes linearity cmfb startup bias pushing \
            current trim trim_ends whole trimmed
 
-.PHONY: help whole test measure-test signoff typical slow fast pending readme clean
+.PHONY: help whole logic test measure-test signoff typical slow fast pending readme clean
 
 help:
 	@echo "make whole         the whole block at tt, printing its beat"
 	@echo "make extract       the drawn core, extracted, for the benches"
+	@echo "make logic         the calibration logic's testbenches in Icarus"
 	@echo "make test          measurement tests, then signoff run on every configuration"
 	@echo "make typical       every bench at tt (slow: ss_cold, fast: ff_hot), no mismatch"
 	@echo "make pending       the open items"
@@ -24,6 +25,10 @@ help:
 # main job
 whole: extract
 	signoff sim $(CONFIG) whole --corner tt
+
+# calibration logic
+logic:
+	tclsh tools/logic_bench.tcl
 
 # tests
 test: measure-test signoff
