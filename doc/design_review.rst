@@ -88,19 +88,37 @@ severity, the fix or the reason for none, and what covers it.
    * - DR8
      - Calibration hangs or locks falsely on a slow or missing beat.
      - medium
-     - The rule is part of the calibration logic's description (see
-       section 2).
-     - Open: the calibration logic is not built.
+     - Every count, the wait for the first edge included, times out after
+       256 reference cycles, and a timeout is a missing beat. After a slow
+       or missing beat the logic steps one code down and goes on only if
+       that code reads faster than the window, otherwise it flags no-lock
+       and returns to code 32. A code is accepted after two successive
+       periods inside the window, and code 63 inside the window ends in
+       no-lock.
+     - Cases dr8_open, dr8_disabled, dr8_20m05, dr8_19m70, dr8_21m_jump30,
+       dr8_21m_jump70, stop_code50, stop_code0, edge_199_counts and
+       edge_200_counts of the logic bench.
    * - R2-1
      - Near 30 MHz a sampled beat sticks. At ff_hot with 2.25 kOhm the
        search passes 30 MHz, where a duty cycle off 50 % holds the flip-flop
        output for about 100 clocks, so a count inside the window locks at
        the wrong code, or a gap over 256 clocks gives a false no-lock.
      - medium
-     - The rule is part of the calibration logic's description (see
-       section 2). The limiter's duty cycle is 49.8 to 50.7 % at the three
-       corners, which shortens the hold but can't remove it.
-     - Open: the calibration logic is not built.
+     - A single long period inside the window is followed by the short
+       periods of a beat near 10 MHz, so the two-period rule steps on past
+       it. A hold over 256 cycles is a missing beat, and the next code,
+       about 1 % from 30 MHz, reads faster than the window, so the search
+       goes on there too. The limiter's duty cycle is 49.8 to 50.7 % at the
+       three corners, which shortens the hold but can't remove it.
+     - Cases r2_1_ff_hot_r2250_duty498, r2_1_ff_hot_r2250_duty507,
+       r2_1_ff_hot_r2250_duty450, r2_1_ff_hot_r2250_duty550, the same four
+       at 2.30 kOhm, r2_1_code63_30m_hold100_duty507,
+       r2_1_code63_30m_hold330_duty550 and r2_1_code63_30m_stuck_duty498
+       of the logic bench. With the present parameter estimates no code of
+       the searches at ff_hot with 2.25 and 2.30 kOhm comes close enough to
+       30 MHz to hold the beat for more than about 25 cycles, so the last
+       three cases place code 63 there and start the hold on the first
+       beat edge that the logic reads.
    * - R2-2
      - The trim bench never measures the carries into bits 2 and 3, so a
        bit 3 of 9 units would pass with a true step of 1.7 %.
