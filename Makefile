@@ -7,13 +7,14 @@ CONFIG  := signoff/frisk_ring.toml
 BENCHES := sensitivity sensitivity_codes linearity cmfb startup bias pushing \
            current trim trim_ends whole trimmed
 
-.PHONY: help whole flow test measure-test signoff typical slow fast pending readme clean \
-        model model-params
+.PHONY: help whole flow logic test measure-test signoff typical slow fast pending readme \
+        clean model model-params
 
 help:
 	@echo "make whole         the whole block at tt, printing its beat"
 	@echo "make extract       the drawn core, extracted, for the benches"
 	@echo "make flow          the calibration logic through the stock flow, with its figures"
+	@echo "make logic         the calibration logic's testbenches in Icarus"
 	@echo "make test          measurement tests, then signoff run on every configuration"
 	@echo "make typical       every bench at tt (slow: ss_cold, fast: ff_hot), no mismatch"
 	@echo "make pending       the open items"
@@ -32,6 +33,10 @@ whole: extract
 # calibration logic, RTL to routed layout
 flow:
 	tclsh tools/flow.tcl
+
+# calibration logic
+logic:
+	tclsh tools/logic_bench.tcl
 
 # tests
 test: measure-test signoff

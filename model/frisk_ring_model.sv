@@ -57,13 +57,20 @@ module frisk_ring_model #(
         ref_resistance = 1.0 + REF_TC1 * (celsius - 30.0) + REF_TC2 * (celsius - 30.0) ** 2;
     endfunction
 
+    // The bow is fitted between 2.25 and 2.75 kOhm. Beyond that it goes on
+    // along its tangent, so the period stays monotonic in the sensor.
+    function automatic real bow(input real kohm);
+        real x;
+        x = (kohm / SENSE_MID_KOHM - 1.0) / 0.1;
+        bow = (x > 1.0 || x < -1.0) ? 2.0 * (x < 0.0 ? -x : x) - 1.0 : x * x;
+    endfunction
+
     // period = 2 (sense delay + 2 reference delays + fixed delay)
     function automatic real period_ns(input logic [5:0] code, input real kohm,
                                       input real supply, input real celsius);
-        real scale, sense_ns, ref_ns, bow;
+        real scale, sense_ns, ref_ns;
         scale    = 1.0 + trim_load(code);
-        bow      = (kohm / SENSE_MID_KOHM - 1.0) / 0.1;
-        sense_ns = scale * (SENSE_NS_PER_KOHM * kohm + SENSE_BOW_NS * bow * bow);
+        sense_ns = scale * (SENSE_NS_PER_KOHM * kohm + SENSE_BOW_NS * bow(kohm));
         ref_ns   = scale * REF_STAGE_NS * ref_resistance(celsius) / ref_resistance(TEMP_FIT);
         period_ns = 2.0 * (sense_ns + 2.0 * ref_ns + FIXED_NS)
                   / (1.0 + PUSHING_PER_V * (supply - VDD_FIT));
@@ -86,17 +93,21 @@ module frisk_ring_model #(
         jump_ns = TRIM_PHASE_JUMP * period_ns(trim, sense_kohm, vdd, temp_c);
     end
 
-    // ring
+    // ring, a pending phase jump added to whichever half starts next
+    real half_ns;
     always begin
         wait (running(en, sense_kohm));
         #(START_NS);
         while (running(en, sense_kohm)) begin
             period   = period_ns(trim, sense_kohm, vdd, temp_c);
             ring_clk = 1'b1;
-            #(DUTY * period + jump_ns);
+            half_ns  = DUTY * period + jump_ns;
             jump_ns  = 0.0;
+            #(half_ns);
             ring_clk = 1'b0;
-            #((1.0 - DUTY) * period);
+            half_ns  = (1.0 - DUTY) * period + jump_ns;
+            jump_ns  = 0.0;
+            #(half_ns);
         end
         ring_clk = 1'b0;
     end

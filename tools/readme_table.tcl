@@ -4,9 +4,9 @@
 # ------------------------------------------------------------------------------
 
 # usage: tclsh tools/readme_table.tcl VALUES_CSV RUN_NAME ?NETLIST_NAME?
-# Writes the table between the results markers of README.md. signoff names
-# every netlist of a configuration of kind models "schematic"; NETLIST_NAME
-# says what that run simulated instead.
+# Writes the table between the results markers of README.md and of the
+# datasheet. signoff names every netlist of a configuration of kind models
+# "schematic"; NETLIST_NAME says what that run simulated instead.
 
 package require csv
 
@@ -47,8 +47,17 @@ foreach block [lrange [split [string map {"\[\[bench\]\]" \x01} [read $handle]] 
 close $handle
 
 # The gain bench drives the stage's schematic in a fixture of its own, so
-# its row keeps the schematic whatever the core of the run.
+# its row keeps the schematic whatever the core of the run. The model, logic
+# and flow rows judge no netlist of their own.
 set fixture_rows {stage_gain}
+set row_sources {
+    beat_calibrated  "model, with the logic"
+    model_agreement  "model against the extracted core"
+    logic_bench      "logic and model, Icarus"
+    logic_reset      "logic, Icarus"
+    flow_violations  "logic, routed"
+    flow_slack       "logic, routed"
+}
 
 # worst value of each row at each corner
 set handle [open $values]
@@ -60,7 +69,9 @@ while {[gets $handle line] >= 0} {
         set value nan
     }
     lappend found($name,$corner) $value
-    if {$netlist_name ne "" && $netlist eq "schematic" && $name ni $fixture_rows} {
+    if {[dict exists $row_sources $name]} {
+        set netlist [dict get $row_sources $name]
+    } elseif {$netlist_name ne "" && $netlist eq "schematic" && $name ni $fixture_rows} {
         set netlist $netlist_name
     }
     set source($name) $netlist
@@ -105,14 +116,16 @@ foreach row $rows {
     lappend lines "| $name | [string trim $limit] | [join $cells { | }] | $netlist |"
 }
 
-set handle [open README.md]
-set text [read $handle]
-close $handle
 set table "Every figure below is the worst of its row at that corner, mismatch samples included, from $run. A dash marks a corner that the row does not hold.\n\n[join $lines \n]"
-if {![regsub {(<!-- results -->).*?(<!-- end of results -->)} $text "\\1\n$table\n\\2" text]} {
-    puts stderr "README.md has no results markers"
-    exit 1
+foreach path {README.md doc/datasheet.md} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regsub {(<!-- results -->).*?(<!-- end of results -->)} $text "\\1\n$table\n\\2" text]} {
+        puts stderr "$path has no results markers"
+        exit 1
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
 }
-set handle [open README.md w]
-puts -nonewline $handle $text
-close $handle
