@@ -8,7 +8,7 @@ BENCHES := sensitivity sensitivity_codes linearity cmfb startup bias pushing \
            current trim trim_ends whole trimmed
 
 .PHONY: help whole test measure-test signoff typical slow fast pending readme clean \
-        model model-params
+        model model-params plots
 
 help:
 	@echo "make whole         the whole block at tt, printing its beat"
@@ -18,11 +18,13 @@ help:
 	@echo "make pending       the open items"
 	@echo "make model         the model bench at tt, printing its agreement and calibrated beats"
 	@echo "make model-params  the model's parameter sets of every corner, fitted again"
+	@echo "make plots         the datasheet's model curves in doc/, with build/plots/summary.txt"
 	@echo "make readme RUN=.. the README's results table from the last sign-off run"
 	@echo "make -j3 crossings       each block's shortest bench at the four crossings"
 	@echo "make -j3 cmfb-step       50 mV step on each CMFB input, tt, ss_cold, ff_hot"
 	@echo "make -j3 kick-disabled   startup with and without the start kick"
 	@echo "make -j3 linearity-half  linearity sweep at half the time step, and at the CI step"
+	@echo "make -j2 noise           ring jitter estimated from .noise, tt, ss_cold, ff_hot"
 
 # main job
 whole: extract
@@ -61,6 +63,10 @@ model: extract
 model-params: extract
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/model
 	tclsh tools/model_params.tcl build/model model/frisk_ring_params.svh
+
+# datasheet curves from the committed parameter sets
+plots:
+	tclsh tools/datasheet_plots.tcl
 
 # results table of the README from the last sign-off run
 readme:
