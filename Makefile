@@ -112,8 +112,9 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS),$(bench
 STEP_RUNS     := $(foreach corner,$(SIGN_OFF),cmfb_step.$(corner))
 KICK_RUNS     := startup.tt startup.ss_cold
 LINEAR_RUNS   := $(foreach corner,$(SIGN_OFF),linearity_half.$(corner) linearity.$(corner))
+NOISE_RUNS    := $(foreach corner,$(SIGN_OFF),noise.$(corner))
 
-.PHONY: crossings cmfb-step kick-disabled kick-copy linearity-half FORCE
+.PHONY: crossings cmfb-step kick-disabled kick-copy linearity-half noise FORCE
 
 crossings: $(CROSSING_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
@@ -126,6 +127,9 @@ kick-disabled: $(KICK_RUNS:%=$(RECORDED)/%.log) $(KICK_RUNS:%=$(RECORDED)/kick_d
 	@tclsh tools/records.tcl $^
 
 linearity-half: $(LINEAR_RUNS:%=$(RECORDED)/%.log)
+	@tclsh tools/records.tcl $^
+
+noise: $(NOISE_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
 
 # bench.corner, on the project

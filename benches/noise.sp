@@ -1,0 +1,86 @@
+frisk-ring noise estimate, sense stage and ring at code 32, 2.5 kOhm
+* ------------------------------------------------------------------------------
+* noise.sp    sense stage noise and ring crossing slope
+* ------------------------------------------------------------------------------
+
+* ngspice 45 stops with an error on .noise under KLU, so the deck asks for
+* the Sparse solver in case a header sets klu.
+.option sparse
+
+.include frisk_tb.spice
+.include code_dc.spice
+.include ../cells/frisk_stage.spice
+.include ../cells/frisk_cmfb.spice
+.include ../cells/frisk_load.spice
+.param rs=2500 code=32
+
+* ring
+* The enable follows venable, which the control section holds at 0 during
+* .noise: with the ring enabled its operating point does not converge, and
+* .noise takes no .ic.
+eens    ens    0 enable 0 {vdd}
+venable enable 0 1
+vref    refs   0 0
+vstrain strain 0 0
+.ic v(sense_p)=0.75 v(sense_n)=1.05
+
+* sense stage fixture
+* As in the gain bench, on the testbench's supply: the stage at the ring's
+* bias point, loaded by the sensor, its trim arrays at code 32 and the next
+* stage with its own load.
+xgbias vdd 0 vdd gnbias gvcm gready frisk_bias
+xgs    vdd 0 ginp ginn gop gon gpg gnbias frisk_stage
+xgf    vdd 0 gct gvcm gpg gnbias frisk_cmfb
+xgl    vdd 0 gop gon r1x r2x gpgl gnbias frisk_stage
+xgfl   vdd 0 gcl gvcm gpgl gnbias frisk_cmfb
+xgll   r1x r2x gcl 0 frisk_load
+rgp    gop gct {rs}
+rgn    gct gon {rs}
+cgp    gop 0 0.5p
+cgn    gon 0 0.5p
+xgtp   gop 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
+xgtn   gon 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
+
+* fixture inputs at the output common mode
+egcm  gcm  0   gop 0 0.5
+egcm2 gcm2 gcm gon 0 0.5
+vgp   ginp gcm2 dc 0 ac 0.5
+vgn   ginn gcm2 dc 0 ac 0.5 180
+
+.control
+
+* stage noise and gain
+* onoise_total is the rms output noise in V. Every device's share in the
+* second plot is rms as well, so shares add as squares. The loop writes its
+* variable in braces (x{$leg}), because ngspice reads x$leg.rbody as the
+* variable leg.rbody and an unknown vector gives no error. The post script
+* refuses a share that comes out empty or 0.
+alter venable dc = 0
+noise v(gop,gon) vgp dec 20 1k 10g 1
+setplot noise2
+let pair = onoise_total.m.xgs.xm1.msky130_fd_pr__nfet_01v8_lvt^2
++        + onoise_total.m.xgs.xm2.msky130_fd_pr__nfet_01v8_lvt^2
+let poly = 0
+foreach leg r1a r1b r2a r2b
+  let poly = poly + onoise_total_r.xgll.x{$leg}.rbody^2 + onoise_total_r.xgll.x{$leg}.rhead^2
+end
+let noise_uv  = 1e6 * onoise_total
+let pair_uv   = 1e6 * sqrt(pair)
+let sensor_uv = 1e6 * sqrt(onoise_total_rgp^2 + onoise_total_rgn^2)
+let poly_nv   = 1e9 * sqrt(poly)
+echo "noise_uv = $&noise_uv"
+echo "noise_pair_uv = $&pair_uv"
+echo "noise_sensor_uv = $&sensor_uv"
+echo "noise_poly_nv = $&poly_nv"
+
+ac dec 1 1k 10k
+let gain = mag(v(gop)[0] - v(gon)[0])
+echo "stage_gain = $&gain"
+
+* ring
+alter venable dc = 1
+save v(sense_p) v(sense_n)
+tran 200p 2.5u
+wrdata ring.txt v(sense_p)-v(sense_n)
+.endc
+.end
