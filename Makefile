@@ -8,7 +8,7 @@ BENCHES := sensitivity sensitivity_codes linearity cmfb startup bias pushing \
            current trim trim_ends whole trimmed
 
 .PHONY: help whole flow logic test measure-test signoff typical slow fast pending readme \
-        clean model model-params
+        clean model model-params plots
 
 help:
 	@echo "make whole         the whole block at tt, printing its beat"
@@ -20,11 +20,13 @@ help:
 	@echo "make pending       the open items"
 	@echo "make model         the model bench at tt, printing its agreement and calibrated beats"
 	@echo "make model-params  the model's parameter sets of every corner, fitted again"
+	@echo "make plots         the datasheet's model curves in doc/, with build/plots/summary.txt"
 	@echo "make readme RUN=.. the README's results table from the last sign-off run"
 	@echo "make -j3 crossings       each block's shortest bench at the four crossings"
 	@echo "make -j3 cmfb-step       50 mV step on each CMFB input, tt, ss_cold, ff_hot"
 	@echo "make -j3 kick-disabled   startup with and without the start kick"
 	@echo "make -j3 linearity-half  linearity sweep at half the time step, and at the CI step"
+	@echo "make -j2 noise           ring jitter estimated from .noise, tt, ss_cold, ff_hot"
 
 # main job
 whole: extract
@@ -72,6 +74,10 @@ model-params: extract
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/model
 	tclsh tools/model_params.tcl build/model model/frisk_ring_params.svh
 
+# datasheet curves from the committed parameter sets
+plots:
+	tclsh tools/datasheet_plots.tcl
+
 # results table of the README from the last sign-off run
 readme:
 	tclsh tools/readme_table.tcl build/signoff/frisk_ring/spec/values.csv "$(RUN)" "$(NETLIST)"
@@ -116,8 +122,9 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS),$(bench
 STEP_RUNS     := $(foreach corner,$(SIGN_OFF),cmfb_step.$(corner))
 KICK_RUNS     := startup.tt startup.ss_cold
 LINEAR_RUNS   := $(foreach corner,$(SIGN_OFF),linearity_half.$(corner) linearity.$(corner))
+NOISE_RUNS    := $(foreach corner,$(SIGN_OFF),noise.$(corner))
 
-.PHONY: crossings cmfb-step kick-disabled kick-copy linearity-half FORCE
+.PHONY: crossings cmfb-step kick-disabled kick-copy linearity-half noise FORCE
 
 crossings: $(CROSSING_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
@@ -130,6 +137,9 @@ kick-disabled: $(KICK_RUNS:%=$(RECORDED)/%.log) $(KICK_RUNS:%=$(RECORDED)/kick_d
 	@tclsh tools/records.tcl $^
 
 linearity-half: $(LINEAR_RUNS:%=$(RECORDED)/%.log)
+	@tclsh tools/records.tcl $^
+
+noise: $(NOISE_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
 
 # bench.corner, on the project
