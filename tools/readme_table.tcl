@@ -87,7 +87,7 @@ proc worst {row numbers} {
     return [format %.4g $value]
 }
 
-set lines [list "| Row | Limit | tt | ss_cold | ff_hot | Netlist |" "|---|---|---|---|---|---|"]
+set lines [list "| Row | Limit | tt | ss_cold | ff_hot | Source |" "|---|---|---|---|---|---|"]
 foreach row $rows {
     set name [dict get $row name]
     set parts {}

@@ -1,0 +1,204 @@
+# frisk-ring datasheet
+
+## 1. Design
+
+frisk-ring is a resistance-to-frequency front end in SKY130 for the piezoresistive pressure bridge of an industrial transmitter chip. The two piezoresistors, strained alike, are the floating differential load of the sense stage of a three-stage fully differential ring oscillator near 20 MHz. The two reference stages carry res_high_po loads. The ring period follows the sensor resistance with a fractional sensitivity near 0.29, so no bridge or instrumentation amplifier is needed.
+
+A sky130_fd_sc_hd__dfxtp_1 flip-flop samples the ring with a 20 MHz reference. Its output (beat) toggles at the difference frequency, so a 1 % change of ring frequency moves the beat by 200 kHz and a counter on the beat reads the sensor. A 6-bit binary-weighted MIM trim array sits on every stage output, and the calibration logic (frisk_cal) searches the code that places the beat in its 100 to 500 kHz window.
+
+The block diagram is shown below.
+
+```
+ sense_p  sense_ct  sense_n            (two piezoresistors, 2.25 to 2.75 kOhm each)
+    |        |        |
+ +--+--------+--------+--+    +-----------------+    +-----------------+
+ | sense stage      CMFB |--->| reference       |--->| reference       |--+
+ | MIM + trim array      |    | stage 1 + load  |    | stage 2 + load  |  |
+ +-----------------------+    | CMFB + trim     |    | CMFB + trim     |  |
+    ^   inputs crossed        +-----------------+    +--------+--------+  |
+    +---------------------------------------------------------|-----------+
+          ^ trim[5:0]                                         v
+          |                      frisk_limiter --> D  dfxtp_1  Q --> beat --+
+          |                           |                CLK <-- ref_clk     |
+          |                           +--> ring_clk                        |
+          +-------------- frisk_cal (calibration logic, clocked by ref_clk) <+
+ frisk_bias: constant-gm beta multiplier, start-up, vcm 0.9 V, ready --> every block
+ start kick: holds reference stage 2 fully differential until the bias is ready
+```
+
+The ring, its loads and its three CMFB amplifiers form frisk_core, which is drawn in Magic from the kit's device generators and simulated extracted. The trim arrays, the bias and the limiter are schematics. frisk_cal is synthesisable SystemVerilog and is taken through the kit's stock OpenROAD flow on sky130hd.
+
+## 2. Pins
+
+The analog top cell is frisk_ring (cells/frisk_ring.spice). The table below lists its pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en | input | enable, CMOS, active high |
+| trim5 .. trim0 | input | frequency code, CMOS. 63 is the fastest (all trim capacitance out), 0 the slowest, 32 the power-up and untrimmed code |
+| sense_p, sense_n, sense_ct | analog | the piezoresistors, sense_p to sense_ct and sense_ct to sense_n |
+| ref_clk | input | 20 MHz reference, CMOS |
+| ring_clk | output | the ring at CMOS levels |
+| beat | output | flip-flop output at the difference frequency |
+
+The calibration logic frisk_cal (rtl/frisk_cal.sv) has the pins below. Its clock is ref_clk, and beat is synchronous to it because the mixer flip-flop is clocked by the same edge.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | ref_clk, 20 MHz |
+| reset | input | synchronous reset, active high, starts a search |
+| beat | input | frisk_ring's beat |
+| trim[5:0] | output | code to frisk_ring's trim5 .. trim0 |
+| lock | output | the search has accepted the code on trim |
+| no_lock | output | the search ended without a code, trim returns to 32 |
+
+## 3. Operating conditions
+
+The table below gives the conditions under which every figure of this datasheet holds.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.80 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Sensor resistance, each leg, at temperature | 2.25 | 2.50 | 2.75 | kOhm |
+| Sensor wiring capacitance, each terminal | | 0.5 | | pF |
+| Reference clock ref_clk | | 20 | | MHz |
+| Load on beat and ring_clk | | 20 | | fF |
+
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). The crossings where process, supply and passives move against one another were run once outside CI and are recorded in doc/crossings.md.
+
+## 4. Electrical characteristics
+
+Each figure below names its source. An extracted figure is a simulation of frisk_core as extracted from its layout, with the bias, the trim arrays, the limiter and the kit cells as schematics. A schematic figure simulates the schematic throughout. A model figure comes from the real-number model fitted to the extracted core at the same corner.
+
+<!-- results -->
+<!-- end of results -->
+
+The table below adds figures that no row of the specification holds.
+
+The figures below come from the model fitted to the extracted core, from the run of `make model-params` at commit 1a495aa (fit, held-out points and calibrations) and the run of `make plots` at commit 551ab6a (curves).
+
+| Figure | Conditions | tt | ss_cold | ff_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| Ring frequency | code 32, 2.5 kOhm | 19.70 | 16.55 | 23.82 | MHz | model |
+| Ring frequency | code 63, 2.5 kOhm | 25.32 | 21.54 | 30.23 | MHz | model |
+| Ring frequency | code 0, 2.5 kOhm | 16.02 | 13.36 | 19.54 | MHz | model |
+| Calibrated code | 2.25, 2.5, 2.75 kOhm | 33, 37, 41 | 54, 57, 60 | 3, 8, 12 | | model and logic |
+| Calibrated beat | 2.25 to 2.75 kOhm, five sensor values | 430 to 483 | 309 to 456 | 380 to 482 | kHz | model and logic |
+| Search time from reset | 2.25 to 2.75 kOhm, five sensor values | 34 to 40 | 14 to 27 | 60 to 63 | us | model and logic |
+| Model error at the fit points | 14 points | 0.029 | 0.035 | 0.033 | % | model against extracted |
+| Supply term of the model k_v | code 32, 2.5 kOhm, 0.18 V step | -0.30 | -0.06 | -0.64 | %/V | extracted |
+
+## 5. Frequency model
+
+model/frisk_ring_model.sv is a real-number SystemVerilog model of frisk_ring with the pins of section 2, whose sensor, supply and temperature are real inputs. The ring period is the sum of the stages' delays over both half periods,
+
+    T = 2 (t_sense + 2 t_ref + t_fixed) / (1 + k_v (vdd - vdd_fit))
+    t_sense = (1 + w(code)) (a R + b x^2),   x = (R / 2.5 kOhm - 1) / 0.1
+    t_ref   = (1 + w(code)) r rho(temp) / rho(temp_fit)
+    w(code) = sum of w_i over the bits i that are 0 (capacitance switched in)
+
+where rho is the res_high_po body's temperature factor from the kit (514 ppm/K and 1.22 ppm/K2 about 30 C). Every trim array is scaled with its node's capacitance, so one factor 1 + w(code) serves every stage. The beat is the model's ring sampled by a flip-flop on ref_clk, as in the circuit.
+
+The model bench (tools/model_bench.tcl) fits a, b, r, t_fixed and the six trim weights at each corner by least squares (tcllib) to 14 points of the extracted ring. The fit steps each trim bit alone from code 63 and takes 2.25, 2.5 and 2.75 kOhm at codes 0 and 63, in one transient. k_v is read from the same ring at code 32 after a supply step of 0.18 V. The model then runs in Icarus at 8 points held out of the fit, between 2.25 and 2.75 kOhm and across the codes, against a second transient of the transistors. The model is fitted at each corner's own supply and temperature. Away from them it carries only the reference resistors' temperature factor and the fitted supply term, so it is not a substitute for a corner run.
+
+The table below gives the fitted parameters, from the run of `make model-params` named in model/frisk_ring_params.svh.
+
+| Parameter | Meaning | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| vdd_fit, temp_fit | fit conditions | 1.80, 27 | 1.62, -40 | 1.98, 125 | V, C |
+| a | sense stage delay per sensor resistance | 2.2725 | 2.7623 | 1.8175 | ns/kOhm |
+| b | sense stage bow at +-10 % | -0.0238 | -0.0256 | -0.0167 | ns |
+| r | reference stage delay | 6.2550 | 7.2792 | 5.2102 | ns |
+| t_fixed | delay that no capacitance sets | 1.5584 | 1.7454 | 1.5734 | ns |
+| w_0 .. w_5 | trim weights, share of a node's capacitance | 0.0101 .. 0.3200 | 0.0106 .. 0.3369 | 0.0096 .. 0.3072 | |
+| sum of w_i | code 0 against code 63 | 0.6297 | 0.6629 | 0.6047 | |
+| k_v | supply term | -0.298 | -0.056 | -0.640 | %/V |
+
+## 6. Calibration
+
+frisk_cal steps the trim from the top of its range downward until the beat enters its window, and then holds the code. The ring must start above the reference, because the flip-flop gives only the magnitude of the difference. The window is 40 to 200 reference cycles of beat period (500 to 100 kHz), with one cycle of margin at each end. A step of at most 1 % (200 kHz of beat) cannot jump the 400 kHz window.
+
+The sequence runs as follows:
+1. The system holds reset while en rises and the ring starts (start-up within 0.69 us at every corner, section 4).
+2. At the first clock edge with reset low the code is 63. Every beat edge in the first 8 cycles after a code change is ignored, and so is the first edge after that, because a trim switch jumps the beat's phase and its first period is disturbed.
+3. The beat period is counted from that edge to the next rising edge, and judged as in the table below.
+4. The search ends with lock asserted and the code held on trim, or with no_lock asserted and trim back at 32, the untrimmed code. Both flags stay until the next reset.
+
+The table below gives the judgement of each counted period.
+
+| Beat period (cycles of ref_clk) | Reading | Action |
+|---|---|---|
+| 40 or less | faster than the window | the next code down. At code 0, no-lock |
+| 41 to 199 | inside the window | the first reading is counted again. The second accepts the code (lock), except at code 63 or just after a slow or missing beat, which end in no-lock |
+| 200 or more | slower than the window | one code down, once. If that code does not read faster than the window, no-lock. At code 0, no-lock |
+| no edge within 256 cycles | missing | as slower than the window |
+
+A search whose first code already lies inside the window ends in no-lock, because such a ring can't be told from one below the reference. So does a search that passes code 0, and one whose beat is slow or missing (an open sensor stops the ring). Near 30 MHz, which a search at ff_hot with a low sensor resistance passes, the sampled beat can hold for about 100 cycles when the limiter's duty cycle is off 50 %. The two-period rule and the second chance after a slow reading keep such a code from being accepted or from ending the search (design review, R2-1).
+
+A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,000 cycles (300 us). The model bench measures the search on the model at each corner, and these searches took 34 to 40 us at tt, 14 to 27 us at ss_cold and 60 to 63 us at ff_hot (section 4).
+
+frisk_cal has 21 flip-flops and about 130 cells of sky130_fd_sc_hd. The table below gives its stock-flow figures, from the flow bench of FLOW_RUN.
+
+| Figure | Value |
+|---|---|
+| Standard-cell area | 1,257 um2 (50 % utilization of a 60 x 60 um die) |
+| Routing and antenna violations | 0 |
+| Worst setup slack, slow and fast corners, 5 % derate | 44.25 ns, 46.64 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.684 ns, 0.248 ns |
+
+## 7. Noise
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the ring's noise is an estimate. The sense stage's output noise from .noise of its schematic fixture, at its bias point, is turned into timing jitter by the slope of the ring's differential at its zero crossings, read from a transient of the extracted ring. Every crossing is taken to carry that noise, uncorrelated with the others. The record of these runs, with their method and assumptions, is doc/noise.md.
+
+The table below gives the estimate, from the runs of `make -j2 noise` at commit 8b04f61.
+
+| Figure (estimate) | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Sense stage output noise, 1 kHz to 10 GHz | 183 | 145 | 237 | uV rms |
+| Period jitter | 20.9 | 24.6 | 16.4 | ps rms |
+| Phase noise at 1 MHz offset | -114.8 | -115.6 | -114.4 | dBc/Hz |
+| Sensor resolution over a 1 ms beat count | 10.1 | 10.9 | 8.7 | ppm of R |
+
+The input pair gives 51 to 62 % of the output noise power and the sensor legs 10 to 13 %. The resolution covers the ring alone, without the count's quantization or the reference's jitter.
+
+## 8. Area
+
+The drawn core's area comes from the sign-off run of its own configuration. The other analog blocks are schematics, and their areas are estimates by tools/area_estimate.tcl, which sums the drawn area of each block's kit devices (MOS gate, resistor body, MIM plate) and scales it by the drawn core's ratio of cell area to device area (2.77). The logic's area is its standard-cell area from the stock flow. The table below gives each.
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| frisk_core (stages, loads, CMFB, kick) | 34,860 | drawn, sign-off run |
+| frisk_trim, six arrays | 22,300 | estimate |
+| frisk_bias | 2,700 | estimate |
+| frisk_limiter | 250 | estimate |
+| Readout and decode cells (mixer flip-flop, three buffers, six inverters) | 56 | standard-cell areas |
+| frisk_ring, total | about 60,200 | drawn and estimates |
+| frisk_cal | 1,257 (die 3,600) | stock flow |
+
+## 9. Typical curves
+
+The curves below are drawn by tools/datasheet_plots.tcl (`make plots`) from the model's committed parameter sets, with the calibration logic in Icarus, at commit 551ab6a. The frequency against the sensor resistance at code 32 is shown first. Its slope is the sensitivity, about 0.29 of the frequency per unit of dR/R.
+
+![Frequency against sensor resistance](frequency_vs_resistance.png)
+
+The frequency against the trim code at 2.5 kOhm, with the reference and the beat window, is shown below. The search starts at code 63, above the window at every corner, and code 0 lies below it.
+
+![Frequency against trim code](frequency_vs_code.png)
+
+The beat after calibration against the sensor resistance, in steps of 10 Ohm, is shown below. Every search at every corner locked, and every beat lies inside the window.
+
+![Beat after calibration](beat_calibrated.png)
+
+The drawn core, as generated by layout/frisk_core_png.tcl, is shown below.
+
+![frisk_core layout](frisk_core_layout.png)
+
+## 10. Open items
+
+Every row still missed, and every part not built, stands in signoff/pending with its reason, and CI prints that list. At this release it holds these items:
+
+- nonlinearity at ff_hot, where the switched-out trim plates float and creep the period by a few ps a microsecond at 125 C, so the linearity bench's settling check fails and the row has no value there (design review, R3-1).
+- linearity_repeat at ss_cold, missed at 0.350 ps against 0.3 ps after three recorded attempts, and at ff_hot, where the settling check fails first.
+- The keeper that would hold the switched-out trim plates at vss. Four forms were tried, and none held the period steadier than the floating plates (doc/notes/trim_floating_plates.md).
