@@ -3,11 +3,6 @@
 # model_bench.tcl    model fit and its check against the ring
 # ------------------------------------------------------------------------------
 
-# The ring is simulated at fit points and at points held out of the fit, each
-# set stepped through one transient. The model's parameters are fitted to the
-# first set by least squares, the model then runs in Icarus at the held-out
-# points and with the calibration logic, and both are printed as figures.
-
 package require Tcl 8.6
 package require math::linearalgebra
 

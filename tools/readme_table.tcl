@@ -78,12 +78,28 @@ while {[gets $handle line] >= 0} {
 }
 close $handle
 
+# the value nearest its limit, or either limit of a two-sided row
 proc worst {row numbers} {
     if {"nan" in $numbers} {
         return "no value"
     }
-    set numbers [lsort -real $numbers]
-    set value [expr {[dict get $row min] ne "" ? [lindex $numbers 0] : [lindex $numbers end]}]
+    set low [dict get $row min]
+    set high [dict get $row max]
+    set best ""
+    foreach number $numbers {
+        set margins {}
+        if {$low ne ""} {
+            lappend margins [expr {$number - $low}]
+        }
+        if {$high ne ""} {
+            lappend margins [expr {$high - $number}]
+        }
+        set margin [tcl::mathfunc::min {*}$margins]
+        if {$best eq "" || $margin < $best} {
+            set best $margin
+            set value $number
+        }
+    }
     return [format %.4g $value]
 }
 

@@ -38,9 +38,9 @@ The top cell is frisk_ring (cells/frisk_ring.spice). The table below lists its p
 ## 3. Results
 
 <!-- results -->
-Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit 0df69ba with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold.
+Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit b1c9e61 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | sensitivity | at least 0.25 | 0.2923 | 0.3019 | 0.2822 | extracted core |
 | sensitivity_mismatch | at least 0.25 | 0.2895 | - | - | extracted core |
@@ -56,12 +56,12 @@ Every figure below is the worst of its row at that corner, mismatch samples incl
 | trim_step_mismatch | at most 1.0 % | 0.912 | - | - | extracted core |
 | beat_typical | at least 100, at most 500 kHz | 287.8 | - | - | extracted core |
 | beat_trimmed | at least 100, at most 500 kHz | 287.8 | 360.4 | 339 | extracted core |
-| beat_calibrated | at least 100, at most 500 kHz | - | - | - | not built |
-| model_agreement | at most 0.3 % | - | - | - | not built |
-| logic_bench | at most 0 | - | - | - | not built |
-| logic_reset | at most 0 | - | - | - | not built |
-| flow_violations | at most 0 | - | - | - | not built |
-| flow_slack | at least 0 ns | - | - | - | not built |
+| beat_calibrated | at least 100, at most 500 kHz | 483.4 | 455.8 | 481.9 | model, with the logic |
+| model_agreement | at most 0.3 % | 0.0509 | 0.056 | 0.0566 | model against the extracted core |
+| logic_bench | at most 0 | 0 | - | - | logic and model, Icarus |
+| logic_reset | at most 0 | 0 | - | - | logic, Icarus |
+| flow_violations | at most 0 | 0 | - | - | logic, routed |
+| flow_slack | at least 0 ns | 0.2483 | - | - | logic, routed |
 | trim_top_ss_cold | at least 20.6 MHz | - | 20.95 | - | extracted core |
 | trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.14 | extracted core |
 | linearity_repeat | at most 0.3 ps | - | - | - | no value, see the pending list |
@@ -70,7 +70,7 @@ Every figure below is the worst of its row at that corner, mismatch samples incl
 | sensitivity_code63 | at least 0.25 | 0.2855 | 0.2973 | 0.2783 | extracted core |
 <!-- end of results -->
 
-In that run every bench simulated frisk_core as extracted from its layout with the fingers merged, with the bias, the trim arrays, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The linearity bench gave a nonlinearity of 0.311 % at tt and 0.265 % at ss_cold, and its curve's second difference moved 0.045 ps and 0.350 ps at half the time step, so linearity_repeat is met at tt and missed at ss_cold. At ff_hot its settling check failed, because the switched-out trim plates float and creep the period (7.5 ps between the half windows of the first level against 0.5 ps), so nonlinearity and linearity_repeat have no value there and the pending list holds them. The drawn core's own configuration passed in the same run (SIGNOFF PASS) with DRC, LVS, the layout fault and its sensitivity row on the extracted core (0.2921, 0.3022 and 0.2818 at tt, ss_cold and ff_hot), and an area of 34,860 um2. The whole of `.ci/run` took 15 min 13 s on 8 cores and 5,858 CPU seconds. The rows still missed, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes.
+In that run every bench simulated frisk_core as extracted from its layout with the fingers merged, with the bias, the trim arrays, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. The linearity bench gave a nonlinearity of 0.311 % at tt and 0.265 % at ss_cold, and its curve's second difference moved 0.045 ps and 0.350 ps at half the time step, so linearity_repeat is met at tt and missed at ss_cold. At ff_hot its settling check failed, because the switched-out trim plates float and creep the period (7.5 ps between the half windows of the first level against 0.5 ps), so nonlinearity and linearity_repeat have no value there and the pending list holds them. The drawn core's own configuration passed in the same run (SIGNOFF PASS) with DRC, LVS, the layout fault and its sensitivity row on the extracted core (0.2921, 0.3022 and 0.2818 at tt, ss_cold and ff_hot), and an area of 34,860 um2. All four planted faults were caught. The whole of `.ci/run` took 26 min 27 s on 8 cores and 10,506 CPU seconds. The rows still missed, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.
 
 ## 4. Drawn core
 

@@ -66,18 +66,46 @@ The table below gives the conditions under which every figure of this datasheet 
 | Reference clock ref_clk | | 20 | | MHz |
 | Load on beat and ring_clk | | 20 | | fF |
 
-The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). The crossings where process, supply and passives move against one another were run once outside CI and are recorded in doc/crossings.md.
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). The crossings where process, supply and passives move against one another were run once outside CI, and the record Crossing runs gives their figures.
 
 ## 4. Electrical characteristics
 
-Each figure below names its source. An extracted figure is a simulation of frisk_core as extracted from its layout, with the bias, the trim arrays, the limiter and the kit cells as schematics. A schematic figure simulates the schematic throughout. A model figure comes from the real-number model fitted to the extracted core at the same corner.
+Each figure below names its source. An extracted figure is a simulation of frisk_core as extracted from its layout, with the bias, the trim arrays, the limiter and the kit cells as schematics. The stage_gain row drives the sense stage's schematic in a fixture of its own. A model figure comes from the real-number model fitted to the extracted core at the same corner.
 
 <!-- results -->
+Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit b1c9e61 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| sensitivity | at least 0.25 | 0.2923 | 0.3019 | 0.2822 | extracted core |
+| sensitivity_mismatch | at least 0.25 | 0.2895 | - | - | extracted core |
+| nonlinearity | at most 0.5 % | - | - | - | no value, see the pending list |
+| nonlinearity_stretch | at most 0.25 %, stretch | - | - | - | no value, see the pending list |
+| cmfb_phase_margin | at least 55 deg | 72.89 | 76.61 | 70.05 | extracted core |
+| startup | at most 2.0 us | 0.4774 | 0.6873 | 0.3375 | extracted core |
+| bias_startup | at most 2.0 us | 0.2074 | 0.3212 | 0.1401 | extracted core |
+| supply_pushing | at most 2.0 %/V | 0.3931 | 0.12 | 0.6688 | extracted core |
+| supply_current | at most 1.5 mA | 0.6538 | - | - | extracted core |
+| trim_span | at least 1.5 | 1.58 | 1.613 | 1.547 | extracted core |
+| trim_step | at most 1.0 % | 0.9091 | 0.9604 | 0.8722 | extracted core |
+| trim_step_mismatch | at most 1.0 % | 0.912 | - | - | extracted core |
+| beat_typical | at least 100, at most 500 kHz | 287.8 | - | - | extracted core |
+| beat_trimmed | at least 100, at most 500 kHz | 287.8 | 360.4 | 339 | extracted core |
+| beat_calibrated | at least 100, at most 500 kHz | 483.4 | 455.8 | 481.9 | model, with the logic |
+| model_agreement | at most 0.3 % | 0.0509 | 0.056 | 0.0566 | model against the extracted core |
+| logic_bench | at most 0 | 0 | - | - | logic and model, Icarus |
+| logic_reset | at most 0 | 0 | - | - | logic, Icarus |
+| flow_violations | at most 0 | 0 | - | - | logic, routed |
+| flow_slack | at least 0 ns | 0.2483 | - | - | logic, routed |
+| trim_top_ss_cold | at least 20.6 MHz | - | 20.95 | - | extracted core |
+| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.14 | extracted core |
+| linearity_repeat | at most 0.3 ps | - | - | - | no value, see the pending list |
+| stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |
+| sensitivity_code0 | at least 0.25 | 0.2956 | 0.3055 | 0.2838 | extracted core |
+| sensitivity_code63 | at least 0.25 | 0.2855 | 0.2973 | 0.2783 | extracted core |
 <!-- end of results -->
 
-The table below adds figures that no row of the specification holds.
-
-The figures below come from the model fitted to the extracted core, from the run of `make model-params` at commit 1a495aa (fit, held-out points and calibrations) and the run of `make plots` at commit 551ab6a (curves).
+In the same run the linearity bench gave a nonlinearity of 0.311 % at tt and 0.265 % at ss_cold (extracted), whose rows show no value because the bench's settling check failed at ff_hot (section 10). The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the run of `make model-params` at commit 1a495aa (fit, held-out points and calibrations) and the run of `make plots` at commit 551ab6a (curves).
 
 | Figure | Conditions | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -95,11 +123,11 @@ The figures below come from the model fitted to the extracted core, from the run
 model/frisk_ring_model.sv is a real-number SystemVerilog model of frisk_ring with the pins of section 2, whose sensor, supply and temperature are real inputs. The ring period is the sum of the stages' delays over both half periods,
 
     T = 2 (t_sense + 2 t_ref + t_fixed) / (1 + k_v (vdd - vdd_fit))
-    t_sense = (1 + w(code)) (a R + b x^2),   x = (R / 2.5 kOhm - 1) / 0.1
+    t_sense = (1 + w(code)) (a R + b x^2),   x = (R / 2.5 kOhm - 1) / 0.1, |x| <= 1
     t_ref   = (1 + w(code)) r rho(temp) / rho(temp_fit)
     w(code) = sum of w_i over the bits i that are 0 (capacitance switched in)
 
-where rho is the res_high_po body's temperature factor from the kit (514 ppm/K and 1.22 ppm/K2 about 30 C). Every trim array is scaled with its node's capacitance, so one factor 1 + w(code) serves every stage. The beat is the model's ring sampled by a flip-flop on ref_clk, as in the circuit.
+where rho is the res_high_po body's temperature factor from the kit (514 ppm/K and 1.22 ppm/K2 about 30 C). Beyond |x| = 1 the bow goes on along its tangent (2 |x| - 1 in place of x^2), so the period stays monotonic in R. Every trim array is scaled with its node's capacitance, so one factor 1 + w(code) serves every stage. The beat is the model's ring sampled by a flip-flop on ref_clk, as in the circuit.
 
 The model bench (tools/model_bench.tcl) fits a, b, r, t_fixed and the six trim weights at each corner by least squares (tcllib) to 14 points of the extracted ring. The fit steps each trim bit alone from code 63 and takes 2.25, 2.5 and 2.75 kOhm at codes 0 and 63, in one transient. k_v is read from the same ring at code 32 after a supply step of 0.18 V. The model then runs in Icarus at 8 points held out of the fit, between 2.25 and 2.75 kOhm and across the codes, against a second transient of the transistors. The model is fitted at each corner's own supply and temperature. Away from them it carries only the reference resistors' temperature factor and the fitted supply term, so it is not a substitute for a corner run.
 
@@ -137,9 +165,9 @@ The table below gives the judgement of each counted period.
 
 A search whose first code already lies inside the window ends in no-lock, because such a ring can't be told from one below the reference. So does a search that passes code 0, and one whose beat is slow or missing (an open sensor stops the ring). Near 30 MHz, which a search at ff_hot with a low sensor resistance passes, the sampled beat can hold for about 100 cycles when the limiter's duty cycle is off 50 %. The two-period rule and the second chance after a slow reading keep such a code from being accepted or from ending the search (design review, R2-1).
 
-A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,000 cycles (300 us). The model bench measures the search on the model at each corner, and these searches took 34 to 40 us at tt, 14 to 27 us at ss_cold and 60 to 63 us at ff_hot (section 4).
+A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,200 cycles (310 us). The model bench measures the search on the model at each corner, and these searches took 34 to 40 us at tt, 14 to 27 us at ss_cold and 60 to 63 us at ff_hot (section 4).
 
-frisk_cal has 21 flip-flops and about 130 cells of sky130_fd_sc_hd. The table below gives its stock-flow figures, from the flow bench of FLOW_RUN.
+frisk_cal has 21 flip-flops and 127 cells of sky130_fd_sc_hd after synthesis. The table below gives its stock-flow figures, from the flow bench of the sign-off run of commit b1c9e61.
 
 | Figure | Value |
 |---|---|
@@ -150,7 +178,7 @@ frisk_cal has 21 flip-flops and about 130 cells of sky130_fd_sc_hd. The table be
 
 ## 7. Noise
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient, so the ring's noise is an estimate. The sense stage's output noise from .noise of its schematic fixture, at its bias point, is turned into timing jitter by the slope of the ring's differential at its zero crossings, read from a transient of the extracted ring. Every crossing is taken to carry that noise, uncorrelated with the others. The record of these runs, with their method and assumptions, is doc/noise.md.
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the ring's noise is an estimate. The sense stage's output noise from .noise of its schematic fixture, at its bias point, is turned into timing jitter by the slope of the ring's differential at its zero crossings, read from a transient of the extracted ring. Every crossing is taken to carry that noise, uncorrelated with the others. The record Ring noise estimate gives the method, its assumptions and every figure of these runs.
 
 The table below gives the estimate, from the runs of `make -j2 noise` at commit 8b04f61.
 
@@ -197,8 +225,8 @@ The drawn core, as generated by layout/frisk_core_png.tcl, is shown below.
 
 ## 10. Open items
 
-Every row still missed, and every part not built, stands in signoff/pending with its reason, and CI prints that list. At this release it holds these items:
+Every row still missed, and every part not built, stands in signoff/pending with its reason, and CI prints that list. When this datasheet was written it held these items:
 
 - nonlinearity at ff_hot, where the switched-out trim plates float and creep the period by a few ps a microsecond at 125 C, so the linearity bench's settling check fails and the row has no value there (design review, R3-1).
 - linearity_repeat at ss_cold, missed at 0.350 ps against 0.3 ps after three recorded attempts, and at ff_hot, where the settling check fails first.
-- The keeper that would hold the switched-out trim plates at vss. Four forms were tried, and none held the period steadier than the floating plates (doc/notes/trim_floating_plates.md).
+- The keeper that would hold the switched-out trim plates at vss. Four forms were tried, and none held the period steadier than the floating plates (note on the floating trim plates).
