@@ -12,6 +12,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
+source [file join $root tools model_run.tcl]
 
 proc fail {message} {
     puts stderr "Error: $message"
@@ -27,8 +28,6 @@ set corners {
 
 set out_dir [file join $root build plots]
 set doc_dir [file join $root doc]
-set sources [list [file join $root model frisk_ring_model.sv] \
-    [file join $root rtl frisk_cal.sv] [file join $root benches frisk_ring_model_tb.sv]]
 
 set power_up_code 32
 set middle_kohm   2.5
@@ -56,10 +55,8 @@ foreach tool {iverilog vvp gnuplot} {
         fail "$tool is not installed"
     }
 }
-foreach path [concat $sources [list [file join $root model frisk_ring_params.svh]]] {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
+if {![file isfile [file join $root model frisk_ring_params.svh]]} {
+    fail "[file join $root model frisk_ring_params.svh] is missing"
 }
 
 proc write_file {path text} {
@@ -74,7 +71,7 @@ proc write_file {path text} {
 
 # {frequencies calibrations} of one corner, in the order of the points
 proc run_corner {corner macro vdd temp} {
-    global root sources out_dir resistance_points code_points calibrated_points middle_kohm power_up_code
+    global root out_dir resistance_points code_points calibrated_points middle_kohm power_up_code
     set dir [file join $out_dir $corner]
     file mkdir $dir
     file delete -force [file join $dir model.vvp] [file join $dir model.log]
@@ -91,16 +88,9 @@ proc run_corner {corner macro vdd temp} {
     write_file [file join $dir points.txt] "[join $lines \n]\n"
     write_file [file join $dir calibrated.txt] "[join $calibrated_points \n]\n"
 
-    if {[catch {exec iverilog -g2012 -I $dir -I [file join $root model] \
-            -DVDD=$vdd -DTEMP=$temp -o [file join $dir model.vvp] {*}$sources 2>@1} message]} {
-        fail "$corner: iverilog: $message"
+    if {[catch {model_run $root $dir $vdd $temp} log]} {
+        fail "$corner: $log"
     }
-    if {[catch {exec sh -c "cd [list $dir] && vvp -n model.vvp > model.log 2>&1"} message]} {
-        fail "$corner: vvp: $message; see [file join $dir model.log]"
-    }
-    set handle [open [file join $dir model.log]]
-    set log [read $handle]
-    close $handle
 
     set frequencies {}
     set calibrations {}

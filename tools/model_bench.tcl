@@ -8,6 +8,7 @@ package require math::linearalgebra
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
+source [file join $root tools model_run.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
@@ -314,23 +315,9 @@ set handle [open [file join $dir calibrated.txt] w]
 puts $handle [join $calibrated_kohm \n]
 close $handle
 
-set sources [list [file join $root model frisk_ring_model.sv] [file join $root rtl frisk_cal.sv] \
-    [file join $root benches frisk_ring_model_tb.sv]]
-foreach path $sources {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
+if {[catch {model_run $root $dir $vdd $temp} log]} {
+    fail $log
 }
-if {[catch {exec iverilog -g2012 -I $dir -I [file join $root model] \
-        -DVDD=$vdd -DTEMP=$temp -o [file join $dir model.vvp] {*}$sources 2>@1} message]} {
-    fail "iverilog: $message"
-}
-if {[catch {exec sh -c "cd [list $dir] && vvp -n model.vvp > model.log 2>&1"} message]} {
-    fail "vvp: $message; see [file join $dir model.log]"
-}
-set handle [open [file join $dir model.log]]
-set log [read $handle]
-close $handle
 
 set model_freqs {}
 set calibrations {}
