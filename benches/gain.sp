@@ -3,34 +3,10 @@ frisk-ring sense stage gain at 2.5 and 2.25 kOhm
 * gain.sp    small-signal gain of the sense stage
 * ------------------------------------------------------------------------------
 
-* The sense stage alone at the ring's bias point, loaded by the sensor, its
-* trim arrays at code 32 and the next stage, which carries its own load. The
-* core is drawn, so the stage's schematic is the fixture.
-.include ../cells/frisk_stage.spice
-.include ../cells/frisk_cmfb.spice
-.include ../cells/frisk_load.spice
+.include stage_fixture.spice
 .param rs=2500
 
 vdd vdd 0 {vdd}
-
-xgbias vdd 0 vdd gnbias gvcm gready frisk_bias
-xgs    vdd 0 ginp ginn gop gon gpg gnbias frisk_stage
-xgf    vdd 0 gct gvcm gpg gnbias frisk_cmfb
-xgl    vdd 0 gop gon r1x r2x gpgl gnbias frisk_stage
-xgfl   vdd 0 gcl gvcm gpgl gnbias frisk_cmfb
-xgll   r1x r2x gcl 0 frisk_load
-rgp    gop gct {rs}
-rgn    gct gon {rs}
-cgp    gop 0 0.5p
-cgn    gon 0 0.5p
-xgtp   gop 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
-xgtn   gon 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
-
-* inputs at the output common mode
-egcm  gcm  0   gop 0 0.5
-egcm2 gcm2 gcm gon 0 0.5
-vgp   ginp gcm2 dc 0 ac 0.5
-vgn   ginn gcm2 dc 0 ac 0.5 180
 
 .control
 foreach r 2500 2250

@@ -9,9 +9,8 @@ frisk-ring noise estimate, sense stage and ring at code 32, 2.5 kOhm
 
 .include frisk_tb.spice
 .include code_dc.spice
-.include ../cells/frisk_stage.spice
-.include ../cells/frisk_cmfb.spice
-.include ../cells/frisk_load.spice
+* sense stage fixture, as in the gain bench
+.include stage_fixture.spice
 .param rs=2500 code=32
 
 * ring
@@ -23,29 +22,6 @@ venable enable 0 1
 vref    refs   0 0
 vstrain strain 0 0
 .ic v(sense_p)=0.75 v(sense_n)=1.05
-
-* sense stage fixture
-* As in the gain bench, on the testbench's supply: the stage at the ring's
-* bias point, loaded by the sensor, its trim arrays at code 32 and the next
-* stage with its own load.
-xgbias vdd 0 vdd gnbias gvcm gready frisk_bias
-xgs    vdd 0 ginp ginn gop gon gpg gnbias frisk_stage
-xgf    vdd 0 gct gvcm gpg gnbias frisk_cmfb
-xgl    vdd 0 gop gon r1x r2x gpgl gnbias frisk_stage
-xgfl   vdd 0 gcl gvcm gpgl gnbias frisk_cmfb
-xgll   r1x r2x gcl 0 frisk_load
-rgp    gop gct {rs}
-rgn    gct gon {rs}
-cgp    gop 0 0.5p
-cgn    gon 0 0.5p
-xgtp   gop 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
-xgtn   gon 0 vdd vdd vdd vdd vdd 0 frisk_trim side=4.08
-
-* fixture inputs at the output common mode
-egcm  gcm  0   gop 0 0.5
-egcm2 gcm2 gcm gon 0 0.5
-vgp   ginp gcm2 dc 0 ac 0.5
-vgn   ginn gcm2 dc 0 ac 0.5 180
 
 .control
 
