@@ -13,3 +13,7 @@ vt2 t2s 0 {vdd*b2}
 vt3 t3s 0 {vdd*b3}
 vt4 t4s 0 {vdd*b4}
 vt5 t5s 0 {vdd*b5}
+
+* keeper boost through the operating point, so every switched-out plate
+* starts above its keeper's level
+vboosts boosts 0 pwl(0 {vdd} 20n {vdd} 21n 0)

@@ -20,6 +20,7 @@ rt3 t3s trim3 1k
 rt4 t4s trim4 1k
 rt5 t5s trim5 1k
 rref refs ref_clk 50
+rboost boosts boost 1k
 
 * sensor
 * Two equal legs with the tempco folded into rs. v(strain) is the fractional
@@ -31,7 +32,7 @@ cwn sense_n 0 0.5p
 cwc sense_ct 0 0.5p
 
 * device under test
-xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 boost
 + sense_p sense_n sense_ct ref_clk ring_clk beat frisk_ring
 cbeat beat 0 20f
 cclk ring_clk 0 20f

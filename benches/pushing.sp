@@ -20,7 +20,7 @@ save v(sense_p) v(sense_n)
 foreach v 1.62 1.80 1.98
   alterparam vdd=$v
   reset
-  tran 400p 2.6u
+  tran 400p 1.8u
   wrdata ring_v{$v}.txt v(sense_p)-v(sense_n)
 end
 .endc

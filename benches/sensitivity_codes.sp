@@ -10,19 +10,19 @@ frisk-ring sensitivity at codes 0 and 63, sensor at 2.5 kOhm -1 and +1 %
 vens ens 0 {vdd}
 vref refs 0 0
 
-* -1 %, +1 %, -1 %, each 16 cycles of 78 ns (code 0 at ss_cold) after its
+* -1 % and +1 %, each 16 cycles of 78 ns (code 0 at ss_cold) after its
 * settling time
-vstrain strain 0 pwl(0 -0.01 2.9u -0.01 2.91u 0.01 4.7u 0.01 4.71u -0.01)
+vstrain strain 0 pwl(0 -0.01 2.0u -0.01 2.01u 0.01)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
-* 800 ps step, as in the sensitivity bench
+* 400 ps step, as in the sensitivity bench
 .control
 save v(sense_p) v(sense_n) v(strain)
 foreach c 0 63
   alterparam code=$c
   reset
-  tran 800p 6.5u
+  tran 400p 3.8u
   wrdata ring_c{$c}.txt v(sense_p)-v(sense_n) v(strain)
 end
 .endc

@@ -11,13 +11,16 @@ vref refs 0 0
 
 * code 63 at +10 %, then code 0 at -10 %, switched together
 * 16 cycles of each, 74 ns at the slowest (code 0, ss_cold)
-vstrain strain 0 pwl(0 0.1 2.5u 0.1 2.51u -0.1)
-vt0 t0s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
-vt1 t1s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
-vt2 t2s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
-vt3 t3s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
-vt4 t4s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
-vt5 t5s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+vstrain strain 0 pwl(0 0.1 1.5u 0.1 1.51u -0.1)
+vt0 t0s 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vt1 t1s 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vt2 t2s 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vt3 t3s 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vt4 t4s 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vt5 t5s 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+
+* keeper boost through the operating point; code 0 releases no plate
+vboosts boosts 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
@@ -25,7 +28,7 @@ vt5 t5s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
 * tt against 200 ps.
 .control
 save v(sense_p) v(sense_n) v(strain)
-tran 400p 4.3u
+tran 400p 3.2u
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

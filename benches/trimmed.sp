@@ -18,6 +18,10 @@ vt3 t3s 0 0
 vt4 t4s 0 0
 vt5 t5s 0 {vdd}
 
+* keeper boost, through the operating point and for 150 ns after every code
+* that the search sets
+vboosts boosts 0 {vdd}
+
 * The reference runs from the start, so the beat of the last trial is already
 * live when the search keeps that code.
 vref refs 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
@@ -42,9 +46,12 @@ set applied = 32
 let index = 0
 let pending = 1
 stop when time = $&stop
+stop when time = 20n
 * At 300 and 400 ps the mixer flip-flop gives false one-clock pulses that
 * break the beat read, so the step stays at 200 ps.
 tran 200p 19u
+alter vboosts dc = 0
+resume
 
 while pending
   * set the trial code, except for the first, which is set below
@@ -58,6 +65,11 @@ while pending
     let start = stop
     let settled = start + 0.3e-6
     let stop = start + window
+    alter vboosts dc = $&vsup
+    let boosted = start + 150e-9
+    stop when time = $&boosted
+    resume
+    alter vboosts dc = 0
     stop when time = $&stop
     resume
   end
@@ -114,6 +126,11 @@ else
     alter vt$bit dc = $&level
   end
   let kept = stop
+  alter vboosts dc = $&vsup
+  let boosted = stop + 150e-9
+  stop when time = $&boosted
+  resume
+  alter vboosts dc = 0
 end
 
 * beat read

@@ -13,13 +13,13 @@ vref refs 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
-* The run stops once the beat has risen three times after 1.5 us, which gives
+* The run stops once the beat has risen three times after 0.6 us, which gives
 * the two beat cycles of the read. It is first looked at 4 us later, two beat
 * periods at the top of the window. 12 us stays the hard end, so a missing
 * beat still ends the run, and the read then fails on too few edges.
 .control
 save v(sense_p) v(sense_n) v(beat) v(vdd)
-let read = 1.5e-6
+let read = 0.6e-6
 let finish = 12e-6
 let pace = 0.25e-6
 let stop = read + 4e-6

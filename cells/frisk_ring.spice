@@ -2,7 +2,7 @@
 * frisk_ring.spice    resistance-to-frequency front end, top level
 * ------------------------------------------------------------------------------
 
-.subckt frisk_ring vdd vss en trim5 trim4 trim3 trim2 trim1 trim0
+.subckt frisk_ring vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 boost
 + sense_p sense_n sense_ct ref_clk ring_clk beat
 
 * bias and ring
@@ -19,12 +19,13 @@ xinv4 trim4 vss vss vdd vdd on4 sky130_fd_sc_hd__inv_2
 xinv5 trim5 vss vss vdd vdd on5 sky130_fd_sc_hd__inv_2
 
 * trim arrays, one on every stage output
-xt0p sense_p vss on0 on1 on2 on3 on4 on5 frisk_trim side=4.08
-xt0n sense_n vss on0 on1 on2 on3 on4 on5 frisk_trim side=4.08
-xt1p r1p vss on0 on1 on2 on3 on4 on5 frisk_trim
-xt1n r1n vss on0 on1 on2 on3 on4 on5 frisk_trim
-xt2p r2p vss on0 on1 on2 on3 on4 on5 frisk_trim
-xt2n r2n vss on0 on1 on2 on3 on4 on5 frisk_trim
+xhold vdd vss nbias boost on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_hold
+xt0p sense_p vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim side=4.08
+xt0n sense_n vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim side=4.08
+xt1p r1p vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim
+xt1n r1n vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim
+xt2p r2p vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim
+xt2n r2n vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim
 
 * readout
 * the limiter's dummy input sits on reference stage 1

@@ -102,6 +102,18 @@ proc pwl {times values} {
     return "pwl([join $words])"
 }
 
+# keeper boost, through the operating point and for 150 ns at every point
+proc boost {starts} {
+    set words [list 0 {{vdd}} 20n {{vdd}} 21n 0]
+    foreach t [lrange $starts 1 end] {
+        foreach {at level} [list [expr {$t - $::ramp}] 0 $t {{vdd}} \
+                [expr {$t + 150e-9}] {{vdd}} [expr {$t + 150e-9 + $::ramp}] 0] {
+            lappend words [format %.3fn [expr {$at * 1e9}]] $level
+        }
+    }
+    return "pwl([join $words])"
+}
+
 proc write_deck {stem points supply} {
     global env dir root
     set windows [schedule $points $supply]
@@ -125,6 +137,7 @@ proc write_deck {stem points supply} {
         puts $deck "vt$bit t${bit}s 0 [pwl $starts [lmap point $points {
             expr {([lindex $point 0] >> $bit) & 1 ? "{vdd}" : 0}}]]"
     }
+    puts $deck "vboosts boosts 0 [boost $starts]"
     puts $deck ".ic v(sense_p)=0.75 v(sense_n)=1.05"
 
     # codes and the sensor step inside one transient at 400 ps, because only
@@ -179,7 +192,7 @@ foreach {stem pipe} $runs {
     }
 }
 
-# frequency of every window, with the settling check at 50 ps
+# frequency of every window, with the ring benches' settling check of 1 ps
 proc frequencies {stem windows} {
     set wave [measure::read_wave [file join $::dir $stem.txt]]
     set time [dict get $wave time]
@@ -190,7 +203,7 @@ proc frequencies {stem windows} {
         lassign $window start from stop
         set last [lsearch -sorted -real -bisect $time $stop]
         if {[catch {measure::period [lrange $time 0 $last] [lrange $diff 0 $last] \
-                -discard $from -cycles $::cycles -resolution 50e-12} period]} {
+                -discard $from -cycles $::cycles -resolution 10e-12} period]} {
             fail "$stem.txt, point $index: $period"
         }
         lappend result [dict get $period frequency]

@@ -7,35 +7,19 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # Ring benches step the sensor or the code inside one transient and write the
 # stepped control beside the ring's differential. The ring starts on its limit
-# cycle, so the first level is read after 1.5 us and every later one once
-# settle has passed. The two half windows of a read must agree within a tenth
-# of the bench's resolution.
-set discard 1.5e-6
+# cycle and holds its period to 0.3 ps from 0.3 us after start, so the first
+# level is read after 0.6 us and every later one once settle has passed. The
+# two half windows of a read must agree within a tenth of the bench's
+# resolution.
+set discard 0.6e-6
 set settle  0.3e-6
 
-# The linearity decks size their levels from the ring's own period, and at
-# tt and ss_cold the ring holds its period to 0.25 ps from 0.3 us after
-# start, so they discard 0.6 us only. At ff_hot the floating trim plates
-# still creep there, and the settling check reports it.
-array set discards {
-    linearity       0.6e-6
-    linearity_half  0.6e-6
-}
-
-# The switched-out trim plates float, so at 125 C the period creeps by up to
-# 8 ps a microsecond. The sensitivity benches read their levels in the order
-# -1 %, +1 %, -1 % and average the outer two, which removes a steady creep
-# from the difference, so they allow it within a window.
+# Every ring bench allows 1 ps between the half windows of a read, a tenth
+# of its resolution. The linearity bench resolves a tenth of that figure.
+set resolution 10e-12
 array set resolutions {
-    sensitivity        50e-12
-    sensitivity_codes  50e-12
     linearity          5e-12
     linearity_half     5e-12
-    pushing            20e-12
-    trim               20e-12
-    trim_ends          50e-12
-    whole              50e-12
-    trimmed            50e-12
 }
 
 # figures are printed only once every one of them is known
@@ -100,19 +84,18 @@ proc sweep {pattern key} {
     return [lsort -real -index 0 $found]
 }
 
-# sensitivity of a run that steps the strain to -1 %, +1 % and -1 % again
+# sensitivity of a run that steps the strain from -1 % to +1 %
 proc sensitivity_of {file} {
     set items [levels $file 16]
-    if {[llength $items] != 3} {
-        error "expected three sensor levels in $file, found [llength $items]"
+    if {[llength $items] != 2} {
+        error "expected two sensor levels in $file, found [llength $items]"
     }
-    lassign $items first middle last
-    if {[lindex $first 0] != [lindex $last 0] || [lindex $first 0] >= [lindex $middle 0]} {
-        error "expected the levels -, +, - in $file, read [lmap item $items {lindex $item 0}]"
+    lassign $items low high
+    if {[lindex $low 0] >= [lindex $high 0]} {
+        error "expected a rising sensor in $file, read [lmap item $items {lindex $item 0}]"
     }
-    set low [expr {2.0 / (1.0 / [lindex $first 1] + 1.0 / [lindex $last 1])}]
-    set fs [list $low [lindex $middle 1]]
-    set rs [list [expr {1.0 + [lindex $first 0]}] [expr {1.0 + [lindex $middle 0]}]]
+    set fs [list [lindex $low 1] [lindex $high 1]]
+    set rs [list [expr {1.0 + [lindex $low 0]}] [expr {1.0 + [lindex $high 0]}]]
     return [list [measure::sensitivity $rs $fs] $fs]
 }
 
@@ -218,13 +201,51 @@ proc bench_trim {} {
     foreach code $codes f $fs {
         figure f${code}_mhz [expr {$f / 1e6}]
     }
-    set top [lsearch -exact $codes 63]
-    set bottom [lsearch -exact $codes 0]
-    if {$top < 0 || $bottom < 0} {
-        error "codes 63 and 0 are both needed, read $codes"
+    # A mismatch sample stops after the carry codes, so it gives no span.
+    set carries {63 62 61 60 59 56 55 48 47 32 31}
+    if {[lrange $codes 0 [llength $carries]-1] ne $carries} {
+        error "the carry codes $carries are needed first, read $codes"
     }
-    figure span_ratio [expr {[lindex $fs $top] / [lindex $fs $bottom]}]
+    set bottom [lsearch -exact $codes 0]
+    if {$bottom >= 0} {
+        figure span_ratio [expr {[lindex $fs 0] / [lindex $fs $bottom]}]
+    }
     figure max_step_pct [dict get [measure::steps $codes $fs] max_step_pct]
+    figure plate_min_v [plate_floor plates.txt]
+}
+
+# Lowest level of any switched-out bottom plate, in every code's read window.
+# plates.txt holds the code, then six plates for each of the six arrays.
+proc plate_floor {file} {
+    set wave [wave $file]
+    set time [dict get $wave time]
+    set columns [dict get $wave values]
+    if {[llength $columns] != 37} {
+        error "$file has [llength $columns] columns, expected the code and 36 plates"
+    }
+    set control [lindex $columns 0]
+    set floor ""
+    set index 0
+    foreach run [measure::plateaus $time $control] {
+        lassign $run level start stop
+        set from [expr {$start + ($index ? $::settle : $::discard)}]
+        set first [lsearch -sorted -real -bisect $time $from]
+        set last [lsearch -sorted -real -bisect $time $stop]
+        set code [expr {round($level)}]
+        foreach plate [lrange $columns 1 end] number [lrepeat 6 0 1 2 3 4 5] {
+            if {($code >> $number) & 1} {
+                set low [tcl::mathfunc::min {*}[lrange $plate $first+1 $last]]
+                if {$floor eq "" || $low < $floor} {
+                    set floor $low
+                }
+            }
+        }
+        incr index
+    }
+    if {$floor eq ""} {
+        error "$file has no switched-out plate in any read window"
+    }
+    return $floor
 }
 
 # code 63 at 2.75 kOhm, then code 0 at 2.25 kOhm, in one transient
@@ -280,6 +301,61 @@ proc bench_trimmed {} {
     figure ring_mhz [expr {[window_frequency [dict get $ring time] [lindex [dict get $ring values] 0] \
         $start [lindex [dict get $ring time] end] 20] / 1e6}]
     figure beat_khz [expr {[beat_of beat.txt $start] / 1e3}]
+}
+
+# Plate release, recorded outside CI: the period in 0.5 us windows after 31
+# units are released at 2 us, the plates' levels, and the common-mode dip and
+# limiter edges once the MSB is switched back in at 12 us.
+proc bench_release {} {
+    set wave [wave ring.txt]
+    set time [dict get $wave time]
+    set diff [lindex [dict get $wave values] 0]
+    set edges [measure::crossings $time $diff -edge rise]
+    set windows {}
+    for {set k 1} {$k < 20} {incr k} {
+        set from [expr {2e-6 + 0.5e-6 * $k}]
+        set inside [lmap t $edges {expr {$t >= $from && $t < $from + 0.5e-6 ? $t : [continue]}}]
+        if {[llength $inside] < 3} {
+            error "window at [format %.1f [expr {$from * 1e6}]] us has [llength $inside] edges"
+        }
+        lappend windows [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
+        figure period_ps_[format %02d [expr {5 * ($k + 1)}]] [expr {[lindex $windows end] * 1e12}]
+    }
+    set final [lindex $windows end]
+    figure drift_ps [expr {1e12 * max(abs([tcl::mathfunc::max {*}$windows] - $final), abs([tcl::mathfunc::min {*}$windows] - $final))}]
+
+    # plates of reference stage 2, stage 1 and the sense stage
+    set plates [dict get [wave plates.txt] values]
+    set ptime [dict get [wave plates.txt] time]
+    set rest [lsearch -sorted -real -bisect $ptime 11.5e-6]
+    set stop [lsearch -sorted -real -bisect $ptime 12e-6]
+    set low ""
+    foreach plate $plates number [lrepeat 3 0 1 2 3 4 5] {
+        if {$number == 5} {
+            continue
+        }
+        set segment [lrange $plate $rest $stop]
+        set floor [tcl::mathfunc::min {*}$segment]
+        if {$low eq "" || $floor < $low} {
+            set low $floor
+        }
+    }
+    figure rest_min_v $low
+    figure plate_max_v [tcl::mathfunc::max {*}[concat {*}$plates]]
+
+    # common mode of stage 1 around the MSB's return, and the limiter's edges
+    lassign [dict get [wave nodes.txt] values] sum clock r2p
+    set ntime [dict get [wave nodes.txt] time]
+    set before [lsearch -sorted -real -bisect $ntime 11.8e-6]
+    set at [lsearch -sorted -real -bisect $ntime 12e-6]
+    set mean [expr {[tcl::mathfunc::min {*}[lrange $sum $before $at]] / 2.0}]
+    set dip [expr {[tcl::mathfunc::min {*}[lrange $sum $at end]] / 2.0}]
+    figure cm_dip_v [expr {$mean - $dip}]
+    set rings [llength [lmap t $edges {expr {$t >= 12e-6 ? $t : [continue]}}]]
+    set ticks [llength [lmap t [measure::crossings $ntime $clock -level [expr {$::env(SIGNOFF_VDD) / 2.0}] -edge rise] {
+        expr {$t >= 12e-6 ? $t : [continue]}}]]
+    figure missed_edges [expr {abs($rings - $ticks)}]
+    figure node_max_v [tcl::mathfunc::max {*}$r2p]
 }
 
 # Start-up: from en to the first half-cycle peak after which every peak of
@@ -345,7 +421,7 @@ proc bench_startup {} {
 
 set name [lindex $argv 0]
 if {[info commands bench_$name] eq "" || [llength $argv] != 1} {
-    puts "Error: usage: ringpost.tcl sensitivity|sensitivity_codes|linearity|linearity_half|pushing|startup|trim|trim_ends|whole|trimmed"
+    puts "Error: usage: ringpost.tcl sensitivity|sensitivity_codes|linearity|linearity_half|pushing|startup|trim|trim_ends|whole|trimmed|release"
     exit 1
 }
 if {![info exists env(SIGNOFF_DIR)]} {
@@ -354,9 +430,6 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 if {[info exists resolutions($name)]} {
     set resolution $resolutions($name)
-}
-if {[info exists discards($name)]} {
-    set discard $discards($name)
 }
 if {[catch {bench_$name} message]} {
     puts "Error: $name: $message"

@@ -9,8 +9,13 @@
 
 # 60/59 and 56/55 carry into bits 2 and 3, where a wrong unit count shows
 set trim_codes  {63 62 61 60 59 56 55 48 47 32 31 16 15 1 0}
-set trim_start  1.9e-6
+
+# Mismatch moves the steps where a carry switches the most units, so the
+# mismatch samples stop after these.
+set trim_carries {63 62 61 60 59 56 55 48 47 32 31}
+set trim_start  1.0e-6
 set trim_settle 0.3e-6
+set boost_width 150e-9
 
 proc trim_window {code} {
     set period [expr {(1.0 + 0.61 * (63 - $code) / 63.0) / 21.5e6}]
@@ -31,6 +36,20 @@ proc trim_bit_source {bit} {
     return "vt$bit t${bit}s 0 pwl([join $words])"
 }
 
+# keeper boost: through the operating point, and after every code change
+proc boost_source {} {
+    set width [expr {round($::boost_width * 1e9)}]
+    set words [list 0 {{vdd}} 20n {{vdd}} 21n 0]
+    set time $::trim_start
+    foreach code [lrange $::trim_codes 1 end] {
+        set edge [expr {round($time * 1e9)}]
+        lappend words "[expr {$edge - 1}]n" 0 "${edge}n" {{vdd}} \
+            "[expr {$edge + $width - 1}]n" {{vdd}} "[expr {$edge + $width}]n" 0
+        set time [expr {$time + [trim_window $code]}]
+    }
+    return "vboosts boosts 0 pwl([join $words])"
+}
+
 if {[info script] eq $::argv0} {
     set file [open [file join [file dirname [file dirname [file normalize [info script]]]] benches trim_codes.spice] w]
     puts $file "* ------------------------------------------------------------------------------"
@@ -41,9 +60,13 @@ if {[info script] eq $::argv0} {
     for {set bit 0} {$bit < 6} {incr bit} {
         puts $file [trim_bit_source $bit]
     }
+    puts $file [boost_source]
     set stop $trim_start
     foreach code [lrange $trim_codes 1 end] {
         set stop [expr {$stop + [trim_window $code]}]
+        if {$code == [lindex $trim_carries end]} {
+            puts $file ".csparam carries_end=[format %.4g [expr {$stop - 5e-9}]]"
+        }
     }
     puts $file "* the last code ends at [format %.3f [expr {$stop * 1e6}]] us"
     close $file
