@@ -78,7 +78,7 @@ frisk_core (the three stages, the two reference loads, the sense MIMs, the three
 
 ![frisk_core layout](doc/frisk_core_layout.png)
 
-The layout draws every finger as a transistor of its own, which doubles the simulation time of the extracted core. `make extract` therefore extracts the core with `signoff extract` and merges the parallel fingers of each device into one device of m fingers with tools/merge_fingers.tcl, dropping the shorted dummies and keeping every extracted capacitance. Both configurations simulate that netlist, and signoff checks that it matches the schematic. The trim arrays, the bias and the limiter stay schematics.
+The layout draws every finger as a transistor of its own, which doubles the simulation time of the extracted core. `make extract` therefore extracts the core with `signoff extract` and merges the parallel fingers of each device into one device of m fingers with tools/merge_fingers.tcl, dropping the shorted dummies. The same step removes the metal4 over metal3 overlap that the extraction counts under each MIM's top plate beside the MIM device (the kit's area coefficient times the drawn area), and keeps every other extracted capacitance. Both configurations simulate that netlist, and signoff checks that it matches the schematic. The trim arrays, the bias and the limiter stay schematics.
 
 ## 5. Use
 
@@ -87,7 +87,7 @@ Two commands run the project on a fresh machine with the tools below:
     make whole      # the whole block at tt with code 36, printing its beat
     make test       # the measurement tests, then signoff run on every configuration
 
-`make typical`, `make slow` and `make fast` run every bench at one corner without mismatch, `make layout` and `make extract` build the drawn core into build/, and `make pending` prints the open items. `make model` fits the real-number model at tt and runs the calibration logic on it, `make logic` runs the logic's testbench and reset test, and `make flow` takes the logic through the stock OpenROAD flow. `make model-params` fits the model at the three corners again and writes the parameter sets that the logic testbench and the datasheet's curves read, and `make plots` draws those curves. `make crossings`, `make cmfb-step`, `make kick-disabled`, `make linearity-half` and `make noise` make the runs recorded outside CI.
+`make typical`, `make slow` and `make fast` run every bench at one corner without mismatch, `make layout` and `make extract` build the drawn core into build/, and `make pending` prints the open items. `make model` fits the real-number model at tt and runs the calibration logic on it, `make logic` runs the logic's testbench and reset test, and `make flow` takes the logic through the stock OpenROAD flow. `make model-params` fits the model at the three corners again and writes the parameter sets that the logic testbench and the datasheet's curves read, and `make plots` draws those curves. `make crossings`, `make cmfb-step`, `make kick-disabled`, `make linearity-half`, `make noise` and `make mim-overlap` make the runs recorded outside CI.
 
 The datasheet is doc/datasheet.md.
 
