@@ -27,6 +27,7 @@ help:
 	@echo "make -j3 kick-disabled   startup with and without the start kick"
 	@echo "make -j3 linearity-half  linearity sweep at half the time step, and at the CI step"
 	@echo "make -j2 noise           ring jitter estimated from .noise, tt, ss_cold, ff_hot"
+	@echo "make -j2 mim-overlap     trim ends at ss_cold and ff_hot with the MIM plate overlap kept"
 
 # main job
 whole: extract
@@ -112,6 +113,7 @@ layout-png: layout
 RECORDS   := records/frisk_ring.toml
 RECORDED  := build/records
 KICKLESS  := build/kick_disabled
+OVERLAID  := build/mim_overlap
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives
 PUSHING   := ss_cold_high_supply ff_hot_low_supply
 BLOCKS    := sensitivity cmfb startup gain bias trim_ends
@@ -123,8 +125,9 @@ STEP_RUNS     := $(foreach corner,$(SIGN_OFF),cmfb_step.$(corner))
 KICK_RUNS     := startup.tt startup.ss_cold
 LINEAR_RUNS   := $(foreach corner,$(SIGN_OFF),linearity_half.$(corner) linearity.$(corner))
 NOISE_RUNS    := $(foreach corner,$(SIGN_OFF),noise.$(corner))
+OVERLAP_RUNS  := trim_ends.ss_cold trim_ends.ff_hot
 
-.PHONY: crossings cmfb-step kick-disabled kick-copy linearity-half noise FORCE
+.PHONY: crossings cmfb-step kick-disabled kick-copy linearity-half noise mim-overlap overlap-copy FORCE
 
 crossings: $(CROSSING_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
@@ -140,6 +143,9 @@ linearity-half: $(LINEAR_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
 
 noise: $(NOISE_RUNS:%=$(RECORDED)/%.log)
+	@tclsh tools/records.tcl $^
+
+mim-overlap: $(OVERLAP_RUNS:%=$(RECORDED)/mim_overlap/%.log)
 	@tclsh tools/records.tcl $^
 
 # bench.corner, on the project
@@ -178,5 +184,26 @@ kick-copy: extract
 	    test $$(grep -ci ' r2n kick vss vss \| r2p kickb vdd vdd ' $(KICKLESS)/$$netlist) = 0 || exit 1; \
 	    test $$(grep -ci '^x\S* r2n vss vss vss sky130_fd_pr__nfet_01v8 \|^x\S* r2p vdd vdd vdd sky130_fd_pr__pfet_01v8 ' $(KICKLESS)/$$netlist) = 2 || exit 1; \
 	done
+
+# bench.corner, on the scratch copy with the MIM plate overlap kept
+$(RECORDED)/mim_overlap/%.log: FORCE | overlap-copy
+	@mkdir -p $(@D)
+	@echo "signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0, in $(OVERLAID)"
+	@{ echo "command: cd $(OVERLAID) && signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0"; \
+	   echo "commit: $$(git rev-parse --short HEAD)"; \
+	   (cd $(OVERLAID) && /usr/bin/time -f "cpu_s: %U user %S system" \
+	   signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+	       --out $(CURDIR)/$(RECORDED)/mim_overlap/$* 2>&1); echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
+
+# The copy simulates the merged core as Magic extracts it, with the overlap
+# under each MIM's top plate counted a second time beside the device. It is
+# never committed.
+overlap-copy: extract
+	rm -rf $(OVERLAID)
+	mkdir -p $(OVERLAID)/build/layout
+	cp -r cells benches tools records $(OVERLAID)/
+	cp build/layout/frisk_core.gds $(OVERLAID)/build/layout/
+	tclsh tools/merge_fingers.tcl -keep-overlap build/layout/frisk_core_magic.spice \
+	    $(OVERLAID)/build/layout/frisk_core_merged.spice
 
 FORCE:
