@@ -117,52 +117,48 @@ proc failed {result} {
 # Sensitivity
 # ----------------------------------------------------------------------
 
-# The sensor steps -1 %, +1 %, -1 % as in the deck, and the ring follows
-# f = 20 MHz (1 + level)^-0.27. The last level runs 0.5 % slow, as a
-# creep would, so the outer levels read apart, and their mean as periods
-# differs from their mean as frequencies by 125 Hz.
-set strain_points {0 -0.01 2.7e-6 -0.01 2.71e-6 0.01 4.2e-6 0.01 4.21e-6 -0.01 5.7e-6 -0.01}
+# The sensor steps -1 % and +1 % as in the deck, and the ring follows
+# f = 20 MHz (1 + level)^-0.27.
+set strain_points {0 -0.01 1.7e-6 -0.01 1.71e-6 0.01 3.2e-6 0.01}
 
-proc sensor_ring {points exponent creep t} {
+proc sensor_ring {points exponent t} {
     set level [pwl $points $t]
-    set f [expr {20e6 * (1.0 + $level) ** (-$exponent)}]
-    return [expr {$t > 4.2e-6 ? $f * (1.0 - $creep) : $f}]
+    return [expr {20e6 * (1.0 + $level) ** (-$exponent)}]
 }
 
-proc sensitivity_case {name points exponent creep} {
+proc sensitivity_case {name points exponent} {
     set folder [bench_folder $name]
-    set times [sample_times 5.7e-6]
+    set times [sample_times 3.2e-6]
     write_wave $folder ring.txt $times \
-        [ring_values $times [list sensor_ring $points $exponent $creep]] \
+        [ring_values $times [list sensor_ring $points $exponent]] \
         [lmap t $times {pwl $points $t}]
     return $folder
 }
 
-# the bench's figures worked out from the three ring frequencies
-proc sensitivity_expected {exponent creep} {
-    set first [expr {20e6 * 0.99 ** (-$exponent)}]
-    set last [expr {$first * (1.0 - $creep)}]
+# the bench's figures worked out from the two ring frequencies
+proc sensitivity_expected {exponent} {
+    set low [expr {20e6 * 0.99 ** (-$exponent)}]
     set high [expr {20e6 * 1.01 ** (-$exponent)}]
-    set low [expr {2.0 / (1.0 / $first + 1.0 / $last)}]
     set value [expr {abs(($high - $low) / 0.02) * 1.0 / (($low + $high) / 2.0)}]
     return [list $low $high $value]
 }
 
-test sensitivity-1.1 {falling ring, outer levels averaged as periods} -body {
-    set folder [sensitivity_case sensitivity_falling $strain_points 0.27 0.005]
+test sensitivity-1.1 {falling ring} -body {
+    set folder [sensitivity_case sensitivity_falling $strain_points 0.27]
     lassign [run_ringpost sensitivity $folder] status figures
-    lassign [sensitivity_expected 0.27 0.005] low high value
+    lassign [sensitivity_expected 0.27] low high value
     list $status [lsort [dict keys $figures]] \
         [near [dict get $figures freq_lo_mhz] [expr {$low / 1e6}] 2e-5] \
         [near [dict get $figures freq_hi_mhz] [expr {$high / 1e6}] 2e-5] \
         [expr {[dict get $figures freq_lo_mhz] > [dict get $figures freq_hi_mhz]}] \
-        [near [dict get $figures sensitivity] $value 2e-4]
-} -result {0 {freq_hi_mhz freq_lo_mhz sensitivity} 1 1 1 1}
+        [near [dict get $figures sensitivity] $value 2e-4] \
+        [near $value 0.27 0.005]
+} -result {0 {freq_hi_mhz freq_lo_mhz sensitivity} 1 1 1 1 1}
 
 test sensitivity-1.2 {rising ring gives the same magnitude, frequencies kept in place} -body {
-    set folder [sensitivity_case sensitivity_rising $strain_points -0.4 0.0]
+    set folder [sensitivity_case sensitivity_rising $strain_points -0.4]
     lassign [run_ringpost sensitivity $folder] status figures
-    lassign [sensitivity_expected -0.4 0.0] low high value
+    lassign [sensitivity_expected -0.4] low high value
     list $status \
         [near [dict get $figures freq_lo_mhz] [expr {$low / 1e6}] 2e-5] \
         [near [dict get $figures freq_hi_mhz] [expr {$high / 1e6}] 2e-5] \
@@ -171,11 +167,11 @@ test sensitivity-1.2 {rising ring gives the same magnitude, frequencies kept in 
         [near $value 0.4 0.01]
 } -result {0 1 1 1 1 1}
 
-test sensitivity-2.1 {levels +, -, + are refused} -body {
-    set points {0 0.01 2.7e-6 0.01 2.71e-6 -0.01 4.2e-6 -0.01 4.21e-6 0.01 5.7e-6 0.01}
-    set folder [sensitivity_case sensitivity_reversed $points 0.27 0.0]
+test sensitivity-2.1 {levels +, - are refused} -body {
+    set points {0 0.01 1.7e-6 0.01 1.71e-6 -0.01 3.2e-6 -0.01}
+    set folder [sensitivity_case sensitivity_reversed $points 0.27]
     set result [run_ringpost sensitivity $folder]
-    list [failed $result] [string match "*expected the levels -, +, -*" [lindex $result 2]]
+    list [failed $result] [string match "*expected a rising sensor*" [lindex $result 2]]
 } -result {1 1}
 
 test sensitivity-2.2 {missing waveform} -body {
@@ -184,7 +180,7 @@ test sensitivity-2.2 {missing waveform} -body {
 } -result {1 1}
 
 test sensitivity-2.3 {garbled waveform} -body {
-    set folder [sensitivity_case sensitivity_garbled $strain_points 0.27 0.0]
+    set folder [sensitivity_case sensitivity_garbled $strain_points 0.27]
     set path [file join $folder ring.txt]
     set handle [open $path]
     set lines [split [read -nonewline $handle] \n]
@@ -258,7 +254,7 @@ test pushing-2.2 {no waveform} -body {
 
 test pushing-2.3 {ring cut short} -body {
     set folder [bench_folder pushing_short]
-    set times [sample_times 1.8e-6]
+    set times [sample_times 1.2e-6]
     foreach v {1.62 1.80 1.98} {
         write_wave $folder ring_v$v.txt $times [ring_values $times {apply {t {return 20e6}}}]
     }
