@@ -38,7 +38,7 @@ vlogic_a logic_a  0 {vdd}
 vload_a  load_a   0 {vdd}
 ven_a    en_src_a 0 pwl(0 0 0.2u 0 0.201u {vdd})
 xbuf_a   en_src_a 0 0 logic_a logic_a en_a sky130_fd_sc_hd__buf_2
-xbias_a  block_a 0 en_a nbias_a vcm_a ready_a frisk_bias
+xbias_a  block_a 0 en_a nbias_a vcm_a ready_a en_n_a frisk_bias
 xload_a  load_a nbias_a vcm_a ready_a unit_a logic_a bias_load
 vunit_a  load_a unit_a 0
 
@@ -49,7 +49,7 @@ vblock_b block_b  0 pwl(0 0 20u {vdd})
 vlogic_b logic_b  0 pwl(0 0 20u {vdd})
 vload_b  load_b   0 pwl(0 0 20u {vdd})
 xbuf_b   logic_b 0 0 logic_b logic_b en_b sky130_fd_sc_hd__buf_2
-xbias_b  block_b 0 en_b nbias_b vcm_b ready_b frisk_bias
+xbias_b  block_b 0 en_b nbias_b vcm_b ready_b en_n_b frisk_bias
 xload_b  load_b nbias_b vcm_b ready_b unit_b logic_b bias_load
 vunit_b  load_b unit_b 0
 
@@ -61,7 +61,7 @@ vunit_b  load_b unit_b 0
 * no mismatch, because the copy draws its own devices.
 vref     ref 0 {vdd}
 xbuf_r   ref 0 0 ref ref en_r sky130_fd_sc_hd__buf_2
-xbias_r  ref 0 en_r nbias_r vcm_r ready_r frisk_bias
+xbias_r  ref 0 en_r nbias_r vcm_r ready_r en_n_r frisk_bias
 xload_r  ref nbias_r vcm_r ready_r unit_r ref bias_load
 vunit_r  ref unit_r 0
 

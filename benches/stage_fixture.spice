@@ -10,7 +10,7 @@
 .include ../cells/frisk_cmfb.spice
 .include ../cells/frisk_load.spice
 
-xgbias vdd 0 vdd gnbias gvcm gready frisk_bias
+xgbias vdd 0 vdd gnbias gvcm gready gen_n frisk_bias
 xgs    vdd 0 ginp ginn gop gon gpg gnbias frisk_stage
 xgf    vdd 0 gct gvcm gpg gnbias frisk_cmfb
 xgl    vdd 0 gop gon r1x r2x gpgl gnbias frisk_stage

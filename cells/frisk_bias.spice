@@ -2,13 +2,14 @@
 * frisk_bias.spice    constant-gm bias, start-up, vcm and ready
 * ------------------------------------------------------------------------------
 
-.subckt frisk_bias vdd vss en nbias vcm ready
+.subckt frisk_bias vdd vss en nbias vcm ready en_n
 
 * --------------------------------------------------------------------------
 * Enable
 * --------------------------------------------------------------------------
 xen_n    en_n       en         vss        vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ logic inverter
 xen_p    en_n       en         vdd        vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15      ad=0.24  as=0.24  pd=2.26  ps=2.26  $ logic inverter
+cwire_en en_n       vss        10f                                                                                              $ wire estimate, out to the start kick
 
 * --------------------------------------------------------------------------
 * Beta multiplier

@@ -2,7 +2,7 @@
 * frisk_core.spice    three-stage ring with loads, CMFB and start kick
 * ------------------------------------------------------------------------------
 
-.subckt frisk_core vdd vss nbias vcm ready sense_p sense_n sense_ct r1p r1n r2p r2n
+.subckt frisk_core vdd vss nbias vcm ready en_n sense_p sense_n sense_ct r1p r1n r2p r2n
 
 * sense stage
 * crossed inputs give the loop its inversion
@@ -26,11 +26,15 @@ xl2 r2p r2n ct2 vss frisk_load
 xf2 vdd vss ct2 vcm pg2 nbias frisk_cmfb
 
 * start kick
-* Holds reference stage 2 fully differential until ready, so the ring starts
-* from about I*R. A switch on one node alone is undone by the ring's own DC
-* feedback. About 0.36 uA from nbias lets the kick go some 0.15 us after
-* ready, once the loads have settled.
-xmkp kick ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
+* Holds reference stage 2 fully differential while enabled and not yet
+* ready, so the ring starts from about I*R. A switch on one node alone is
+* undone by the ring's own DC feedback. About 0.36 uA from nbias lets the
+* kick go some 0.15 us after ready, once the loads have settled.
+* The kick node is NOR(ready, en_n). While disabled nbias sits at vss and
+* xmki is off, so xmko holds the node low and the load draws no current.
+xmke kick_en en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
+xmkp kick ready kick_en vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
+xmko kick en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xmki kick nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xcki kick vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmbn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

@@ -6,8 +6,8 @@
 + sense_p sense_n sense_ct ref_clk ring_clk beat
 
 * bias and ring
-xbias vdd vss en nbias vcm ready frisk_bias
-xcore vdd vss nbias vcm ready sense_p sense_n sense_ct r1p r1n r2p r2n frisk_core
+xbias vdd vss en nbias vcm ready en_n frisk_bias
+xcore vdd vss nbias vcm ready en_n sense_p sense_n sense_ct r1p r1n r2p r2n frisk_core
 
 * trim decode
 * a trim bit of 0 switches its capacitance in, so code 63 is the fastest

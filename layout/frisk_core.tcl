@@ -16,6 +16,8 @@ array set device {
     cmfb_tail  {sky130_fd_pr__nfet_01v8        8    1      2}
     cmfb_load  {sky130_fd_pr__pfet_01v8        8    0.5    2}
     kick_up    {sky130_fd_pr__pfet_01v8        0.84 0.15   1}
+    kick_en    {sky130_fd_pr__pfet_01v8        0.84 0.15   1}
+    kick_off   {sky130_fd_pr__nfet_01v8        0.42 0.15   1}
     kick_sink  {sky130_fd_pr__nfet_01v8        0.42 4      1}
     kick_invn  {sky130_fd_pr__nfet_01v8        0.42 0.15   1}
     kick_invp  {sky130_fd_pr__pfet_01v8        0.84 0.15   1}
@@ -411,39 +413,44 @@ proc load_legs {index} {
 
 proc kick {} {
     set x [expr {$::slice_x0 + 3 * $::slice_pitch}]
-    foreach {net offset} {kick 12.0 kickb 13.2 r2n 14.4 r2p 15.6 nbias 16.8 ready 18.0} {
+    foreach {net offset} {kick 12.0 kickb 13.2 r2n 14.4 r2p 15.6 nbias 16.8 ready 18.0 en_n 19.2} {
         set channel($net) [expr {$x + $offset}]
     }
 
-    # NMOS: current sink, inverter, switch and its dummy
-    set buses {kick 1.0 kickb 1.7 r2n 2.4 r2p 3.1 nbias 7.2 kick_g 8.0}
+    # NMOS: current sink, inverter, switch, its dummy and the disable pull-down
+    set buses {kick 1.0 kickb 1.7 r2n 2.4 r2p 3.1 nbias 7.2 kick_g 8.0 en_n 8.8}
     set found {}
     foreach {name kind offset unit} {
-        xmki kick_sink 1.0 {nbias  vss kick}
-        xmbn kick_invn 6.6 {kick_g vss kickb}
-        xmk1 kick_n    7.9 {kick_g vss r2n}
-        xmd1 kick_n    9.2 {vss    vss r2p}
+        xmki kick_sink 1.0  {nbias  vss kick}
+        xmbn kick_invn 6.6  {kick_g vss kickb}
+        xmk1 kick_n    7.9  {kick_g vss r2n}
+        xmd1 kick_n    9.2  {vss    vss r2p}
+        xmko kick_off  10.5 {en_n   vss kick}
     } {
         set found [merge $found [row $name $kind [expr {$x + $offset}] $::kick_n_row [list $unit] $buses $::vss_low]]
     }
-    foreach net {kick kickb r2n r2p nbias kick_g} {
+    foreach net {kick kickb r2n r2p nbias kick_g en_n} {
         set target $channel([string map {_g ""} $net])
         bus $found $net [dict get $buses $net] $target
         via via2 $target [dict get $buses $net]
     }
 
-    # PMOS: pull-up, inverter, switch and its dummy
-    set buses {kick 39.8 kickb 40.5 r2p 41.2 r2n 41.9 ready 33.4 kick_g 32.6 kickb_g 31.8}
+    # PMOS: enable and pull-up in series, inverter, switch and its dummy
+    # kick_en joins the first two devices alone, so its bus shares a track
+    # with kickb, which starts further right.
+    set buses {kick 39.8 kickb 40.5 kick_en 40.5 r2p 41.2 r2n 41.9 ready 33.4 kick_g 32.6 kickb_g 31.8 en_n 31.0}
     set found {}
     foreach {name kind offset unit} {
-        xmkp kick_up   1.0 {ready   vdd kick}
-        xmbp kick_invp 2.6 {kick_g  vdd kickb}
-        xmk2 kick_p    4.2 {kickb_g vdd r2p}
-        xmd2 kick_p    5.8 {vdd     vdd r2n}
+        xmke kick_en   1.0 {en_n    vdd     kick_en}
+        xmkp kick_up   2.6 {ready   kick_en kick}
+        xmbp kick_invp 4.2 {kick_g  vdd     kickb}
+        xmk2 kick_p    5.8 {kickb_g vdd     r2p}
+        xmd2 kick_p    7.4 {vdd     vdd     r2n}
     } {
         set found [merge $found [row $name $kind [expr {$x + $offset}] $::kick_p_row [list $unit] $buses $::vdd_rail]]
     }
-    foreach net {kick kickb r2p r2n ready kick_g kickb_g} {
+    bus $found kick_en [dict get $buses kick_en]
+    foreach net {kick kickb r2p r2n ready kick_g kickb_g en_n} {
         set target $channel([string map {_g ""} $net])
         bus $found $net [dict get $buses $net] $target
         via via2 $target [dict get $buses $net]
@@ -456,10 +463,12 @@ proc kick {} {
     vwire metal3 $channel(r2p) [dict get $::line_y wrap_inn] 41.2
     vwire metal3 $channel(nbias) [dict get $::line_y nbias] 7.2
     vwire metal3 $channel(ready) 33.4 36.0
+    vwire metal3 $channel(en_n) 8.8 36.0
     via via3 $channel(r2n) [dict get $::line_y wrap_inp]
     via via3 $channel(r2p) [dict get $::line_y wrap_inn]
     via via3 $channel(nbias) [dict get $::line_y nbias]
     pin ready metal3 $channel(ready) 35.5
+    pin en_n metal3 $channel(en_n) 35.5
     vss_strap [expr {$x + 0.2}] $::vss_low $::vss_mid
 
     # kick capacitor over the block
@@ -471,7 +480,7 @@ proc kick {} {
     rect metal3 $plate [expr {$::vss_high - 0.3}] [expr {$plate + 1.2}] [expr {$::mim_y0 + 0.4}]
     via via2 [expr {$plate + 0.6}] $::vss_high
     via via1 [expr {$plate + 0.6}] $::vss_high 0.3
-    return [expr {$x + 20.0}]
+    return [expr {$x + 21.2}]
 }
 
 # ------------------------------------------------------------------------------
@@ -531,7 +540,7 @@ proc core {} {
     pin vss metal1 0.6 $::vss_low
     pin nbias metal4 [expr {$right - 1.0}] [dict get $line_y nbias]
     pin vcm metal4 [expr {$right - 1.0}] [dict get $line_y vcm]
-    set ports {vdd vss nbias vcm ready sense_p sense_n sense_ct r1p r1n r2p r2n}
+    set ports {vdd vss nbias vcm ready en_n sense_p sense_n sense_ct r1p r1n r2p r2n}
     foreach name [concat $ports [dict keys [dict remove $pins {*}$ports]]] {
         lassign [dict get $pins $name] layer x y
         box [f [expr {$x - 0.15}]] [f [expr {$y - 0.15}]] [f [expr {$x + 0.15}]] [f [expr {$y + 0.15}]]

@@ -385,10 +385,10 @@ set text [op_deck bias_op "frisk-ring bias operating point" [list \
     ".include $env(SIGNOFF_NETLIST)" \
     "vdd vdd 0 {vdd}" \
     "ven en 0 {vdd}" \
-    "xbias vdd 0 en nbias vcm ready frisk_bias"]]
+    "xbias vdd 0 en nbias vcm ready en_n frisk_bias"]]
 set bias_seeds {}
 foreach line [split $text \n] {
-    if {[regexp {^\s*(?:v\()?(xbias\.\w+|nbias|vcm|ready)\)?\s*=\s*(\S+)\s*$} $line -> node value]
+    if {[regexp {^\s*(?:v\()?(xbias\.\w+|nbias|vcm|ready|en_n)\)?\s*=\s*(\S+)\s*$} $line -> node value]
             && [string is double -strict $value]} {
         lappend bias_seeds "v(xdut.$node)=$value"
     }
@@ -477,7 +477,7 @@ foreach line [split $text \n] {
         if {![dict exists $core_nets $node]} {
             continue
         }
-    } elseif {![regexp {^xdut\.(nbias|vcm|ready|xbias\.\w+)$} $node]} {
+    } elseif {![regexp {^xdut\.(nbias|vcm|ready|en_n|xbias\.\w+)$} $node]} {
         continue
     }
     lappend seeds "v($node)=$value"
@@ -485,7 +485,7 @@ foreach line [split $text \n] {
 if {$text ne "" && [llength $seeds] < 20} {
     fail "the seed operating point gave [llength $seeds] node voltages; see [file join $dir seed_op.log]"
 }
-set seeds [concat $bias_seeds [lsearch -all -inline -not -regexp $seeds {xbias|nbias|vcm|ready}]]
+set seeds [concat $bias_seeds [lsearch -all -inline -not -regexp $seeds {xbias|nbias|vcm|ready|en_n}]]
 
 # Seeds outside the core
 # Where the operating point had to be stepped, the cases fail as well unless
