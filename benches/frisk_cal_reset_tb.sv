@@ -15,10 +15,11 @@ module frisk_cal_reset_tb;
     logic       reset = 1'b1;
     logic       beat  = 1'bx;
     logic [5:0] trim;
+    logic       boost;
     logic       lock;
     logic       no_lock;
 
-    frisk_cal cal (.clk, .reset, .beat, .trim, .lock, .no_lock);
+    frisk_cal cal (.clk, .reset, .beat, .trim, .boost, .lock, .no_lock);
 
     always #(CLK_NS / 2.0) clk = ~clk;
 
@@ -29,6 +30,8 @@ module frisk_cal_reset_tb;
         foreach (trim[i])
             if (trim[i] !== 1'b0 && trim[i] !== 1'b1)
                 unknown = unknown + 1;
+        if (boost !== 1'b0 && boost !== 1'b1)
+            unknown = unknown + 1;
         if (lock !== 1'b0 && lock !== 1'b1)
             unknown = unknown + 1;
         if (no_lock !== 1'b0 && no_lock !== 1'b1)

@@ -13,7 +13,7 @@ set_clock_transition 0.15 [get_clocks ref_clk]
 
 # drivers and loads
 set inputs  [get_ports {reset beat}]
-set outputs [get_ports {trim[*] lock no_lock}]
+set outputs [get_ports {trim[*] boost lock no_lock}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -pin Q $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports clk]
 set_load 0.02 $outputs

@@ -7,6 +7,7 @@ module frisk_cal (
     input  logic       reset,
     input  logic       beat,
     output logic [5:0] trim,
+    output logic       boost,
     output logic       lock,
     output logic       no_lock
 );
@@ -16,6 +17,10 @@ module frisk_cal (
     localparam logic [8:0] SLOW_MIN = 9'd200;   // 100 kHz
     localparam logic [8:0] TIMEOUT  = 9'd256;
     localparam logic [8:0] HOLD_OFF = 9'd8;     // 400 ns after a code change
+
+    // Boost lasts 150 ns from a code change, so it has fallen 5 cycles
+    // before the hold-off ends and no counted period sees it.
+    localparam logic [1:0] BOOST_CYCLES = 2'd3;
 
     localparam logic [5:0] CODE_FIRST    = 6'd63;
     localparam logic [5:0] CODE_POWER_UP = 6'd32;
@@ -29,6 +34,7 @@ module frisk_cal (
     logic       judge;
     logic       fast;
     logic       slow;
+    logic [1:0] boost_left;    // boosted cycles still to come
 
     // beat comes from the mixer flip-flop on clk, so it is already
     // synchronous and one register is enough for the edge
@@ -44,6 +50,8 @@ module frisk_cal (
     assign slow  = !counting || count >= SLOW_MIN;
 
     always_ff @(posedge clk) begin
+        logic [5:0] code;    // trim after this edge
+
         // beat_q is reset high, so that a beat already high at the release
         // of reset is not taken for an edge
         if (reset) begin
@@ -55,8 +63,14 @@ module frisk_cal (
             trim        <= CODE_FIRST;
             lock        <= 1'b0;
             no_lock     <= 1'b0;
+
+            // The count is one cycle longer than after a code change, which
+            // gives the release its three boosted cycles as well.
+            boost       <= 1'b1;
+            boost_left  <= BOOST_CYCLES;
         end else begin
             beat_q <= beat;
+            code   = trim;
 
             if (!lock && !no_lock) begin
                 count <= count + 9'd1;
@@ -70,9 +84,9 @@ module frisk_cal (
                     if (fast) begin
                         if (trim == 6'd0) begin
                             no_lock <= 1'b1;
-                            trim    <= CODE_POWER_UP;
+                            code     = CODE_POWER_UP;
                         end else begin
-                            trim  <= trim - 6'd1;
+                            code   = trim - 6'd1;
                             retry <= 1'b0;
                         end
 
@@ -80,9 +94,9 @@ module frisk_cal (
                     end else if (slow) begin
                         if (retry || trim == 6'd0) begin
                             no_lock <= 1'b1;
-                            trim    <= CODE_POWER_UP;
+                            code     = CODE_POWER_UP;
                         end else begin
-                            trim  <= trim - 6'd1;
+                            code   = trim - 6'd1;
                             retry <= 1'b1;
                         end
 
@@ -90,7 +104,7 @@ module frisk_cal (
                     // 20 MHz from one below it, so it ends the search too.
                     end else if (retry || (inside_once && trim == CODE_FIRST)) begin
                         no_lock <= 1'b1;
-                        trim    <= CODE_POWER_UP;
+                        code     = CODE_POWER_UP;
                     end else if (inside_once) begin
                         lock <= 1'b1;
                     end else begin
@@ -106,6 +120,17 @@ module frisk_cal (
                     count    <= 9'd1;
                     counting <= 1'b1;
                 end
+            end
+
+            // code and boost
+            trim <= code;
+            if (code != trim) begin
+                boost      <= 1'b1;
+                boost_left <= BOOST_CYCLES - 2'd1;
+            end else if (boost_left != 2'd0) begin
+                boost_left <= boost_left - 2'd1;
+            end else begin
+                boost <= 1'b0;
             end
         end
     end
