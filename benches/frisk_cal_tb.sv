@@ -25,6 +25,7 @@ module frisk_cal_case #(
     localparam int  SLOW_MIN = 200;
     localparam int  TIMEOUT  = 256;
     localparam int  LATENCY  = 2;      // mixer flip-flop and edge register
+    localparam int  BOOST_CYCLES = 3;
     localparam real BEAT_MIN_KHZ = 1.0e6 / (CLK_NS * SLOW_MIN);
     localparam real BEAT_MAX_KHZ = 1.0e6 / (CLK_NS * FAST_MAX);
 
@@ -44,21 +45,22 @@ module frisk_cal_case #(
     logic       ring_clk;
     logic       beat;
     logic [5:0] trim;
+    logic       boost;
     logic       lock;
     logic       no_lock;
 
     if (CORNER == 1) begin : model
         frisk_ring_model #(`FRISK_RING_SS_COLD, .DUTY(DUTY), .TRIM_PHASE_JUMP(JUMP)) ring (
-            .en, .trim, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
+            .en, .trim, .boost, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
     end else if (CORNER == 2) begin : model
         frisk_ring_model #(`FRISK_RING_FF_HOT, .DUTY(DUTY), .TRIM_PHASE_JUMP(JUMP)) ring (
-            .en, .trim, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
+            .en, .trim, .boost, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
     end else begin : model
         frisk_ring_model #(`FRISK_RING_TT, .DUTY(DUTY), .TRIM_PHASE_JUMP(JUMP)) ring (
-            .en, .trim, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
+            .en, .trim, .boost, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
     end
 
-    frisk_cal cal (.clk(ref_clk), .reset, .beat, .trim, .lock, .no_lock);
+    frisk_cal cal (.clk(ref_clk), .reset, .beat, .trim, .boost, .lock, .no_lock);
 
     // ------------------------------------------------------------------------------
     // Expected behaviour from the model's equations
@@ -200,7 +202,7 @@ module frisk_cal_case #(
     always @(negedge ref_clk) begin
         if (watching) begin
             cycles = cycles + 1;
-            if (^{trim, lock, no_lock} === 1'bx)
+            if (^{trim, boost, lock, no_lock} === 1'bx)
                 unknown = unknown + 1;
             else if (trim != last_trim) begin
                 if (!(no_lock && trim == CODE_POWER_UP) && trim != last_trim - 1)
@@ -210,6 +212,47 @@ module frisk_cal_case #(
                 last_trim = trim;
             end
         end
+    end
+
+    // Boost is expected high at every edge with reset held and for
+    // BOOST_CYCLES edges from the release or a code change. Reset moves
+    // between edges, so it is taken at the edge and boost is read with the
+    // other outputs.
+    bit         boost_watch   = 1'b0;
+    bit         reset_at_edge = 1'b1;
+    bit         held          = 1'b1;
+    logic [5:0] trim_before;
+    int         since_change  = 0;
+    bit         boost_expected;
+    int         boost_wrong;
+    int         boost_counted;
+    string      boost_first;
+
+    always @(negedge ref_clk) begin
+        if (reset_at_edge) begin
+            held = 1'b1;
+        end else if (held || trim !== trim_before) begin
+            held         = 1'b0;
+            since_change = 0;
+        end else begin
+            since_change = since_change + 1;
+        end
+        trim_before    = trim;
+        boost_expected = held || since_change < BOOST_CYCLES;
+        if (boost_watch && boost !== boost_expected) begin
+            if (boost_wrong == 0)
+                boost_first = $sformatf("boost %b, expected %b, at %.2f us with trim %0d",
+                                        boost, boost_expected, $realtime / 1.0e3, trim);
+            boost_wrong = boost_wrong + 1;
+        end
+    end
+
+    // boost low through every counted period and at every judged edge
+    always @(posedge ref_clk) begin
+        reset_at_edge = reset;
+        if (boost_watch && !reset && !lock && !no_lock && (cal.counting || cal.judge)
+                && boost !== 1'b0)
+            boost_counted = boost_counted + 1;
     end
 
     task automatic miss(input string text);
@@ -240,6 +283,9 @@ module frisk_cal_case #(
         vdd      = model.ring.VDD_FIT;
         temp_c   = model.ring.TEMP_FIT;
         repeat (6) @(posedge ref_clk);
+        boost_wrong   = 0;
+        boost_counted = 0;
+        boost_watch   = 1'b1;
         if (kohm < 0.0)
             miss("no sense_kohm places the ring at the case's frequency");
         sense_kohm = kohm;
@@ -423,12 +469,17 @@ module frisk_cal_case #(
             check_held(lock === 1'b1 ? 64 : 2 * TIMEOUT);
         if (unknown > 0)
             miss($sformatf("outputs unknown at %0d edges", unknown));
+        if (boost_wrong > 0)
+            miss($sformatf("boost wrong at %0d edges, the first %s", boost_wrong, boost_first));
+        if (boost_counted > 0)
+            miss($sformatf("boost high at %0d counted or judged edges", boost_counted));
 
         // idle until the next case, so that only one ring runs
-        watching = 1'b0;
-        en       = 1'b0;
-        reset    = 1'b1;
-        cases    = cases + 1;
+        boost_watch = 1'b0;
+        watching    = 1'b0;
+        en          = 1'b0;
+        reset       = 1'b1;
+        cases       = cases + 1;
         $display("case %s %s %0d %0d %s", name, result, trim, taken, misses ? "fail" : "pass");
     endtask
 

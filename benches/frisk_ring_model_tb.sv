@@ -10,25 +10,30 @@ module frisk_ring_model_tb;
     localparam int  CYCLES       = 40;       // ring cycles a frequency read
     localparam int  BEAT_PERIODS = 8;        // beat periods a beat read
     localparam int  SEARCH_LIMIT = 40000;    // ref_clk cycles, about 2 ms
+    localparam real BOOST_NS     = 150.0;    // as frisk_cal gives it
 
     logic       ref_clk = 1'b0;
     logic       reset   = 1'b1;
     logic       calibrating = 1'b0;
     logic [5:0] point_trim  = 6'd32;
+    logic       point_boost = 1'b1;
     real        sense_kohm  = 2.5;
     real        vdd         = `VDD;
     real        temp_c      = `TEMP;
 
     logic [5:0] cal_trim, trim;
+    logic       cal_boost, boost;
     logic       lock, no_lock, ring_clk, beat;
 
-    assign trim = calibrating ? cal_trim : point_trim;
+    assign trim  = calibrating ? cal_trim : point_trim;
+    assign boost = calibrating ? cal_boost : point_boost;
 
     always #25 ref_clk = ~ref_clk;
 
     frisk_ring_model #(`FRISK_RING_FIT) ring (
         .en         (1'b1),
         .trim       (trim),
+        .boost      (boost),
         .sense_kohm (sense_kohm),
         .vdd        (vdd),
         .temp_c     (temp_c),
@@ -42,9 +47,19 @@ module frisk_ring_model_tb;
         .reset   (reset),
         .beat    (beat),
         .trim    (cal_trim),
+        .boost   (cal_boost),
         .lock    (lock),
         .no_lock (no_lock)
     );
+
+    // a held-out code, with boost as the logic gives it
+    task automatic set_code(input logic [5:0] code);
+        point_boost = 1'b1;
+        point_trim  = code;
+        fork
+            #(BOOST_NS) point_boost = 1'b0;
+        join_none
+    endtask
 
     // ring frequency over CYCLES rising edges, after two to let a change land
     task automatic ring_frequency(output real hz);
@@ -92,8 +107,8 @@ module frisk_ring_model_tb;
         end
         index = 0;
         while ($fscanf(file, "%d %f\n", code, kohm) == 2) begin
-            point_trim = code[5:0];
             sense_kohm = kohm;
+            set_code(code[5:0]);
             ring_frequency(hz);
             $display("point %0d %.9e", index, hz);
             index++;

@@ -38,6 +38,7 @@ module frisk_ring_model #(
 ) (
     input  logic       en,
     input  logic [5:0] trim,
+    input  logic       boost,
     input  real        sense_kohm,   // each leg
     input  real        vdd,
     input  real        temp_c,
@@ -91,6 +92,20 @@ module frisk_ring_model #(
     // a code change moves the ring's phase at its next edge
     always @(trim) begin
         jump_ns = TRIM_PHASE_JUMP * period_ns(trim, sense_kohm, vdd, temp_c);
+    end
+
+    // The period above holds only if the plates released by a code change
+    // are charged by the boosted keepers. A change that boost does not
+    // follow within BOOST_LAG_NS is counted and reported as an error of the
+    // model's user, and the period is left as it is.
+    localparam real BOOST_LAG_NS = 1.0;
+    int unboosted_changes = 0;
+    always @(trim) begin
+        #(BOOST_LAG_NS);
+        if (boost !== 1'b1) begin
+            unboosted_changes = unboosted_changes + 1;
+            $error("code %0d without boost", trim);
+        end
     end
 
     // ring, a pending phase jump added to whichever half starts next

@@ -58,11 +58,19 @@ proc simulate {top sources end_line} {
 set lines [simulate frisk_cal_tb {benches/frisk_cal_tb.sv rtl/frisk_cal.sv model/frisk_ring_model.sv} \
     "end of cases"]
 
+# The model reports a code change without boost with $error, which vvp
+# prints and survives, so every such line counts as a failure.
 set names {}
 set misses {}
+set errors {}
 set ended -1
-foreach line $lines {
-    if {[regexp {^case } $line]} {
+foreach line $lines next [lrange $lines 1 end] {
+    if {[regexp {^ERROR: (.+)$} $line -> text]} {
+        if {[regexp {^\s+Time: } $next]} {
+            append text " ([string trim $next])"
+        }
+        lappend errors $text
+    } elseif {[regexp {^case } $line]} {
         if {![regexp {^case (\w+) (lock|no_lock|none) (\d+) (\d+) (pass|fail)$} $line -> \
                 name result code cycles verdict]} {
             fail "unreadable case line: $line"
@@ -100,6 +108,10 @@ foreach {name reason} $listed_misses {
 }
 
 set failures 0
+foreach text $errors {
+    puts "error: $text"
+    incr failures
+}
 set listed {}
 foreach name $names {
     lassign [dict get $results $name] result code verdict
