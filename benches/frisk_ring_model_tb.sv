@@ -124,8 +124,10 @@ module frisk_ring_model_tb;
         calibrating = 1'b1;
         while ($fscanf(file, "%f\n", kohm) == 1) begin
             sense_kohm = kohm;
+            // Reset moves on the falling edge, because a release on the
+            // rising edge races the logic's own sample of it.
             reset = 1'b1;
-            repeat (2) @(posedge ref_clk);
+            repeat (2) @(negedge ref_clk);
             reset = 1'b0;
             count = 0;
             while (!lock && !no_lock && count < SEARCH_LIMIT) begin
