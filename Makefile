@@ -28,6 +28,8 @@ help:
 	@echo "make -j3 linearity-half  linearity sweep at half the time step, and at the CI step"
 	@echo "make -j2 noise           ring jitter estimated from .noise, tt, ss_cold, ff_hot"
 	@echo "make -j2 mim-overlap     trim ends at ss_cold and ff_hot with the MIM plate overlap kept"
+	@echo "make -j3 release         trim plate release and the MSB's return, tt, ss_cold, ff_hot"
+	@echo "make floating-plates     the first version's floating plates at tt, from 0 V and pumped"
 
 # main job
 whole: extract
@@ -112,8 +114,6 @@ layout-png: layout
 # keeps its log and the target fails after the others have finished.
 RECORDS   := records/frisk_ring.toml
 RECORDED  := build/records
-KICKLESS  := build/kick_disabled
-OVERLAID  := build/mim_overlap
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives
 PUSHING   := ss_cold_high_supply ff_hot_low_supply
 BLOCKS    := sensitivity cmfb startup gain bias trim_ends
@@ -126,8 +126,10 @@ KICK_RUNS     := startup.tt startup.ss_cold
 LINEAR_RUNS   := $(foreach corner,$(SIGN_OFF),linearity_half.$(corner) linearity.$(corner))
 NOISE_RUNS    := $(foreach corner,$(SIGN_OFF),noise.$(corner))
 OVERLAP_RUNS  := trim_ends.ss_cold trim_ends.ff_hot
+RELEASE_RUNS  := $(foreach corner,$(SIGN_OFF),release.$(corner))
 
-.PHONY: crossings cmfb-step kick-disabled kick-copy linearity-half noise mim-overlap overlap-copy FORCE
+.PHONY: crossings cmfb-step kick-disabled linearity-half noise mim-overlap floating-plates release \
+        kick_disabled-copy mim_overlap-copy floating_plates-copy FORCE
 
 crossings: $(CROSSING_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
@@ -148,6 +150,12 @@ noise: $(NOISE_RUNS:%=$(RECORDED)/%.log)
 mim-overlap: $(OVERLAP_RUNS:%=$(RECORDED)/mim_overlap/%.log)
 	@tclsh tools/records.tcl $^
 
+floating-plates: $(RECORDED)/floating_plates/floating.tt.log
+	@tclsh tools/records.tcl $^
+
+release: $(RELEASE_RUNS:%=$(RECORDED)/%.log)
+	@tclsh tools/records.tcl $^
+
 # bench.corner, on the project
 $(RECORDED)/%.log: FORCE | extract
 	@mkdir -p $(@D)
@@ -158,52 +166,55 @@ $(RECORDED)/%.log: FORCE | extract
 	   signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
 	       --out $(RECORDED)/$* 2>&1; echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
 
-# bench.corner, on the scratch copy with the start kick's switches held off
-$(RECORDED)/kick_disabled/%.log: FORCE | kick-copy
-	@mkdir -p $(@D)
-	@echo "signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0, in $(KICKLESS)"
-	@{ echo "command: cd $(KICKLESS) && signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0"; \
-	   echo "commit: $$(git rev-parse --short HEAD)"; \
-	   (cd $(KICKLESS) && /usr/bin/time -f "cpu_s: %U user %S system" \
-	   signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
-	       --out $(CURDIR)/$(RECORDED)/kick_disabled/$* 2>&1); echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
+# bench.corner, on a scratch copy under build/ that the named rule makes. Each
+# copy is never committed.
+define copy_run
+$(RECORDED)/$(1)/%.log: FORCE | $(1)-copy
+	@mkdir -p $$(@D)
+	@echo "signoff sim $(RECORDS) $$(basename $$*) --corner $$(subst .,,$$(suffix $$*)) --samples 0, in build/$(1)"
+	@{ echo "command: cd build/$(1) && signoff sim $(RECORDS) $$(basename $$*) --corner $$(subst .,,$$(suffix $$*)) --samples 0"; \
+	   echo "commit: $$$$(git rev-parse --short HEAD)"; \
+	   (cd build/$(1) && /usr/bin/time -f "cpu_s: %U user %S system" \
+	   signoff sim $(RECORDS) $$(basename $$*) --corner $$(subst .,,$$(suffix $$*)) --samples 0 \
+	       --out $(CURDIR)/$(RECORDED)/$(1)/$$* 2>&1); echo "exit: $$$$?"; } > $$@.part 2>&1; mv $$@.part $$@
+endef
+$(foreach copy,kick_disabled mim_overlap floating_plates,$(eval $(call copy_run,$(copy))))
+
+# the project's sources and the drawn core, for a copy to change
+define fresh_copy
+	rm -rf build/$(1)
+	mkdir -p build/$(1)/build/layout
+	cp -r cells benches tools records build/$(1)/
+	cp build/layout/frisk_core.gds build/layout/frisk_core_merged.spice build/$(1)/build/layout/
+endef
 
 # Both kick switches get the gate drive of their dummies, in the schematic and
-# in the extracted core that the benches simulate. The copy is never
-# committed, and a core whose kick lines have changed stops the target.
+# in the extracted core that the benches simulate. A core whose kick lines
+# have changed stops the target.
 KICK_OFF := -e 's/^\(x\S* r2n\) kick vss vss \(sky130_fd_pr__nfet_01v8 \)/\1 vss vss vss \2/I' \
             -e 's/^\(x\S* r2p\) kickb vdd vdd \(sky130_fd_pr__pfet_01v8 \)/\1 vdd vdd vdd \2/I'
 
-kick-copy: extract
-	rm -rf $(KICKLESS)
-	mkdir -p $(KICKLESS)/build/layout
-	cp -r cells benches tools records $(KICKLESS)/
-	cp build/layout/frisk_core.gds build/layout/frisk_core_merged.spice $(KICKLESS)/build/layout/
+kick_disabled-copy: extract
+	$(call fresh_copy,kick_disabled)
 	for netlist in cells/frisk_core.spice build/layout/frisk_core_merged.spice; do \
-	    sed -i $(KICK_OFF) $(KICKLESS)/$$netlist || exit 1; \
-	    test $$(grep -ci ' r2n kick vss vss \| r2p kickb vdd vdd ' $(KICKLESS)/$$netlist) = 0 || exit 1; \
-	    test $$(grep -ci '^x\S* r2n vss vss vss sky130_fd_pr__nfet_01v8 \|^x\S* r2p vdd vdd vdd sky130_fd_pr__pfet_01v8 ' $(KICKLESS)/$$netlist) = 2 || exit 1; \
+	    sed -i $(KICK_OFF) build/kick_disabled/$$netlist || exit 1; \
+	    test $$(grep -ci ' r2n kick vss vss \| r2p kickb vdd vdd ' build/kick_disabled/$$netlist) = 0 || exit 1; \
+	    test $$(grep -ci '^x\S* r2n vss vss vss sky130_fd_pr__nfet_01v8 \|^x\S* r2p vdd vdd vdd sky130_fd_pr__pfet_01v8 ' build/kick_disabled/$$netlist) = 2 || exit 1; \
 	done
 
-# bench.corner, on the scratch copy with the MIM plate overlap kept
-$(RECORDED)/mim_overlap/%.log: FORCE | overlap-copy
-	@mkdir -p $(@D)
-	@echo "signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0, in $(OVERLAID)"
-	@{ echo "command: cd $(OVERLAID) && signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0"; \
-	   echo "commit: $$(git rev-parse --short HEAD)"; \
-	   (cd $(OVERLAID) && /usr/bin/time -f "cpu_s: %U user %S system" \
-	   signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
-	       --out $(CURDIR)/$(RECORDED)/mim_overlap/$* 2>&1); echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
-
 # The copy simulates the merged core as Magic extracts it, with the overlap
-# under each MIM's top plate counted a second time beside the device. It is
-# never committed.
-overlap-copy: extract
-	rm -rf $(OVERLAID)
-	mkdir -p $(OVERLAID)/build/layout
-	cp -r cells benches tools records $(OVERLAID)/
-	cp build/layout/frisk_core.gds $(OVERLAID)/build/layout/
+# under each MIM's top plate counted a second time beside the device.
+mim_overlap-copy: extract
+	$(call fresh_copy,mim_overlap)
 	tclsh tools/merge_fingers.tcl -keep-overlap build/layout/frisk_core_magic.spice \
-	    $(OVERLAID)/build/layout/frisk_core_merged.spice
+	    build/mim_overlap/build/layout/frisk_core_merged.spice
+
+# The plate keepers are taken out, so switched-out plates float as in the
+# first version. An array whose keeper lines have changed stops the target.
+floating_plates-copy: extract
+	$(call fresh_copy,floating_plates)
+	sed -i '/^xk[0-5] vdd hold[0-5] b[0-5] vss /d' build/floating_plates/cells/frisk_trim.spice
+	test $$(grep -c '^xk' build/floating_plates/cells/frisk_trim.spice) = 0
+	test $$(grep -c '^xk' cells/frisk_trim.spice) = 6
 
 FORCE:

@@ -16,11 +16,11 @@ vt1 t1s 0 0
 vt2 t2s 0 0
 vt3 t3s 0 0
 vt4 t4s 0 0
-vt5 t5s 0 {vdd}
+vt5 t5s 0 0
 
-* keeper boost, through the operating point and for 150 ns after every code
-* that the search sets
-vboosts boosts 0 {vdd}
+* keeper boost for 150 ns after every code that the search sets, the first
+* (32) at 10 ns after code 0
+vboosts boosts 0 0
 
 * The reference runs from the start, so the beat of the last trial is already
 * live when the search keeps that code.
@@ -46,10 +46,15 @@ set applied = 32
 let index = 0
 let pending = 1
 stop when time = $&stop
-stop when time = 20n
+stop when time = 10n
+stop when time = 160n
 * At 300 and 400 ps the mixer flip-flop gives false one-clock pulses that
 * break the beat read, so the step stays at 200 ps.
 tran 200p 19u
+let vsup = v(vdd)[length(v(vdd)) - 1]
+alter vt5 dc = $&vsup
+alter vboosts dc = $&vsup
+resume
 alter vboosts dc = 0
 resume
 

@@ -15,8 +15,11 @@ xmps level  mirror vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 
 * replica keeper
 * A keeper at rest carries only its plate's leakage, so it sits below the
-* replica's Vgs and its plate well above vss.
-xrep level level lift vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* replica's Vgs and its plate above vss. The replica is LVT, which sets every
+* plate about 0.15 V lower than a replica of the keeper itself would: a
+* plate switched in dumps its charge on the ring node, and at ss_cold the
+* ring took 0.35 us to recover from a dump of 15 units at 0.4 V.
+xrep level level lift vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * boost
 * 40 kOhm lifts level by about 0.4 V, shorted unless boost is high

@@ -102,10 +102,10 @@ proc pwl {times values} {
     return "pwl([join $words])"
 }
 
-# keeper boost, through the operating point and for 150 ns at every point
+# keeper boost for 150 ns at every point, the first at 10 ns
 proc boost {starts} {
-    set words [list 0 {{vdd}} 20n {{vdd}} 21n 0]
-    foreach t [lrange $starts 1 end] {
+    set words [list 0 0]
+    foreach t [concat 10e-9 [lrange $starts 1 end]] {
         foreach {at level} [list [expr {$t - $::ramp}] 0 $t {{vdd}} \
                 [expr {$t + 150e-9}] {{vdd}} [expr {$t + 150e-9 + $::ramp}] 0] {
             lappend words [format %.3fn [expr {$at * 1e9}]] $level
@@ -133,9 +133,11 @@ proc write_deck {stem points supply} {
     puts $deck "vref refs 0 0"
     puts $deck "vstrain strain 0 [pwl $starts [lmap point $points {
         format %.6g [expr {[lindex $point 1] / 2.5 - 1.0}]}]]"
+    # the first code is set 10 ns after code 0, as the logic sets it
+    set code_starts [concat 0 10e-9 [lrange $starts 1 end]]
     for {set bit 0} {$bit < 6} {incr bit} {
-        puts $deck "vt$bit t${bit}s 0 [pwl $starts [lmap point $points {
-            expr {([lindex $point 0] >> $bit) & 1 ? "{vdd}" : 0}}]]"
+        puts $deck "vt$bit t${bit}s 0 [pwl $code_starts [concat 0 [lmap point $points {
+            expr {([lindex $point 0] >> $bit) & 1 ? "{vdd}" : 0}}]]]"
     }
     puts $deck "vboosts boosts 0 [boost $starts]"
     puts $deck ".ic v(sense_p)=0.75 v(sense_n)=1.05"
@@ -368,7 +370,9 @@ lappend figures [format "fit_error_pct = %.4f" $fit_error]
 lappend figures [format "pushing_pct_per_v = %.4f" [expr {100.0 * $pushing}]]
 foreach name $names value $parameters {
     lappend figures [format "%s = %.6g" [string tolower $name] $value]
+    set fitted($name) $value
 }
+lappend figures [format "msb_ratio = %.4f" [expr {$fitted(TRIM_WEIGHT_5) / $fitted(TRIM_WEIGHT_4)}]]
 
 # A search that ends in no-lock leaves no calibrated beat, printed as 0 kHz.
 foreach calibration $calibrations {

@@ -351,11 +351,43 @@ proc bench_release {} {
     set mean [expr {[tcl::mathfunc::min {*}[lrange $sum $before $at]] / 2.0}]
     set dip [expr {[tcl::mathfunc::min {*}[lrange $sum $at end]] / 2.0}]
     figure cm_dip_v [expr {$mean - $dip}]
-    set rings [llength [lmap t $edges {expr {$t >= 12e-6 ? $t : [continue]}}]]
-    set ticks [llength [lmap t [measure::crossings $ntime $clock -level [expr {$::env(SIGNOFF_VDD) / 2.0}] -edge rise] {
-        expr {$t >= 12e-6 ? $t : [continue]}}]]
-    figure missed_edges [expr {abs($rings - $ticks)}]
+    # every ring period from the return on holds exactly one ring_clk edge
+    set ticks [measure::crossings $ntime $clock -level [expr {$::env(SIGNOFF_VDD) / 2.0}] -edge rise]
+    set rings [lmap t $edges {expr {$t >= 12e-6 ? $t : [continue]}}]
+    set missed 0
+    foreach from [lrange $rings 0 end-1] to [lrange $rings 1 end] {
+        set inside [llength [lmap t $ticks {expr {$t >= $from && $t < $to ? $t : [continue]}}]]
+        incr missed [expr {$inside != 1}]
+    }
+    figure missed_edges $missed
     figure node_max_v [tcl::mathfunc::max {*}$r2p]
+}
+
+# Floating plates of the first version, recorded outside CI: the period in
+# 0.5 us windows from 1 us, started with the plates at 0 V (s0) and at their
+# pumped level (s1), and its drift per microsecond over the last 4 us
+proc bench_floating {} {
+    foreach item [sweep ring_s*.txt s] {
+        lassign $item run name
+        set wave [wave $name]
+        set time [dict get $wave time]
+        lassign [dict get $wave values] diff plate
+        set edges [measure::crossings $time $diff -edge rise]
+        set periods {}
+        for {set k 0} {$k < 10} {incr k} {
+            set from [expr {1e-6 + 0.5e-6 * $k}]
+            set inside [lmap t $edges {expr {$t >= $from && $t < $from + 0.5e-6 ? $t : [continue]}}]
+            if {[llength $inside] < 3} {
+                error "$name: window at [format %.1f [expr {$from * 1e6}]] us has [llength $inside] edges"
+            }
+            lappend periods [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
+        }
+        set run [expr {int($run)}]
+        figure period_ps_s$run [expr {[lindex $periods end] * 1e12}]
+        figure drift_ps_per_us_s$run [expr {([lindex $periods end] - [lindex $periods 2]) * 1e12 / 3.5}]
+        set last [lsearch -sorted -real -bisect $time 5e-6]
+        figure plate_mean_v_s$run [measure::Mean [lrange $plate $last end]]
+    }
 }
 
 # Start-up: from en to the first half-cycle peak after which every peak of
@@ -421,7 +453,7 @@ proc bench_startup {} {
 
 set name [lindex $argv 0]
 if {[info commands bench_$name] eq "" || [llength $argv] != 1} {
-    puts "Error: usage: ringpost.tcl sensitivity|sensitivity_codes|linearity|linearity_half|pushing|startup|trim|trim_ends|whole|trimmed|release"
+    puts "Error: usage: ringpost.tcl sensitivity|sensitivity_codes|linearity|linearity_half|pushing|startup|trim|trim_ends|whole|trimmed|release|floating"
     exit 1
 }
 if {![info exists env(SIGNOFF_DIR)]} {

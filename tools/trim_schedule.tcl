@@ -22,8 +22,9 @@ proc trim_window {code} {
     return [expr {$::trim_settle + 8 * $period}]
 }
 
+# The first code is set 10 ns after code 0, as the logic sets its first code.
 proc trim_bit_source {bit} {
-    set words [list 0 "{vdd*[expr {([lindex $::trim_codes 0] >> $bit) & 1}]}"]
+    set words [list 0 0 10n 0 11n "{vdd*[expr {([lindex $::trim_codes 0] >> $bit) & 1}]}"]
     set last [expr {([lindex $::trim_codes 0] >> $bit) & 1}]
     set time $::trim_start
     foreach code [lrange $::trim_codes 1 end] {
@@ -36,10 +37,10 @@ proc trim_bit_source {bit} {
     return "vt$bit t${bit}s 0 pwl([join $words])"
 }
 
-# keeper boost: through the operating point, and after every code change
+# keeper boost after every code change, the first at 10 ns
 proc boost_source {} {
     set width [expr {round($::boost_width * 1e9)}]
-    set words [list 0 {{vdd}} 20n {{vdd}} 21n 0]
+    set words [list 0 0 10n 0 11n {{vdd}} [expr {$width + 10}]n {{vdd}} [expr {$width + 11}]n 0]
     set time $::trim_start
     foreach code [lrange $::trim_codes 1 end] {
         set edge [expr {round($time * 1e9)}]
