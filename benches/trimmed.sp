@@ -28,106 +28,94 @@ vref refs 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
-* The search runs inside one transient. It keeps the highest code whose ring
-* runs at or below 20.3 MHz, the middle of the beat window, then tries the
-* code above it and keeps whichever of the two runs nearer 20.3 MHz, so the
-* beat lands within half a step of 300 kHz. Each trial is read over 10 cycles
-* once 0.3 us have passed since its code was set (1.0 us for the first). When
-* the code above is the last code tried, its read is reused.
+* The search runs inside one transient. The period is linear in the units
+* switched in, so the rings at codes 48 and 16 place the code nearest
+* 20.3 MHz, the middle of the beat window. That code and the neighbour on the
+* side of 20.3 MHz are read, and the nearer of the two is kept, so the beat
+* lands within half a step of 300 kHz. Each read takes 10 cycles once 0.3 us
+* have passed since its code was set (0.6 us for the first).
 .control
 save v(sense_p) v(sense_n) v(beat) v(vdd) v(t0s) v(t1s) v(t2s) v(t3s) v(t4s) v(t5s)
-let window = 1.0e-6
-let settled = 1.0e-6
-let stop = settled + window
-set found = 0
-set best = 0
-set trial = 32
-set applied = 32
-let index = 0
-let pending = 1
+let target = 20.3e6
+let window = 1.1e-6
+let settled = 0.6e-6
+let stop = 1.5e-6
 stop when time = $&stop
 stop when time = 10n
 stop when time = 160n
 * At 300 and 400 ps the mixer flip-flop gives false one-clock pulses that
 * break the beat read, so the step stays at 200 ps.
 tran 200p 19u
-let vsup = v(vdd)[length(v(vdd)) - 1]
-alter vt5 dc = $&vsup
-alter vboosts dc = $&vsup
-resume
-alter vboosts dc = 0
-resume
 
-while pending
-  * set the trial code, except for the first, which is set below
-  if index gt 0
-    let vsup = v(vdd)[length(v(vdd)) - 1]
-    foreach bit 0 1 2 3 4 5
-      let level = vsup * (floor($trial / 2^$bit) - 2 * floor($trial / 2^($bit + 1)))
-      alter vt$bit dc = $&level
-    end
-    set applied = "$trial"
+let index = 0
+let codes = vector(4)
+let rings = vector(4)
+let codes[0] = 48
+let codes[1] = 16
+while index lt 4
+  * set the trial code, the first 10 ns after code 0
+  let vsup = v(vdd)[length(v(vdd)) - 1]
+  let trial = codes[index]
+  foreach bit 0 1 2 3 4 5
+    let level = vsup * (floor(trial / 2^$bit) - 2 * floor(trial / 2^($bit + 1)))
+    alter vt$bit dc = $&level
+  end
+  alter vboosts dc = $&vsup
+  if index eq 0
+    resume
+  else
     let start = stop
     let settled = start + 0.3e-6
     let stop = start + window
-    alter vboosts dc = $&vsup
     let boosted = start + 150e-9
     stop when time = $&boosted
-    resume
-    alter vboosts dc = 0
     stop when time = $&stop
     resume
   end
+  alter vboosts dc = 0
+  resume
 
   meas tran ta when v(sense_p)=v(sense_n) rise=1 td=$&settled
   meas tran tb when v(sense_p)=v(sense_n) rise=11 td=$&settled
-  let fring = 10 / (tb - ta)
-  echo trial code $trial at $&fring Hz
+  let ring = 10 / (tb - ta)
+  let rings[index] = ring
+  echo trial code $&trial at $&ring Hz
 
-  * binary steps, then the code above the one found
-  if index lt 6
-    if fring le 20.3e6
-      set found = "$trial"
-      set best = "$&fring"
+  * the code placed by the two rings, then its neighbour towards 20.3 MHz
+  if index eq 1
+    let slope = (1 / rings[1] - 1 / rings[0]) / 32
+    let placed = floor(48.5 - (1 / target - 1 / rings[0]) / slope)
+    let codes[2] = placed
+    if placed gt 63
+      let codes[2] = 63
     end
-  else
-    if abs(fring - 20.3e6) lt abs($best - 20.3e6)
-      set found = "$trial"
+    if placed lt 0
+      let codes[2] = 0
+    end
+  end
+  if index eq 2
+    let codes[3] = codes[2] + 1
+    if rings[2] gt target
+      let codes[3] = codes[2] - 1
+    end
+    if codes[3] gt 63
+      let codes[3] = 62
+    end
+    if codes[3] lt 0
+      let codes[3] = 1
     end
   end
   let index = index + 1
-  if index lt 6
-    let next = $found + 2^(5 - index)
-    set trial = "$&next"
-  end
-  * code 63 has no code above it, so it stays
-  if index eq 6
-    let next = $found + 1
-    if next gt 63
-      let next = $found
-    end
-    if next eq $trial
-      if abs(fring - 20.3e6) lt abs($best - 20.3e6)
-        set found = "$trial"
-      end
-      let pending = 0
-    end
-    set trial = "$&next"
-  end
-  if index gt 6
-    let pending = 0
-  end
 end
 
-* the code found, unless it is still set
-let code = $found
-print code
-let vsup = v(vdd)[length(v(vdd)) - 1]
-if $applied eq $found
-  let kept = start
-else
+* the nearer of the last two, set again unless it is the one still applied
+let found = codes[3]
+let kept = start
+if abs(rings[2] - target) lt abs(rings[3] - target)
+  let found = codes[2]
+  let vsup = v(vdd)[length(v(vdd)) - 1]
   foreach bit 0 1 2 3 4 5
-    let level = vsup * (floor($found / 2^$bit) - 2 * floor($found / 2^($bit + 1)))
+    let level = vsup * (floor(found / 2^$bit) - 2 * floor(found / 2^($bit + 1)))
     alter vt$bit dc = $&level
   end
   let kept = stop
@@ -137,6 +125,8 @@ else
   resume
   alter vboosts dc = 0
 end
+let code = found
+print code
 
 * beat read
 * The run stops once the beat has risen three times after the code's settle,

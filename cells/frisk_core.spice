@@ -12,8 +12,8 @@ xf0 vdd vss sense_ct vcm pg0 nbias frisk_cmfb
 * wiring and extracted parasitics included, so the sense stage sets more of
 * the loop's phase: sensitivity 0.283 against 0.255 at ff_hot with equal
 * nodes. Its trim arrays use a unit scaled alike.
-xc0p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=46 l=28.77
-xc0n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=46 l=28.77
+xc0p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=46 l=29.11
+xc0n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=46 l=29.11
 
 * reference stage 1
 xs1 vdd vss sense_p sense_n r1p r1n pg1 nbias frisk_stage

@@ -14,7 +14,7 @@ xr2b midb outn vss sky130_fd_pr__res_high_po w=1.41 l=4.25
 
 * fixed capacitance
 * sets the stage RC together with the trim array and the device parasitics
-xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=49.8
-xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=49.8
+xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=50.39
+xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=50.39
 
 .ends frisk_load

@@ -27,8 +27,8 @@ array set device {
 
 # poly segment length, and MIM width and length (um)
 set leg_length   4.25
-set load_mim     {46 49.8}
-set sense_mim    {46 28.77}
+set load_mim     {46 50.39}
+set sense_mim    {46 29.11}
 set kick_mim     {5 5}
 
 # one letter a finger: D dummy, A and B the two devices, T a tail
