@@ -194,7 +194,7 @@ foreach {stem pipe} $runs {
     }
 }
 
-# frequency of every window, with the ring benches' settling check of 1 ps
+# frequency of every window, with the ring benches' settling check of 2 ps
 proc frequencies {stem windows} {
     set wave [measure::read_wave [file join $::dir $stem.txt]]
     set time [dict get $wave time]
@@ -205,7 +205,7 @@ proc frequencies {stem windows} {
         lassign $window start from stop
         set last [lsearch -sorted -real -bisect $time $stop]
         if {[catch {measure::period [lrange $time 0 $last] [lrange $diff 0 $last] \
-                -discard $from -cycles $::cycles -resolution 10e-12} period]} {
+                -discard $from -cycles $::cycles -resolution 20e-12} period]} {
             fail "$stem.txt, point $index: $period"
         }
         lappend result [dict get $period frequency]

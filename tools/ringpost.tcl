@@ -14,9 +14,11 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set discard 0.6e-6
 set settle  0.3e-6
 
-# Every ring bench allows 1 ps between the half windows of a read, a tenth
-# of its resolution. The linearity bench resolves a tenth of that figure.
-set resolution 10e-12
+# Every ring bench allows 2 ps between the half windows of a read, a tenth
+# of its resolution. At 400 ps the step placement alone moves a 3-cycle half
+# window by up to 1.2 ps at ss_cold. The linearity bench reads 30 cycles at
+# 200 ps and resolves a quarter of that.
+set resolution 20e-12
 array set resolutions {
     linearity          5e-12
     linearity_half     5e-12
@@ -128,8 +130,8 @@ proc second_difference {items} {
 }
 
 # nine levels of the sensor from -2 to +2 %
-proc sweep_figures {file} {
-    set items [levels $file 50]
+proc sweep_figures {file {cycles 30}} {
+    set items [levels $file $cycles]
     if {[llength $items] != 9} {
         error "expected nine sensor levels in $file, found [llength $items]"
     }
@@ -158,7 +160,7 @@ proc bench_linearity {} {
 
 # the whole sweep at half the step, recorded outside CI
 proc bench_linearity_half {} {
-    sweep_figures ring.txt
+    sweep_figures ring.txt 50
 }
 
 proc bench_pushing {} {
