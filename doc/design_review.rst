@@ -10,12 +10,14 @@ frisk-ring design review
 ===========
 
 The plan was reviewed twice before design work, by reviewers who had only the
-specification and the plan, and the first transistor version was reviewed
-once more (findings R3-1 to R3-10). Each finding below carries the bench or
-test that now shows it. Figures quoted here are from
-``signoff sim`` runs of the named bench on the schematic, without mismatch,
-unless the run is named otherwise. The table below lists each finding, its
-severity, the fix or the reason for none, and what covers it.
+specification and the plan. The first transistor version was reviewed once
+more (findings R3-1 to R3-10), and so was the landing with the drawn core, the
+model and the logic (findings R4-1 to R4-12, and P4-1 to P4-5 from the review
+of the plan's changes). Each finding below carries the bench or test that now
+shows it. A figure quoted here comes from ``signoff sim`` of the named bench
+at the named commit, on the extracted core and without mismatch, unless the
+row says otherwise. The table below lists each finding, its severity, the fix
+or the reason for none, and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +77,9 @@ severity, the fix or the reason for none, and what covers it.
    * - DR6
      - Ring benches read frequency while the ring still settles.
      - medium
-     - Limit-cycle start by initial condition, 1.5 us discarded, fixed cycle
-       counts, and a half-window check in the measurement code.
+     - Limit-cycle start by initial condition, 0.6 us discarded once the
+       trim plates were held (1.5 us before), fixed cycle counts, and a
+       half-window check in the measurement code.
      - Test period-settling of the measurement tests (a decaying-frequency
        transient must fail), and figure repeat_ps of the linearity bench
        (the middle point at half the step and twice the settling).
@@ -142,14 +145,10 @@ severity, the fix or the reason for none, and what covers it.
      - Switched-out trim plates float and charge through their switches'
        junctions, so at ff_hot the period creeps by 70 ps over 3 us.
      - high
-     - Open. A keeper to vss within 1 % of the load's conductance was tried
-       in four forms (fixed gate, gate following the node, an LVT replica
-       with its gate on the plate, and an ideal resistor for analysis).
-       Only the ideal 16 MOhm resistor held the period steadier than the
-       floating plates, and no kit device gives it in a sane area. The sensitivity benches read -1 %, +1 %, -1 % in one
-       transient and average the outer two, which removes a steady creep.
-     - The note on the floating trim plates and its table of attempts, and
-       the pending list.
+     - Four keepers that held the plate at vss failed (note on the floating
+       trim plates). R4-1 replaces them with keepers that hold every
+       switched-out plate above vss.
+     - As R4-1.
    * - R3-2
      - Sensitivity 0.2545 at ff_hot (0.2505 at code 63) leaves no margin for
        extraction.
@@ -224,10 +223,143 @@ severity, the fix or the reason for none, and what covers it.
    * - R3-10
      - A keeper's load and its plate settling change with the code.
      - medium
-     - Open with R3-1. The keeper attempts showed that a released plate
-       keeps the node's offset at the switch edge, so holding the plate at
-       vss does not remove the code-change transient.
-     - The pending list.
+     - A keeper at vss left a released plate at the node's offset at the
+       switch edge. The keepers of R4-1 are off once a plate is released
+       and boosted, so they add no load that follows the code.
+     - Rows trim_step and trim_plate_floor (bench trim).
+   * - R4-1
+     - Switched-out plates still float, and a keeper at vss can't hold them:
+       their negative peaks make the off switch conduct, so nonlinearity
+       had no value at ff_hot.
+     - high
+     - An NMOS follower from vdd on every plate (frisk_trim), its gate at a
+       holding level from an LVT replica while its bit is out and at vss
+       while it is in (frisk_hold), and the holding level raised by about
+       0.4 V for 150 ns at every code change by frisk_cal's boost. A
+       precharge was not built: the boost needs no switch on the plate.
+       Switching a bit in dumps the plate's charge on the node, and with
+       the plates at 0.35 to 0.85 V the ring took 0.35 us to recover at
+       ss_cold (note on the trim bench at ss_cold after a plate dump).
+     - Row trim_plate_floor (lowest switched-out plate in every read
+       window: 0.285, 0.164 and 0.455 V at tt, ss_cold and ff_hot, commit
+       054c930); the trim bench's settling check at 2 ps in every code
+       window at every corner; nonlinearity and linearity_repeat with values
+       at every corner; records Trim plate release and Floating plates of
+       the first version.
+   * - R4-2
+     - Magic counts each MIM's metal4 over metal3 plate overlap beside the
+       capacitor device, so silicon runs about 2 % faster than the
+       signed-off ring and code 0 at ff_hot misses 20.4 MHz.
+     - high
+     - The finger merge takes the kit's area coefficient (84.03 aF/um2)
+       times each MIM's drawn area off the capacitor between its nets (note
+       on the extracted MIMs). The trim unit is 4 % larger and the fixed
+       MIMs 1.2 % larger (note on the trim coverage on the corrected
+       extraction).
+     - Rows trim_top_ss_cold and trim_bottom_ff_hot (20.940 and 20.147 MHz
+       at commit 054c930), the four crossings' trim ends made again, and
+       the record of both ends on the uncorrected netlist
+       (``make -j2 mim-overlap``).
+   * - R4-3
+     - The start kick draws 220 to 340 uA while the block is disabled.
+     - high
+     - The kick node is NOR(ready, en_n) in frisk_core, so a disabled block
+       holds it low whatever the bias does (note on the kick's disabled
+       current).
+     - Rows disabled_current and disabled_current_tt (bench disabled), and
+       row startup.
+   * - R4-4
+     - The trim arrays are simulated with no wire loads.
+     - medium
+     - frisk_trim carries estimated loads from a unit's drawn geometry:
+       the bottom plate in metal3 (1.4 fF a unit with its strap), 0.5 fF a
+       bit, and 0.3 fF a unit with 5 fF more on the top-plate routing.
+     - Rows trim_span, trim_step, trim_top_ss_cold and trim_bottom_ff_hot.
+   * - R4-5
+     - The model's temperature and supply terms do not come from block
+       simulations.
+     - high
+     - Open, for the model's next fit over supply and temperature.
+     - Listed in signoff/pending.
+   * - R4-6
+     - The calibration logic has never run against the transistor ring.
+     - medium
+     - Open. frisk_cal now drives the keepers' boost, which the logic bench
+       checks at every edge.
+     - Listed in signoff/pending.
+   * - R4-7
+     - The beat input's hold timing rests on an unstated clock balance.
+     - medium
+     - Open.
+     - Listed in signoff/pending.
+   * - R4-8
+     - Code 63 inside the window ends in no-lock, 0.8 % from the edge at a
+       crossing.
+     - low
+     - Open, for the signed beat.
+     - Listed in signoff/pending.
+   * - R4-9
+     - Nothing shows that the model-agreement row can fail.
+     - low
+     - Open.
+     - Listed in signoff/pending.
+   * - R4-10
+     - Figures that name no run, or that disagree between documents.
+     - medium
+     - The README, the datasheet and this table take their figures from one
+       sign-off run and name it. Records that cited commits lost from the
+       history, or that came before the segmented reference legs, are made
+       again or name the commit they ran.
+     - Reading each document against the final sign-off run.
+   * - R4-11
+     - The code that publishes figures has no tests.
+     - medium
+     - Tests of tools/ringpost.tcl (sensitivity, pushing, start-up and trim
+       ends from synthetic rings of known frequency) and of the worst pick
+       of tools/readme_table.tcl, each with a factor of 2, a swapped sign,
+       unequal values in both orders, and missing or garbled input.
+     - tests/ringpost.test and tests/readme_table.test.
+   * - R4-12
+     - The supply range runs to 1.98 V, above the kit cells'
+       characterisation at 1.95 V.
+     - low
+     - The datasheet's operating conditions say so, and the range stays.
+     - The datasheet, section 3.
+   * - P4-1
+     - A one-sided clamp never finishes settling a released plate.
+     - high
+     - The boost of R4-1.
+     - As R4-1, and the record Trim plate release.
+   * - P4-2
+     - Tracking with a magnitude-only beat folds the reading.
+     - high
+     - Open, for the signed beat and the tracking mode.
+     - Listed in signoff/pending.
+   * - P4-3
+     - The keeper, the model's temperatures and the faults take CI over
+       12,000 CPU seconds.
+     - high
+     - Measured on one run before the rest was built: the keepers added
+       about a quarter to the trim bench (156 to 193 CPU s at ff_hot).
+       Paid for by reads from 0.6 us, two sensor levels in the sensitivity
+       benches, the carry codes alone in the trim bench's mismatch samples,
+       30 cycles a linearity level, a trimmed search placed from two rings,
+       and the trim MSB fault's model rerun aimed at one corner (row
+       trim_msb_ratio).
+     - The CPU of every bench in the closing note.
+   * - P4-4
+     - A temperature term fitted at two temperatures is a chord.
+     - medium
+     - Open, with R4-5.
+     - Listed in signoff/pending.
+   * - P4-5
+     - The overlap fix and the trim wire loads remove coverage at the
+       crossings.
+     - medium
+     - The unit re-spanned as well as the fixed MIMs re-centred (R4-2).
+     - The crossing runs' trim ends: 20.669 MHz for code 63 at
+       ff_cold_high_passives and 20.346 MHz for code 0 at
+       ss_hot_low_passives, commit 054c930.
 
 2. Rules of the calibration logic
 =================================

@@ -42,6 +42,27 @@ puts "figure drc $markers"
 puts "figure antennas $antennas"
 
 # ------------------------------------------------------------------------------
+# Size
+# ------------------------------------------------------------------------------
+
+# cells and their area, fill and tap cells left out
+set cells 0
+set area 0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[regexp {__(fill|tapvpwrvgnd|decap)} [$master getName]]} {
+        continue
+    }
+    incr cells
+    set area [expr {$area + [$master getWidth] * [$master getHeight]}]
+}
+set micron [$block getDbUnitsPerMicron]
+set die [$block getDieArea]
+puts "figure cells $cells"
+puts "figure cell_area_um2 [format %.1f [expr {double($area) / $micron / $micron}]]"
+puts "figure die_area_um2 [format %.1f [expr {double([$die dx]) * [$die dy] / $micron / $micron}]]"
+
+# ------------------------------------------------------------------------------
 # Slack
 # ------------------------------------------------------------------------------
 

@@ -48,11 +48,13 @@ set calibrated_kohm {2.25 2.30 2.50 2.70 2.75}
 # step of the supply towards the middle of its range, or up from there.
 set supply_step [expr {$vdd < 1.9 ? 0.18 : -0.18}]
 
-# Each read takes 4 cycles after 0.3 us, with the period bounded from the
-# slowest corner (80 ns at code 0, 50 ns at code 63). The first point and
-# the supply point settle longer.
+# Each read takes 4 cycles after 0.4 us, the calibration logic's hold-off
+# after a code change, with the period bounded from the slowest corner (80 ns
+# at code 0, 50 ns at code 63). At ss_cold a change that dumps 16 units and
+# releases 32 left the period 25 ps short at 0.3 us. The first point and the
+# supply point settle longer.
 set cycles    4
-set settle    0.3e-6
+set settle    0.4e-6
 set first     0.8e-6
 set supply_settle 0.6e-6
 set ramp      1e-9

@@ -23,8 +23,11 @@ The block diagram is shown below.
           |                           +--> ring_clk                        |
           +-------------- frisk_cal (calibration logic, clocked by ref_clk) <+
  frisk_bias: constant-gm beta multiplier, start-up, vcm 0.9 V, ready --> every block
- start kick: holds reference stage 2 fully differential until the bias is ready
+ start kick: holds reference stage 2 fully differential while en is high and the bias is not ready
+ frisk_hold: keeper levels of the trim plates, raised by boost after a code change
 ```
+
+A switched-out trim bit's bottom plate follows its node through the MIM. Left floating, its negative peaks would fall below vss, where the off switch conducts, and the plate would pump itself up and creep the period, over microseconds at 125 C and about a millisecond at 27 C. Every such plate is therefore held above vss by more than its swing by a keeper, an NMOS follower from vdd whose gate line frisk_hold sets to a holding level while the bit is out and to vss while it is in. A follower alone would charge a released plate with a slow logarithmic tail, so the calibration logic raises the holding level by about 0.4 V (boost) for 150 ns at every code change. The plate lands above the level, and the keeper is then off and balances only the off switch's leakage. The holding level comes from an LVT replica on the bias and is zero while en is low.
 
 The ring, its loads and its three CMFB amplifiers form frisk_core, which is drawn in Magic from the kit's device generators and simulated extracted. The trim arrays, the bias and the limiter are schematics. frisk_cal is synthesisable SystemVerilog and is taken through the kit's stock OpenROAD flow on sky130hd.
 
@@ -37,6 +40,7 @@ The analog top cell is frisk_ring (cells/frisk_ring.spice). The table below list
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | enable, CMOS, active high |
 | trim5 .. trim0 | input | frequency code, CMOS. 63 is the fastest (all trim capacitance out), 0 the slowest, 32 the power-up and untrimmed code |
+| boost | input | keeper boost, CMOS, active high. High for 150 ns after every change of the code, and while the block starts |
 | sense_p, sense_n, sense_ct | analog | the piezoresistors, sense_p to sense_ct and sense_ct to sense_n |
 | ref_clk | input | 20 MHz reference, CMOS |
 | ring_clk | output | the ring at CMOS levels |
@@ -50,6 +54,7 @@ The calibration logic frisk_cal (rtl/frisk_cal.sv) has the pins below. Its clock
 | reset | input | synchronous reset, active high, starts a search |
 | beat | input | frisk_ring's beat |
 | trim[5:0] | output | code to frisk_ring's trim5 .. trim0 |
+| boost | output | to frisk_ring's boost. High while reset is asserted and for exactly three cycles after the release of reset and after every change of trim, low otherwise |
 | lock | output | the search has accepted the code on trim |
 | no_lock | output | the search ended without a code, trim returns to 32 |
 
@@ -65,6 +70,8 @@ The table below gives the conditions under which every figure of this datasheet 
 | Sensor wiring capacitance, each terminal | | 0.5 | | pF |
 | Reference clock ref_clk | | 20 | | MHz |
 | Load on beat and ring_clk | | 20 | | fF |
+
+The kit characterises its standard cells (the trim decode, the readout buffers and the mixer flip-flop) up to 1.95 V. The range from 1.95 to 1.98 V is simulated on the kit's transistor models, as every other figure here is.
 
 The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). The crossings where process, supply and passives move against one another were run once outside CI, and the record Crossing runs gives their figures.
 
@@ -150,7 +157,7 @@ frisk_cal steps the trim from the top of its range downward until the beat enter
 
 The sequence runs as follows:
 1. The system holds reset while en rises and the ring starts (start-up within 0.69 us at every corner, section 4).
-2. At the first clock edge with reset low the code is 63. Every beat edge in the first 8 cycles after a code change is ignored, and so is the first edge after that, because a trim switch jumps the beat's phase and its first period is disturbed.
+2. At the first clock edge with reset low the code is 63. boost is high while reset is asserted and for exactly three ref_clk cycles (150 ns) after the release of reset and after every change of trim. It rises on the same clock edge as the new code and falls five cycles before the 8-cycle hold-off ends, so it is low through every counted beat period. Every beat edge in the first 8 cycles after a code change is ignored, and so is the first edge after that, because a trim switch jumps the beat's phase and its first period is disturbed.
 3. The beat period is counted from that edge to the next rising edge, and judged as in the table below.
 4. The search ends with lock asserted and the code held on trim, or with no_lock asserted and trim back at 32, the untrimmed code. Both flags stay until the next reset.
 

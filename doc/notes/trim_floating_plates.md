@@ -10,7 +10,7 @@ The bottom plates of the switched-out trim bits float. Each negative peak of the
 
 ## 3. Fix
 
-Not made. A keeper from each plate to vss, one unit per capacitor unit and within 1 % of the load's conductance, was tried in three forms, and none held the period steadier than the floating plates. The table below gives each attempt, its figure and the note that records it.
+The keepers that held the plate at vss failed, and the table below gives each attempt, its figure and the note that records it.
 
 | Attempt | Result at ff_hot, code 63, halves of 20 cycles after 1.5 us | Note |
 |---|---|---|
@@ -20,6 +20,15 @@ Not made. A keeper from each plate to vss, one unit per capacitor unit and withi
 | 16 MOhm ideal resistor a unit (analysis only, no kit device) | 0.20 ps | Trim bench settling failed at ff_hot with plate keepers |
 | LVT NMOS 0.42/1 a unit with its gate on the plate, so that the plate leaks alike above and below vss | 6.20 ps against 2.85 ps floating in the same run, period 1.5 % longer | this note |
 
-The gate-on-plate keeper was sized so that the off switch and the keeper together draw nearly the same current at +0.2 and -0.2 V on the plate at ff and 125 C (3.3 and 2.6 nA, from an operating-point sweep of the two devices). In the ring (the trim_ends deck at ff_hot cut to its code 63 level, drawn core of the segmented reference legs, 20 cycles after 1.5 us) it drifted more than the floating plates, because it pulls every plate back from its start offset at nanoamperes, which takes microseconds, and its gate adds capacitance to every plate.
+Every one of them left the plate's negative peaks below vss, where the off switch's channel conducts (6.4 nA for the MSB's switch at -0.11 V at ff and 125 C, against 0.73 nA at +0.3 V). A linear keeper would work, but 16 MOhm a unit is about 49,000 squares of the kit's res_high_po (325 ohm/sq), and its loss times its settling time is fixed at 63 C_u R_L, about 7 ns, whatever its value.
 
-A linear keeper would work, but 16 MOhm a unit is some 2,000 squares of the kit's poly and some 900 um of gate length for a MOS device in triode. The tracking keeper also loads every node with 60 fF more, which took code 63 at ss_cold and 2.75 kOhm to 20.593 MHz (note: Trim range lost its top end at ss_cold with plate keepers). The keeper therefore stays open. The sensitivity benches read their levels in the order -1 %, +1 %, -1 % inside one transient and average the outer two, which removes the creep from the difference, and they allow 5 ps between half windows. The trim bench allows 2 ps and the trim ends 5 ps. The linearity bench keeps 0.5 ps, so at ff_hot it shows the creep as a failure.
+The fix holds every switched-out plate above vss by more than its swing. Each plate has an NMOS follower from vdd (the keeper, 0.42/0.5) whose gate line sits at a holding level while its bit is out and at vss while it is in (frisk_hold drives the six gate lines of all six arrays, from a replica on the bias). A follower alone charges a released plate with a logarithmic tail, I = C nVt / t, so the calibration logic raises the holding level by about 0.4 V (boost) for 150 ns at every code change. The plate then lands above the level, and once boost falls the keeper is off by exp(dV/nVt) and only balances the off switch's leakage.
+
+The table below gives the result, from runs of commit 054c930 on the extracted core with the trim re-centred.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Largest difference of the half windows over the 15 codes of the trim bench, read 0.3 us after each change | 0.47 ps | 1.18 ps | 0.44 ps | `signoff sim signoff/frisk_ring.toml trim --corner C --samples 0` |
+| Lowest switched-out plate in those windows (plate_min_v) | 0.285 V | 0.164 V | 0.455 V | same |
+
+The 1.18 ps at ss_cold is the step placement at 400 ps over 3-cycle half windows, as the periods cycle by cycle show (note on the trim bench at ss_cold after a plate dump). The release record (`make -j3 release`) reads the period in 0.5 us windows to 10 us after 31 units are released. Every ring bench now reads after 0.6 us at one settling tolerance of 2 ps between half windows (the linearity bench 0.5 ps), and the sensitivity benches read -1 % and +1 % only, without the averaged third level.
