@@ -5,7 +5,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/frisk_ring.toml
 BENCHES := sensitivity sensitivity_codes linearity cmfb startup bias pushing \
-           current trim trim_ends whole trimmed
+           current disabled trim trim_ends whole trimmed
 
 .PHONY: help whole flow logic test measure-test signoff typical slow fast pending readme \
         clean model model-params plots

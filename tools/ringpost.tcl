@@ -16,12 +16,13 @@ set settle  0.3e-6
 
 # Every ring bench allows 2 ps between the half windows of a read, a tenth
 # of its resolution. At 400 ps the step placement alone moves a 3-cycle half
-# window by up to 1.2 ps at ss_cold. The linearity bench reads 30 cycles at
-# 200 ps and resolves a quarter of that.
+# window by up to 1.2 ps at ss_cold. The linearity bench reads 30 cycles and
+# allows 1 ps, because at 100 ps and ss_cold the step placement moves single
+# periods by 0.6 ps.
 set resolution 20e-12
 array set resolutions {
-    linearity          5e-12
-    linearity_half     5e-12
+    linearity          10e-12
+    linearity_half     10e-12
 }
 
 # figures are printed only once every one of them is known
