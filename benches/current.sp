@@ -5,7 +5,7 @@ frisk-ring supply current of the whole block
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=32
+.param rs=2500 code=32 release=1
 
 vens ens 0 {vdd}
 vstrain strain 0 0

@@ -5,7 +5,7 @@ frisk-ring supply current with enable low
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=32 clocked=0
+.param rs=2500 code=32 clocked=0 release=0
 
 vens ens 0 0
 vstrain strain 0 0

@@ -7,7 +7,7 @@ frisk-ring floating trim plates at code 32, started at 0 V and at their pumped l
 * the MSB plates of all six arrays float as in the first version.
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=32 start=0
+.param rs=2500 code=32 start=0 release=0
 
 vens ens 0 {vdd}
 vref refs 0 0

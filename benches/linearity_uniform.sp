@@ -5,7 +5,7 @@ frisk-ring period nonlinearity on uniform time steps, sensor from -2 to +2 %, co
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=32
+.param rs=2500 code=32 release=1
 
 vens ens 0 {vdd}
 vref refs 0 0

@@ -11,7 +11,7 @@ frisk-ring noise estimate, sense stage and ring at code 32, 2.5 kOhm
 .include code_dc.spice
 * sense stage fixture, as in the gain bench
 .include stage_fixture.spice
-.param rs=2500 code=32
+.param rs=2500 code=32 release=0
 
 * ring
 * The enable follows venable, which the control section holds at 0 during

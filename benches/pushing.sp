@@ -5,7 +5,7 @@ frisk-ring supply pushing, 1.62 to 1.98 V, code 32
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=32
+.param rs=2500 code=32 release=1
 
 vens ens 0 {vdd}
 vref refs 0 0

@@ -5,7 +5,7 @@ frisk-ring sensitivity, code 32, sensor at 2.5 kOhm -1 and +1 %
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=32
+.param rs=2500 code=32 release=1
 
 vens ens 0 {vdd}
 vref refs 0 0

@@ -5,7 +5,7 @@ frisk-ring sensitivity at codes 0 and 63, sensor at 2.5 kOhm -1 and +1 %
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=0
+.param rs=2500 code=0 release=1
 
 vens ens 0 {vdd}
 vref refs 0 0

@@ -5,7 +5,7 @@ frisk-ring start-up from enable at 2.5 and 2.25 kOhm
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=32
+.param rs=2500 code=32 release=0
 
 vens ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vstrain strain 0 0

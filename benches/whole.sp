@@ -5,7 +5,7 @@ frisk-ring whole block, beat against 20 MHz at code 36
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=36
+.param rs=2500 code=36 release=1
 
 vens ens 0 {vdd}
 vstrain strain 0 0

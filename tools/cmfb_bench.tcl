@@ -154,12 +154,12 @@ set imbalance "let imbalance = abs(v(sense_p) - v(sense_n)) + abs(v(xdut.r1p) - 
 if {$mode eq "step"} {
     set stem    cmfb_step
     set title   "frisk-ring common-mode step on each stage's CMFB input"
-    set params  ".param rs=2500 code=32 step0=0 step1=0 step2=0 step_at=50n"
+    set params  ".param rs=2500 code=32 release=0 step0=0 step1=0 step2=0 step_at=50n"
     set control [step_control $taps $ports]
 } else {
     set stem    cmfb
     set title   "frisk-ring common-mode loop gain of each stage"
-    set params  ".param rs=2500 code=32 brk0=0 brk1=0 brk2=0"
+    set params  ".param rs=2500 code=32 release=0 brk0=0 brk1=0 brk2=0"
     set control {}
     foreach {k tap} $taps {
         foreach code {0 63} {
@@ -405,7 +405,7 @@ lappend body \
     ".include $env(SIGNOFF_NETLIST)" \
     ".include [file join $root benches frisk_tb.spice]" \
     ".include [file join $root benches code_dc.spice]" \
-    ".param rs=2500 code=32" \
+    ".param rs=2500 code=32 release=0" \
     ".option rshunt=1e12" \
     $guess \
     ".nodeset [join $bias_seeds]" \
