@@ -306,6 +306,20 @@ proc bench_trimmed {} {
     figure beat_khz [expr {[beat_of beat.txt $start] / 1e3}]
 }
 
+# mean period in count windows of 0.5 us from the rising edges, from start on
+proc half_microseconds {edges start count} {
+    set periods {}
+    for {set k 0} {$k < $count} {incr k} {
+        set from [expr {$start + 0.5e-6 * $k}]
+        set inside [lmap t $edges {expr {$t >= $from && $t < $from + 0.5e-6 ? $t : [continue]}}]
+        if {[llength $inside] < 3} {
+            error "window at [format %.1f [expr {$from * 1e6}]] us has [llength $inside] edges"
+        }
+        lappend periods [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
+    }
+    return $periods
+}
+
 # Plate release, recorded outside CI: the period in 0.5 us windows after 31
 # units are released at 2 us, the plates' levels, and the common-mode dip and
 # limiter edges once the MSB is switched back in at 12 us.
@@ -314,15 +328,10 @@ proc bench_release {} {
     set time [dict get $wave time]
     set diff [lindex [dict get $wave values] 0]
     set edges [measure::crossings $time $diff -edge rise]
-    set windows {}
-    for {set k 1} {$k < 20} {incr k} {
-        set from [expr {2e-6 + 0.5e-6 * $k}]
-        set inside [lmap t $edges {expr {$t >= $from && $t < $from + 0.5e-6 ? $t : [continue]}}]
-        if {[llength $inside] < 3} {
-            error "window at [format %.1f [expr {$from * 1e6}]] us has [llength $inside] edges"
-        }
-        lappend windows [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
-        figure period_ps_[format %02d [expr {5 * ($k + 1)}]] [expr {[lindex $windows end] * 1e12}]
+    set windows [half_microseconds $edges 2.5e-6 19]
+    set tenths 5
+    foreach period $windows {
+        figure period_ps_[format %02d [incr tenths 5]] [expr {$period * 1e12}]
     }
     set final [lindex $windows end]
     figure drift_ps [expr {1e12 * max(abs([tcl::mathfunc::max {*}$windows] - $final), abs([tcl::mathfunc::min {*}$windows] - $final))}]
@@ -375,16 +384,7 @@ proc bench_floating {} {
         set wave [wave $name]
         set time [dict get $wave time]
         lassign [dict get $wave values] diff plate
-        set edges [measure::crossings $time $diff -edge rise]
-        set periods {}
-        for {set k 0} {$k < 10} {incr k} {
-            set from [expr {1e-6 + 0.5e-6 * $k}]
-            set inside [lmap t $edges {expr {$t >= $from && $t < $from + 0.5e-6 ? $t : [continue]}}]
-            if {[llength $inside] < 3} {
-                error "$name: window at [format %.1f [expr {$from * 1e6}]] us has [llength $inside] edges"
-            }
-            lappend periods [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
-        }
+        set periods [half_microseconds [measure::crossings $time $diff -edge rise] 1e-6 10]
         set run [expr {int($run)}]
         figure period_ps_s$run [expr {[lindex $periods end] * 1e12}]
         figure drift_ps_per_us_s$run [expr {([lindex $periods end] - [lindex $periods 2]) * 1e12 / 3.5}]

@@ -8,7 +8,7 @@ The step mode of the cmfb bench (`tclsh tools/cmfb_bench.tcl step`) opens the co
 
 The figures are read from each stepped tap against its mean over the 50 ns before the step and its mean over the last 100 ns. The settling time is the last time the tap lies outside a band of 1 % of the step (0.5 mV). A tap that overshoots crosses its final level once, and it is said to ring when it crosses back by more than the band. The run fails if the ring starts more than 1 mV off its balanced point or leaves it by more than 10 mV, or if a tap has not settled 100 ns before the end.
 
-The runs simulate the drawn core as extracted with its fingers merged, with the bias, the trim arrays and the limiter as schematics and no mismatch. `make -j2 cmfb-step` made the three runs from commit 4048755 and then drew the picture of section 3.
+The runs simulate the drawn core as extracted with its fingers merged, with the bias, the trim arrays and the limiter as schematics and no mismatch. The code is held at 32 from the start, and the keepers' boost stays low. `make -j3 cmfb-step` made the three runs from commit db98434 and then drew the picture of section 3.
 
 The table below gives the command of each run.
 
@@ -20,30 +20,28 @@ The table below gives the command of each run.
 
 ## 2. Results
 
-Every run passed. Each started at its balanced point (0.0000 mV across the three stages) and stayed within 0.0001 mV of it (ring_mv). The table below gives each stepped tap's level at the operating point, its change as the bench reads it, its final level against the operating point, its overshoot as a share of the change, its settling time after the step, and the number of times it crossed its final level by more than the band. The column against the operating point is read from the same runs' waveforms (step0.txt to step2.txt).
+Every run passed. Each started at its balanced point (0.0000 mV across the three stages) and stayed within 0.0001 mV of it (ring_mv). The table below gives each stepped tap's level at the operating point, its change, its overshoot as a share of the change, its settling time after the step, the number of times it crossed its final level by more than the band, and whether it rang.
 
-| Corner | Stage | Tap at the operating point | Change | Final against the operating point | Overshoot | Settling time | Crossings | Rings |
-|---|---|---|---|---|---|---|---|---|
-| tt | sense (sense_ct) | 0.8489 V | -61.09 mV | -49.32 mV | 0.73 % | 116.8 ns | 0 | no |
-| tt | reference 1 (ct1) | 0.8489 V | -61.19 mV | -49.33 mV | 0.49 % | 126.3 ns | 0 | no |
-| tt | reference 2 (ct2) | 0.8489 V | -61.19 mV | -49.33 mV | 0.64 % | 123.8 ns | 0 | no |
-| ss_cold | sense (sense_ct) | 0.8543 V | -53.45 mV | -49.31 mV | 0.75 % | 125.4 ns | 0 | no |
-| ss_cold | reference 1 (ct1) | 0.8543 V | -52.93 mV | -49.32 mV | 0.35 % | 143.1 ns | 0 | no |
-| ss_cold | reference 2 (ct2) | 0.8543 V | -52.96 mV | -49.35 mV | 0.54 % | 138.7 ns | 0 | no |
-| ff_hot | sense (sense_ct) | 0.8683 V | -66.07 mV | -49.26 mV | 0.64 % | 114.1 ns | 0 | no |
-| ff_hot | reference 1 (ct1) | 0.8683 V | -67.62 mV | -49.26 mV | 0.47 % | 120.2 ns | 0 | no |
-| ff_hot | reference 2 (ct2) | 0.8686 V | -67.55 mV | -49.24 mV | 0.55 % | 119.0 ns | 0 | no |
+| Corner | Stage | Tap at the operating point | Change | Overshoot | Settling time | Crossings | Rings |
+|---|---|---|---|---|---|---|---|
+| tt | sense (sense_ct) | 0.8489 V | -49.28 mV | 0.73 % | 37.1 ns | 0 | no |
+| tt | reference 1 (ct1) | 0.8489 V | -49.28 mV | 0.41 % | 57.1 ns | 0 | no |
+| tt | reference 2 (ct2) | 0.8489 V | -49.29 mV | 1.67 % | 104.9 ns | 1 | no |
+| ss_cold | sense (sense_ct) | 0.8543 V | -49.21 mV | 0.46 % | 53.9 ns | 0 | no |
+| ss_cold | reference 1 (ct1) | 0.8543 V | -49.21 mV | 0.21 % | 81.2 ns | 0 | no |
+| ss_cold | reference 2 (ct2) | 0.8543 V | -49.23 mV | 1.03 % | 110.0 ns | 1 | no |
+| ff_hot | sense (sense_ct) | 0.8683 V | -49.24 mV | 1.04 % | 44.1 ns | 1 | no |
+| ff_hot | reference 1 (ct1) | 0.8683 V | -49.24 mV | 0.61 % | 41.3 ns | 0 | no |
+| ff_hot | reference 2 (ct2) | 0.8686 V | -49.22 mV | 2.30 % | 88.0 ns | 1 | no |
 
-The code change at 10 ns lifts every tap by 17 to 34 mV, and at 50 ns the taps are still 15 to 22 mV above their operating point (at ss_cold they are still rising). The change that the bench reads against the 50 ns before the step therefore holds part of that disturbance, and at 52.9 to 67.6 mV it is larger than the step. Against the operating point each stepped tap moves by 49.24 to 49.35 mV, 98.5 to 98.7 % of the step, which is LG/(1+LG) for a DC loop gain of 65 to 76. The code itself moves the taps little: the tap that the stepped stage does not drive ends within 0.2 mV of its operating point, and the tap of the next stage in the ring, whose input pair the stepped stage drives, ends 1.4 to 1.5 mV above it.
-
-No tap crosses back through its final level, so none of the loops rings at any of the three corners. The settling times and the overshoots no longer time the loop alone. Between the step and the fall of the boost at 160 ns every stepped tap approaches its final level from one side, and at 160 ns it still lies 1.0 to 4.5 mV beyond it on the tail of the code change, as the taps that are not stepped do (0.6 to 3.4 mV). Each stepped tap leaves its band for the last time 4 to 33 ns after the boost falls, which sets the settling times of 114 to 143 ns. Its overshoot of 0.19 to 0.45 mV (0.35 to 0.75 %) comes 24 to 73 ns after the boost falls, so it is the response to the boost's fall and not to the step. A step placed after the boost has fallen and the taps have settled would time the loops on their own.
+Each tap moves by 49.2 to 49.3 mV, 98.4 to 98.6 % of the step, which is LG/(1+LG) for a DC loop gain of about 65. Every loop settles within 110 ns with at most 2.3 % of overshoot, and none rings at any of the three corners. Reference stage 2 overshoots most and settles last at every corner: its node also carries the start kick's switches and the limiter's input.
 
 ## 3. Picture
 
-The picture below shows the three taps at tt, each in the run that steps its own stage, as the change from its level at the step (50 ns), from 30 to 350 ns. The grid is 50 ns by 10 mV, from +10 mV at the top to -80 mV, and the darker line, second from the top, is no change. Before the step the taps are still falling back from the code change, and the small fall near 160 ns is the end of the boost. The sense stage is blue (drawn widest), reference stage 1 red and reference stage 2 green (narrowest). The picture was generated by tools/cmfb_step_png.tcl from the tt run.
+The picture below shows the three taps at tt, each in the run that steps its own stage, as the change from its level at the step (50 ns), from 30 to 350 ns. The sense stage is blue (drawn widest), reference stage 1 red and reference stage 2 green (narrowest). The picture was generated by tools/cmfb_step_png.tcl from the tt run.
 
 ![Common-mode step at tt](cmfb_step.png)
 
 ## 4. CPU
 
-The three runs took 91 s (tt), 91 s (ss_cold) and 92 s (ff_hot) of CPU, user and system, from the make target's logs.
+The three runs took 86 s (tt), 93 s (ss_cold) and 89 s (ff_hot) of CPU, user and system, from the make target's logs.
