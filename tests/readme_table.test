@@ -132,7 +132,7 @@ test table-1.1 {worst figures, limits and sources from the case values} -body {
         [expr {[lsearch -exact $lines "| beat_calibrated | at least 100, at most 500 kHz | 483.4 | 140.1 | 481.9 | model, with the logic |"] >= 0}] \
         [expr {[lsearch -exact $lines "| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.14 | extracted core |"] >= 0}] \
         [expr {[lsearch -exact $lines "| stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |"] >= 0}] \
-        [expr {[lsearch -exact $lines "| nonlinearity | at most 0.5 % | - | - | - | no value, see the pending list |"] >= 0}] \
+        [expr {[lsearch -exact $lines "| nonlinearity | at most 0.5 % | no value | no value | no value | no value, see the pending list |"] >= 0}] \
         [string match "*from a test run. A dash*" $readme] \
         [string match "*<!-- end of results -->\n\nText after the table.\n" $readme] \
         [expr {[read_text [file join $folder doc datasheet.md]] eq [string map {README.md doc/datasheet.md} $readme]}]

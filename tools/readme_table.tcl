@@ -24,6 +24,10 @@ proc read_rows {path} {
             }
         }
         dict set row stretch [regexp -line {^stretch\s*=\s*true} $block]
+        # mismatch samples run at the typical corner alone
+        set corners [expr {[regexp -line {^samples\s*=} $block] ? "tt" : "tt ss_cold ff_hot"}]
+        regexp -line {^corners\s*=\s*\[([^\]]*)\]} $block -> corners
+        dict set row corners [string map {\" "" , " "} $corners]
         lappend rows $row
     }
     return $rows
@@ -136,7 +140,13 @@ if {[info script] eq $::argv0} {
         }
         set cells {}
         foreach corner {tt ss_cold ff_hot} {
-            lappend cells [expr {[info exists found($name,$corner)] ? [worst $row $found($name,$corner)] : "-"}]
+            if {[info exists found($name,$corner)]} {
+                lappend cells [worst $row $found($name,$corner)]
+            } elseif {$corner in [dict get $row corners]} {
+                lappend cells "no value"
+            } else {
+                lappend cells "-"
+            }
         }
         set bench [lindex [split [dict get $row figure] .] 0]
         if {[info exists source($name)]} {
@@ -149,7 +159,7 @@ if {[info script] eq $::argv0} {
         lappend lines "| $name | [string trim $limit] | [join $cells { | }] | $netlist |"
     }
 
-    set table "Every figure below is the worst of its row at that corner, mismatch samples included, from $run. A dash marks a corner that the row does not hold.\n\n[join $lines \n]"
+    set table "Every figure below is the worst of its row at that corner, mismatch samples included, from $run. A dash marks a corner that the row does not hold, and no value a corner whose bench gave none.\n\n[join $lines \n]"
     foreach path {README.md doc/datasheet.md} {
         set handle [open $path]
         set text [read $handle]
