@@ -4,12 +4,12 @@ A switched-out trim bit's bottom plate follows its ring node through the MIM. fr
 
 ## 1. Runs
 
-Both benches simulate the drawn core as extracted with its fingers merged, with the bias, the trim arrays and the limiter as schematics and no mismatch, through records/frisk_ring.toml (reltol 1e-4). The runs recorded here were made from commit 4048755. The table below gives the commands.
+Both benches simulate the drawn core as extracted with its fingers merged, with the bias, the trim arrays and the limiter as schematics and no mismatch, through records/frisk_ring.toml (reltol 1e-4). The release runs recorded here were made from commit 4048755 and the floating-plate runs from commit db98434. The table below gives the commands.
 
 | Record | Command | What it runs |
 |---|---|---|
 | Plate release | `make -j3 release` (`signoff sim records/frisk_ring.toml release --corner CORNER --samples 0`) | benches/release.sp: en rises at 0.2 us with code 32 and boost held to 1 us, code 31 at 2 us (31 units released, the MSB switched in) and code 32 at 12 us (the MSB switched in again), each with 150 ns of boost, 13 us at 400 ps |
-| Floating plates | `make floating-plates` (the floating bench at tt in a copy under build/floating_plates with the keepers taken out) | benches/floating.sp: code 32, the six MSB plates started at 0 V, then again at their pumped level, half their swing above vss, 6 us each at 400 ps |
+| Floating plates | `make floating-plates` (the floating bench at tt in a copy under build/floating_plates with the keepers taken out) | benches/floating.sp: code 32 from the start, the six MSB plates set at 0 V in the operating point, then again at their pumped level, half their swing above vss, 6 us each at 400 ps |
 
 ## 2. Release of 31 units
 
@@ -31,11 +31,11 @@ The period holds within 0.44 ps (7 ppm) from 0.5 us to 10 us after the release a
 
 ## 3. Floating plates of the first version
 
-At 27 C the off switch conducts about 200 times less on a negative peak than at 125 C, so plates that float pump themselves up over about a millisecond, too slowly for a bench to follow. The two runs below start the six MSB plates at 0 V and at their pumped level (half their swing of 0.152 V above vss), and read the period in 0.5 us windows from 1 us.
+At 27 C the off switch conducts about 200 times less on a negative peak than at 125 C, so plates that float pump themselves up over about a millisecond, too slowly for a bench to follow. The two runs below hold code 32 from the start and set the six MSB plates, in the operating point, at 0 V and at their pumped level (half their swing of 0.152 V), then read the period in 0.5 us windows from 1 us. These runs were made from commit db98434.
 
-| Start of the plates | Period at 5.5 to 6 us | Drift, 2 to 6 us | Plate mean, last microsecond |
+| Plates in the operating point | Period at 5.5 to 6 us | Drift, 2 to 6 us | Plate mean (stage 1, last microsecond) |
 |---|---|---|---|
-| 0 V | 50787.26 ps | -0.039 ps/us | 0.120 V |
-| pumped, 0.076 V | 50786.97 ps | +0.011 ps/us | 0.130 V |
+| 0 V | 50787.59 ps | +0.029 ps/us | 0.155 V |
+| 0.076 V, the pumped level | 50784.89 ps | +0.011 ps/us | 0.231 V |
 
-Between the two states the period moves by 0.29 ps (6 ppm) at tt, which bounds the room-temperature drift that the keepers remove from the first version, and the drift rate is below 0.04 ps/us. The keepers matter at the hot corner, where the same pumping takes microseconds.
+Once the ring runs, each plate's mean sits 0.155 V above its level in the operating point, because the node's running mean lies above its operating point, so neither run reaches vss on its negative peaks within 6 us. The two runs hold their plates 76 mV apart, the rise that pumping gives a plate whose peaks start at vss, and their periods differ by 2.7 ps (53 ppm). That bounds the room-temperature drift that the keepers remove from the first version: about 2.7 ps, spread over about a millisecond, against a drift rate below 0.03 ps/us in either run. The keepers matter at the hot corner, where the same pumping takes microseconds.
