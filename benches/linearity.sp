@@ -17,6 +17,12 @@ vstrain strain 0 -0.02
 * decks set the sign-off tolerance themselves and stay comparable.
 .option reltol=1e-3
 
+* The truncation-error control is relaxed so far that it never shortens a
+* step, so the ring runs on uniform steps. With the solver's own step
+* placement the curve's second difference at ss_cold scattered by several
+* tenths of a picosecond with the step and did not settle as it shrank.
+.option trtol=1e4
+
 * The sensor is stepped while the transient is paused. Each level lasts the
 * settling time and 31 periods of the first level, with 2 % added for the
 * sensor's own swing of the period and 20 ns, so every corner reads its 30

@@ -17,6 +17,12 @@ vstrain strain 0 -0.02
 * decks set the sign-off tolerance themselves and stay comparable.
 .option reltol=1e-3
 
+* The truncation-error control is relaxed so far that it never shortens a
+* step, so the ring runs on uniform steps. With the solver's own step
+* placement the curve's second difference at ss_cold scattered by several
+* tenths of a picosecond with the step and did not settle as it shrank.
+.option trtol=1e4
+
 * levels sized as in the sign-off deck
 .control
 save v(sense_p) v(sense_n) v(strain)

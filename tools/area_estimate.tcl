@@ -127,6 +127,7 @@ set trim_reference [block_area frisk_trim {side 4.941}]
 set trim_sense [block_area frisk_trim {side 4.161}]
 set blocks [list \
     "frisk_trim, six arrays" [expr {4 * $trim_reference + 2 * $trim_sense}] \
+    frisk_hold [block_area frisk_hold {}] \
     frisk_bias [block_area frisk_bias {}] \
     frisk_limiter [block_area frisk_limiter {}]]
 

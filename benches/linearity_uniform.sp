@@ -1,76 +1,0 @@
-frisk-ring period nonlinearity on uniform time steps, sensor from -2 to +2 %, code 32
-* ------------------------------------------------------------------------------
-* linearity_uniform.sp    the linearity deck on uniform time steps
-* ------------------------------------------------------------------------------
-
-.include frisk_tb.spice
-.include code_dc.spice
-.param rs=2500 code=32 release=1
-
-vens ens 0 {vdd}
-vref refs 0 0
-vstrain strain 0 -0.02
-
-.ic v(sense_p)=0.75 v(sense_n)=1.05
-
-* The records configuration runs at a tighter tolerance, so both linearity
-* decks set the sign-off tolerance themselves and stay comparable.
-.option reltol=1e-3
-
-* The truncation-error control is relaxed so far that it never shortens a
-* step, so both sweeps run on uniform steps of 200 and 100 ps and the curve
-* no longer depends on where the solver places them.
-.option trtol=1e4
-
-* The sensor is stepped while the transient is paused. Each level lasts the
-* settling time and 31 periods of the first level, with 2 % added for the
-* sensor's own swing of the period and 20 ns, so every corner reads its 30
-* cycles without idle ring. The curve's three levels then run again at half
-* the step.
-.control
-save v(sense_p) v(sense_n) v(strain)
-let discard = 0.6e-6
-let settle = 0.3e-6
-let probe = discard + 0.4e-6
-
-* period of the first level
-stop when time = $&probe
-tran 200p 60u
-meas tran ta when v(sense_p)=v(sense_n) rise=1 td=$&discard
-meas tran tb when v(sense_p)=v(sense_n) rise=5 td=$&discard
-let period = (tb - ta) / 4
-let reach = 1.02 * period
-set reach = "$&reach"
-let window = settle + 31 * reach + 20e-9
-let finish = discard + 31 * reach + 20e-9
-
-* nine levels of 30 cycles
-stop when time = $&finish
-resume
-foreach level -0.015 -0.01 -0.005 0 0.005 0.01 0.015 0.02
-  alter vstrain dc = $level
-  let finish = finish + window
-  stop when time = $&finish
-  resume
-end
-wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
-
-* three levels of 30 cycles at half the step
-delete all
-reset
-let window = settle + 31 * $reach + 20e-9
-let finish = discard + 31 * $reach + 20e-9
-set window = "$&window"
-set finish = "$&finish"
-stop when time = $finish
-tran 100p 30u
-foreach level 0 0.02
-  alter vstrain dc = $level
-  let next = $finish + $window
-  set finish = "$&next"
-  stop when time = $finish
-  resume
-end
-wrdata half.txt v(sense_p)-v(sense_n) v(strain)
-.endc
-.end

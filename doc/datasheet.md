@@ -116,14 +116,14 @@ In the same run the linearity bench gave a nonlinearity of 0.311 % at tt and 0.2
 
 | Figure | Conditions | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Ring frequency | code 32, 2.5 kOhm | 19.70 | 16.55 | 23.82 | MHz | model |
-| Ring frequency | code 63, 2.5 kOhm | 25.32 | 21.54 | 30.23 | MHz | model |
-| Ring frequency | code 0, 2.5 kOhm | 16.02 | 13.36 | 19.54 | MHz | model |
-| Calibrated code | 2.25, 2.5, 2.75 kOhm | 33, 37, 41 | 54, 57, 60 | 3, 8, 12 | | model and logic |
-| Calibrated beat | 2.25 to 2.75 kOhm, five sensor values | 430 to 483 | 309 to 456 | 380 to 482 | kHz | model and logic |
-| Search time from reset | 2.25 to 2.75 kOhm, five sensor values | 34 to 40 | 14 to 27 | 60 to 63 | us | model and logic |
-| Model error at the fit points | 14 points | 0.029 | 0.035 | 0.033 | % | model against extracted |
-| Supply term of the model k_v | code 32, 2.5 kOhm, 0.18 V step | -0.30 | -0.06 | -0.64 | %/V | extracted |
+| Ring frequency | code 32, 2.5 kOhm | 19.69 | 16.51 | 23.86 | MHz | model |
+| Ring frequency | code 63, 2.5 kOhm | 25.36 | 21.54 | 30.32 | MHz | model |
+| Ring frequency | code 0, 2.5 kOhm | 15.99 | 13.30 | 19.55 | MHz | model |
+| Calibrated code | 2.25, 2.5, 2.75 kOhm | 33, 37, 41 | 54, 57, 60 | 2, 8, 12 | | model and logic |
+| Calibrated beat | 2.25 to 2.75 kOhm, five sensor values | 426 to 482 | 338 to 475 | 376 to 480 | kHz | model and logic |
+| Search time from reset | 2.25 to 2.75 kOhm, five sensor values | 33 to 41 | 14 to 22 | 59 to 69 | us | model and logic |
+| Model error at the fit points | 13 points | 0.034 | 0.036 | 0.034 | % | model against extracted |
+| Supply term of the model k_v | code 32, 2.5 kOhm, 0.18 V step | -0.31 | -0.06 | -0.66 | %/V | extracted |
 
 ## 5. Frequency model
 
@@ -136,20 +136,20 @@ model/frisk_ring_model.sv is a real-number SystemVerilog model of frisk_ring wit
 
 where rho is the res_high_po body's temperature factor from the kit (514 ppm/K and 1.22 ppm/K2 about 30 C). Beyond |x| = 1 the bow goes on along its tangent (2 |x| - 1 in place of x^2), so the period stays monotonic in R. Every trim array is scaled with its node's capacitance, so one factor 1 + w(code) serves every stage. The beat is the model's ring sampled by a flip-flop on ref_clk, as in the circuit.
 
-The model bench (tools/model_bench.tcl) fits a, b, r, t_fixed and the six trim weights at each corner by least squares (tcllib) to 14 points of the extracted ring. The fit steps each trim bit alone from code 63 and takes 2.25, 2.5 and 2.75 kOhm at codes 0 and 63, in one transient. k_v is read from the same ring at code 32 after a supply step of 0.18 V. The model then runs in Icarus at 8 points held out of the fit, between 2.25 and 2.75 kOhm and across the codes, against a second transient of the transistors. The model is fitted at each corner's own supply and temperature. Away from them it carries only the reference resistors' temperature factor and the fitted supply term, so it is not a substitute for a corner run.
+The model bench (tools/model_bench.tcl) fits a, b, r, t_fixed and the six trim weights at each corner by least squares (tcllib) to 13 points of the extracted ring. The fit steps each trim bit alone from code 63 and takes 2.25, 2.5 and 2.75 kOhm at codes 0 and 63 and 2.5 kOhm at code 32, in one transient, each read 0.4 us after its change (the logic's hold-off) with the keepers' boost at every change. k_v is read from the same ring at code 32 after a supply step of 0.18 V, a fourteenth read. The model then runs in Icarus at 8 points held out of the fit, between 2.25 and 2.75 kOhm and across the codes, against a second transient of the transistors. The model is fitted at each corner's own supply and temperature. Away from them it carries only the reference resistors' temperature factor and the fitted supply term, so it is not a substitute for a corner run.
 
 The table below gives the fitted parameters, from the run of `make model-params` named in model/frisk_ring_params.svh.
 
 | Parameter | Meaning | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
 | vdd_fit, temp_fit | fit conditions | 1.80, 27 | 1.62, -40 | 1.98, 125 | V, C |
-| a | sense stage delay per sensor resistance | 2.2725 | 2.7623 | 1.8175 | ns/kOhm |
-| b | sense stage bow at +-10 % | -0.0238 | -0.0256 | -0.0167 | ns |
-| r | reference stage delay | 6.2550 | 7.2792 | 5.2102 | ns |
-| t_fixed | delay that no capacitance sets | 1.5584 | 1.7454 | 1.5734 | ns |
-| w_0 .. w_5 | trim weights, share of a node's capacitance | 0.0101 .. 0.3200 | 0.0106 .. 0.3369 | 0.0096 .. 0.3072 | |
-| sum of w_i | code 0 against code 63 | 0.6297 | 0.6629 | 0.6047 | |
-| k_v | supply term | -0.298 | -0.056 | -0.640 | %/V |
+| a | sense stage delay per sensor resistance | 2.2659 | 2.7597 | 1.8156 | ns/kOhm |
+| b | sense stage bow at +-10 % | -0.0225 | -0.0270 | -0.0181 | ns |
+| r | reference stage delay | 6.2310 | 7.2719 | 5.2525 | ns |
+| t_fixed | delay that no capacitance sets | 1.5931 | 1.7718 | 1.4468 | ns |
+| w_0 .. w_5 | trim weights, share of a node's capacitance | 0.0101 .. 0.3242 | 0.0107 .. 0.3413 | 0.0096 .. 0.3072 | |
+| sum of w_i | code 0 against code 63 | 0.6373 | 0.6709 | 0.6038 | |
+| k_v | supply term | -0.306 | -0.064 | -0.661 | %/V |
 
 ## 6. Calibration
 
