@@ -18,7 +18,7 @@ save v(sense_p) v(sense_n) v(xdut.ready) v(xdut.xcore.kick) v(en)
 foreach r 2500 2250
   alterparam rs=$r
   reset
-  tran 400p 3u
+  tran 400p 2.5u
   wrdata start_r{$r}.txt v(sense_p)-v(sense_n) v(en) v(xdut.ready)
   meas tran t_en when v(en)={vdd/2} rise=1
   meas tran t_ready when v(xdut.ready)={vdd/2} rise=1

@@ -129,21 +129,21 @@ let code = found
 print code
 
 * beat read
-* The run stops once the beat has risen three times after the code's settle,
-* which gives the two beat cycles of the read. 19 us stays the hard end, so a
+* The run stops once the beat has risen twice after the code's settle, which
+* gives the beat period of the read. 19 us stays the hard end, so a
 * missing beat still ends the run, and the read then fails on too few edges.
 let read = kept + 0.3e-6
 let half = vsup / 2
 let finish = 19e-6
 let pace = 0.25e-6
-let third = 0
-while third eq 0
+let second = 0
+while second eq 0
   let stop = stop + pace
   if stop lt finish - pace / 2
     stop when time = $&stop
   end
   resume
-  meas tran third when v(beat)=$&half rise=3 td=$&read
+  meas tran second when v(beat)=$&half rise=2 td=$&read
   if time[length(time) - 1] ge finish - pace / 2
     break
   end

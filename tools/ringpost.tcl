@@ -16,7 +16,7 @@ set settle  0.3e-6
 
 # Every ring bench allows 2 ps between the half windows of a read, a tenth
 # of its resolution. At 400 ps the step placement alone moves a 3-cycle half
-# window by up to 1.2 ps at ss_cold. The linearity bench reads 30 cycles and
+# window by up to 1.2 ps at ss_cold. The linearity bench reads 24 cycles and
 # allows 1 ps, because at 100 ps and ss_cold the step placement moves single
 # periods by 0.6 ps.
 set resolution 20e-12
@@ -131,7 +131,7 @@ proc second_difference {items} {
 }
 
 # nine levels of the sensor from -2 to +2 %
-proc sweep_figures {file {cycles 30}} {
+proc sweep_figures {file {cycles 24}} {
     set items [levels $file $cycles]
     if {[llength $items] != 9} {
         error "expected nine sensor levels in $file, found [llength $items]"
@@ -146,7 +146,7 @@ proc sweep_figures {file {cycles 30}} {
 
 proc bench_linearity {} {
     set items [sweep_figures ring.txt]
-    set half [levels half.txt 30]
+    set half [levels half.txt 24]
     if {[llength $half] != 3} {
         error "expected three sensor levels at half the step, found [llength $half]"
     }
@@ -268,9 +268,11 @@ proc bench_trim_ends {} {
 }
 
 # The beat comes from sampling, so each of its edges moves by up to one
-# reference period. One beat cycle a half window, judged to 1 us. The whole
-# and trimmed decks end on the third rising edge after the same start, so the
-# cycle count here and theirs change together.
+# reference period. One beat period is read, between the first two rising
+# edges after start. The ring's own read carries the settling check, which a
+# beat quantized to the reference can't. The whole and trimmed decks end on
+# the second rising edge after the same start, so the edge count here and
+# theirs change together.
 proc beat_of {file start} {
     set wave [wave $file]
     set values [lindex [dict get $wave values] 0]
@@ -279,9 +281,12 @@ proc beat_of {file start} {
     if {$high - $low < 0.5} {
         error "the beat in $file never toggles"
     }
-    set result [measure::period [dict get $wave time] $values \
-        -level [expr {($high + $low) / 2.0}] -discard $start -cycles 2 -resolution 1e-6]
-    return [dict get $result frequency]
+    set edges [lmap t [measure::crossings [dict get $wave time] $values \
+        -level [expr {($high + $low) / 2.0}] -edge rise] {expr {$t >= $start ? $t : [continue]}}]
+    if {[llength $edges] < 2} {
+        error "truncated: 2 rising beat edges needed after [format %.6g $start] s, found [llength $edges]"
+    }
+    return [expr {1.0 / ([lindex $edges 1] - [lindex $edges 0])}]
 }
 
 proc bench_whole {} {
