@@ -46,3 +46,5 @@ The corrected ring is faster. The trim-ends bench (`signoff sim signoff/frisk_ri
 | trim_bottom_ff_hot | ff_hot | at most 20.4 MHz | 20.138 MHz | 20.636 MHz |
 
 `merge_fingers.tcl -keep-overlap` writes the uncorrected netlist, and `make -j2 mim-overlap` runs the trim-ends bench at ss_cold and ff_hot on a scratch copy of the project that simulates it (build/mim_overlap), with the logs under build/records/mim_overlap.
+
+On the trim as re-centred on the corrected netlist (note on the trim coverage on the corrected extraction), `make -j2 mim-overlap` at commit 8b0ac7e read 20.31 MHz for code 63 at ss_cold and 19.666 MHz for code 0 at ff_hot on the uncorrected netlist, against 20.940 and 20.147 MHz on the corrected one (commit 054c930). Magic's netlist would therefore miss the top end of the coverage at ss_cold. The netlist that sign-off simulates is the corrected one.
