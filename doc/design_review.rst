@@ -244,8 +244,8 @@ or the reason for none, and what covers it.
        window: 0.285, 0.164 and 0.455 V at tt, ss_cold and ff_hot, commit
        054c930); the trim bench's settling check at 2 ps in every code
        window at every corner; nonlinearity and linearity_repeat with values
-       at every corner; records Trim plate release and Floating plates of
-       the first version.
+       at every corner; the record Trim plate keepers (a release of 31
+       units, and the floating plates of the first version).
    * - R4-2
      - Magic counts each MIM's metal4 over metal3 plate overlap beside the
        capacitor device, so silicon runs about 2 % faster than the
@@ -329,7 +329,7 @@ or the reason for none, and what covers it.
      - A one-sided clamp never finishes settling a released plate.
      - high
      - The boost of R4-1.
-     - As R4-1, and the record Trim plate release.
+     - As R4-1, and the record Trim plate keepers.
    * - P4-2
      - Tracking with a magnitude-only beat folds the reading.
      - high

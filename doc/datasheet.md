@@ -172,16 +172,18 @@ The table below gives the judgement of each counted period.
 
 A search whose first code already lies inside the window ends in no-lock, because such a ring can't be told from one below the reference. So does a search that passes code 0, and one whose beat is slow or missing (an open sensor stops the ring). Near 30 MHz, which a search at ff_hot with a low sensor resistance passes, the sampled beat can hold for about 100 cycles when the limiter's duty cycle is off 50 %. The two-period rule and the second chance after a slow reading keep such a code from being accepted or from ending the search (design review, R2-1).
 
-A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,200 cycles (310 us). The model bench measures the search on the model at each corner, and these searches took 34 to 40 us at tt, 14 to 27 us at ss_cold and 60 to 63 us at ff_hot (section 4).
+A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,200 cycles (310 us). The model bench measures the search on the model at each corner, and these searches took 33 to 41 us at tt, 14 to 22 us at ss_cold and 59 to 69 us at ff_hot (section 4).
 
-frisk_cal has 21 flip-flops and 127 cells of sky130_fd_sc_hd after synthesis. The table below gives its stock-flow figures, from the flow bench of the sign-off run of commit b1c9e61.
+frisk_cal has 24 flip-flops, three of them for boost. The table below gives its stock-flow figures as the flow bench prints them, from the sign-off run of commit 5b9ed16.
 
 | Figure | Value |
 |---|---|
-| Standard-cell area | 1,257 um2 (50 % utilization of a 60 x 60 um die) |
+| Cells, fill, tap and decap cells left out | 163 |
+| Area of those cells | 1,423 um2 |
+| Die | 4,184 um2 |
 | Routing and antenna violations | 0 |
-| Worst setup slack, slow and fast corners, 5 % derate | 44.25 ns, 46.64 ns |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.684 ns, 0.248 ns |
+| Worst setup slack, slow and fast corners, 5 % derate | 44.38 ns, 46.67 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.739 ns, 0.250 ns |
 
 ## 7. Noise
 
@@ -200,21 +202,22 @@ The input pair gives 51 to 62 % of the output noise power and the sensor legs 10
 
 ## 8. Area
 
-The drawn core's area comes from the sign-off run of its own configuration. The other analog blocks are schematics, and their areas are estimates by tools/area_estimate.tcl, which sums the drawn area of each block's kit devices (MOS gate, resistor body, MIM plate) and scales it by the drawn core's ratio of cell area to device area (2.77). The logic's area is its standard-cell area from the stock flow. The table below gives each.
+The drawn core's area comes from the sign-off run of its own configuration (commit 5b9ed16). The other analog blocks are schematics, and their areas are estimates by tools/area_estimate.tcl, which sums the drawn area of each block's kit devices (MOS gate, resistor body, MIM plate) and scales it by the drawn core's ratio of cell area to device area (2.77). The logic's area is its cells' area from the stock flow. The table below gives each.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| frisk_core (stages, loads, CMFB, kick) | 34,860 | drawn, sign-off run |
-| frisk_trim, six arrays | 22,300 | estimate |
-| frisk_bias | 2,700 | estimate |
+| frisk_core (stages, loads, CMFB, kick) | 35,184 | drawn, sign-off run |
+| frisk_trim, six arrays, keepers included | 23,150 | estimate |
+| frisk_hold | 150 | estimate |
+| frisk_bias | 2,730 | estimate |
 | frisk_limiter | 250 | estimate |
 | Readout and decode cells (mixer flip-flop, three buffers, six inverters) | 56 | standard-cell areas |
-| frisk_ring, total | about 60,200 | drawn and estimates |
-| frisk_cal | 1,257 (die 3,600) | stock flow |
+| frisk_ring, total | about 61,500 | drawn and estimates |
+| frisk_cal | 1,423 (die 4,184) | stock flow |
 
 ## 9. Typical curves
 
-The curves below are drawn by tools/datasheet_plots.tcl (`make plots`) from the model's committed parameter sets, with the calibration logic in Icarus, at commit 551ab6a. The frequency against the sensor resistance at code 32 is shown first. Its slope is the sensitivity, about 0.29 of the frequency per unit of dR/R.
+The curves below are drawn by tools/datasheet_plots.tcl (`make plots`) from the model's committed parameter sets, with the calibration logic in Icarus, at commit 4048755. The frequency against the sensor resistance at code 32 is shown first. Its slope is the sensitivity, about 0.29 of the frequency per unit of dR/R.
 
 ![Frequency against sensor resistance](frequency_vs_resistance.png)
 
