@@ -24,8 +24,8 @@ vstrain strain 0 -0.02
 .option trtol=1e4
 
 * The sensor is stepped while the transient is paused. Each level lasts the
-* settling time and 25 periods of the first level, with 2 % added for the
-* sensor's own swing of the period and 20 ns, so every corner reads its 24
+* settling time and 31 periods of the first level, with 2 % added for the
+* sensor's own swing of the period and 20 ns, so every corner reads its 30
 * cycles without idle ring. The curve's three levels then run again at half
 * the step.
 .control
@@ -42,10 +42,10 @@ meas tran tb when v(sense_p)=v(sense_n) rise=5 td=$&discard
 let period = (tb - ta) / 4
 let reach = 1.02 * period
 set reach = "$&reach"
-let window = settle + 25 * reach + 20e-9
-let finish = discard + 25 * reach + 20e-9
+let window = settle + 31 * reach + 20e-9
+let finish = discard + 31 * reach + 20e-9
 
-* nine levels of 24 cycles
+* nine levels of 30 cycles
 stop when time = $&finish
 resume
 foreach level -0.015 -0.01 -0.005 0 0.005 0.01 0.015 0.02
@@ -56,11 +56,11 @@ foreach level -0.015 -0.01 -0.005 0 0.005 0.01 0.015 0.02
 end
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 
-* three levels of 24 cycles at half the step
+* three levels of 30 cycles at half the step
 delete all
 reset
-let window = settle + 25 * $reach + 20e-9
-let finish = discard + 25 * $reach + 20e-9
+let window = settle + 31 * $reach + 20e-9
+let finish = discard + 31 * $reach + 20e-9
 set window = "$&window"
 set finish = "$&finish"
 stop when time = $finish

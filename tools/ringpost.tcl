@@ -16,7 +16,7 @@ set settle  0.3e-6
 
 # Every ring bench allows 2 ps between the half windows of a read, a tenth
 # of its resolution. At 400 ps the step placement alone moves a 3-cycle half
-# window by up to 1.2 ps at ss_cold. The linearity bench reads 24 cycles and
+# window by up to 1.2 ps at ss_cold. The linearity bench reads 30 cycles and
 # allows 1 ps, because at 100 ps and ss_cold the step placement moves single
 # periods by 0.6 ps.
 set resolution 20e-12
@@ -131,7 +131,7 @@ proc second_difference {items} {
 }
 
 # nine levels of the sensor from -2 to +2 %
-proc sweep_figures {file {cycles 24}} {
+proc sweep_figures {file {cycles 30}} {
     set items [levels $file $cycles]
     if {[llength $items] != 9} {
         error "expected nine sensor levels in $file, found [llength $items]"
@@ -146,7 +146,7 @@ proc sweep_figures {file {cycles 24}} {
 
 proc bench_linearity {} {
     set items [sweep_figures ring.txt]
-    set half [levels half.txt 24]
+    set half [levels half.txt 30]
     if {[llength $half] != 3} {
         error "expected three sensor levels at half the step, found [llength $half]"
     }
