@@ -88,6 +88,7 @@ if {[info script] eq $::argv0} {
     set row_sources {
         beat_calibrated  "model, with the logic"
         model_agreement  "model against the extracted core"
+        trim_msb_ratio   "model fitted to the extracted core"
         logic_bench      "logic and model, Icarus"
         logic_reset      "logic, Icarus"
         flow_violations  "logic, routed"

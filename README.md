@@ -40,39 +40,43 @@ The top cell is frisk_ring (cells/frisk_ring.spice). The table below lists its p
 ## 3. Results
 
 <!-- results -->
-Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit b1c9e61 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold.
+Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit 8c9bb38 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold, and no value a corner whose bench gave none.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sensitivity | at least 0.25 | 0.2923 | 0.3019 | 0.2822 | extracted core |
-| sensitivity_mismatch | at least 0.25 | 0.2895 | - | - | extracted core |
-| nonlinearity | at most 0.5 % | - | - | - | no value, see the pending list |
-| nonlinearity_stretch | at most 0.25 %, stretch | - | - | - | no value, see the pending list |
-| cmfb_phase_margin | at least 55 deg | 72.89 | 76.61 | 70.05 | extracted core |
-| startup | at most 2.0 us | 0.4774 | 0.6873 | 0.3375 | extracted core |
-| bias_startup | at most 2.0 us | 0.2074 | 0.3212 | 0.1401 | extracted core |
-| supply_pushing | at most 2.0 %/V | 0.3931 | 0.12 | 0.6688 | extracted core |
-| supply_current | at most 1.5 mA | 0.6538 | - | - | extracted core |
-| trim_span | at least 1.5 | 1.58 | 1.613 | 1.547 | extracted core |
-| trim_step | at most 1.0 % | 0.9091 | 0.9604 | 0.8722 | extracted core |
-| trim_step_mismatch | at most 1.0 % | 0.912 | - | - | extracted core |
-| beat_typical | at least 100, at most 500 kHz | 287.8 | - | - | extracted core |
-| beat_trimmed | at least 100, at most 500 kHz | 287.8 | 360.4 | 339 | extracted core |
-| beat_calibrated | at least 100, at most 500 kHz | 483.4 | 455.8 | 481.9 | model, with the logic |
-| model_agreement | at most 0.3 % | 0.0509 | 0.056 | 0.0566 | model against the extracted core |
+| sensitivity | at least 0.25 | 0.292 | 0.3021 | 0.2801 | extracted core |
+| sensitivity_mismatch | at least 0.25 | 0.2893 | - | - | extracted core |
+| nonlinearity | at most 0.5 % | 0.3102 | 0.3351 | 0.3009 | extracted core |
+| nonlinearity_stretch | at most 0.25 %, stretch | 0.3102 | 0.3351 | 0.3009 | extracted core |
+| cmfb_phase_margin | at least 55 deg | 72.96 | 76.68 | 70.11 | extracted core |
+| startup | at most 2.0 us | 0.4749 | 0.6839 | 0.3354 | extracted core |
+| bias_startup | at most 2.0 us | 0.2065 | 0.3216 | 0.145 | extracted core |
+| supply_pushing | at most 2.0 %/V | 0.4062 | 0.06242 | 0.6798 | extracted core |
+| supply_current | at most 1.5 mA | 0.6731 | - | - | extracted core |
+| trim_span | at least 1.5 | 1.586 | 1.62 | 1.551 | extracted core |
+| trim_step | at most 1.0 % | 0.9218 | 0.974 | 0.8708 | extracted core |
+| trim_step_mismatch | at most 1.0 % | 0.9245 | - | - | extracted core |
+| beat_typical | at least 100, at most 500 kHz | 281.7 | - | - | extracted core |
+| beat_trimmed | at least 100, at most 500 kHz | 281.7 | 350.9 | 344.8 | extracted core |
+| beat_calibrated | at least 100, at most 500 kHz | 481.9 | 474.8 | 480.5 | model, with the logic |
+| model_agreement | at most 0.3 % | 0.0583 | 0.0591 | 0.0604 | model against the extracted core |
 | logic_bench | at most 0 | 0 | - | - | logic and model, Icarus |
 | logic_reset | at most 0 | 0 | - | - | logic, Icarus |
 | flow_violations | at most 0 | 0 | - | - | logic, routed |
-| flow_slack | at least 0 ns | 0.2483 | - | - | logic, routed |
-| trim_top_ss_cold | at least 20.6 MHz | - | 20.95 | - | extracted core |
-| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.14 | extracted core |
-| linearity_repeat | at most 0.3 ps | - | - | - | no value, see the pending list |
+| flow_slack | at least 0 ns | 0.2501 | - | - | logic, routed |
+| trim_top_ss_cold | at least 20.6 MHz | - | 20.94 | - | extracted core |
+| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.15 | extracted core |
+| trim_plate_floor | at least 0.1 V | 0.2846 | 0.1641 | 0.4551 | extracted core |
+| trim_msb_ratio | at least 1.9, at most 2.1 | 2.006 | - | - | model fitted to the extracted core |
+| linearity_repeat | at most 0.3 ps | 0.1296 | 0.1676 | 0.04024 | extracted core |
 | stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |
-| sensitivity_code0 | at least 0.25 | 0.2956 | 0.3055 | 0.2838 | extracted core |
-| sensitivity_code63 | at least 0.25 | 0.2855 | 0.2973 | 0.2783 | extracted core |
+| sensitivity_code0 | at least 0.25 | 0.2955 | 0.3056 | 0.2837 | extracted core |
+| sensitivity_code63 | at least 0.25 | 0.286 | 0.2959 | 0.274 | extracted core |
+| disabled_current | at most 10 uA | 0.001453 | 0.0002737 | 0.963 | extracted core |
+| disabled_current_tt | at most 1 uA | 0.001453 | - | - | extracted core |
 <!-- end of results -->
 
-In that run every bench simulated frisk_core as extracted from its layout with the fingers merged, with the bias, the trim arrays, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. The linearity bench gave a nonlinearity of 0.311 % at tt and 0.265 % at ss_cold, and its curve's second difference moved 0.045 ps and 0.350 ps at half the time step, so linearity_repeat is met at tt and missed at ss_cold. At ff_hot its settling check failed, because the switched-out trim plates float and creep the period (7.5 ps between the half windows of the first level against 0.5 ps), so nonlinearity and linearity_repeat have no value there and the pending list holds them. The drawn core's own configuration passed in the same run (SIGNOFF PASS) with DRC, LVS, the layout fault and its sensitivity row on the extracted core (0.2921, 0.3022 and 0.2818 at tt, ss_cold and ff_hot), and an area of 34,860 um2. All four planted faults were caught. The whole of `.ci/run` took 26 min 27 s on 8 cores and 10,506 CPU seconds. The rows still missed, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.
+In that run every bench simulated frisk_core as extracted from its layout with the fingers merged and the doubled MIM plate overlap removed, with the bias, the trim arrays and their keepers, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. Both configurations ended in SIGNOFF PASS: the front end met every row of the specification and of the project at every corner, the stretch row aside, and the drawn core passed DRC, LVS, its layout fault and its sensitivity row (0.2921, 0.3023 and 0.2800 at tt, ss_cold and ff_hot) with an area of 35,184 um2. All five planted faults were caught. The stretch row nonlinearity_stretch (0.25 %) is missed at every corner and gates nothing. The whole of `.ci/run` took 26 min 30 s on 8 cores and 10,400 CPU seconds. The items still open, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.
 
 ## 4. Drawn core
 

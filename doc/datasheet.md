@@ -80,39 +80,43 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40
 Each figure below names its source. An extracted figure is a simulation of frisk_core as extracted from its layout, with the bias, the trim arrays, the limiter and the kit cells as schematics. The stage_gain row drives the sense stage's schematic in a fixture of its own. A model figure comes from the real-number model fitted to the extracted core at the same corner.
 
 <!-- results -->
-Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit b1c9e61 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold.
+Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit 8c9bb38 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold, and no value a corner whose bench gave none.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sensitivity | at least 0.25 | 0.2923 | 0.3019 | 0.2822 | extracted core |
-| sensitivity_mismatch | at least 0.25 | 0.2895 | - | - | extracted core |
-| nonlinearity | at most 0.5 % | - | - | - | no value, see the pending list |
-| nonlinearity_stretch | at most 0.25 %, stretch | - | - | - | no value, see the pending list |
-| cmfb_phase_margin | at least 55 deg | 72.89 | 76.61 | 70.05 | extracted core |
-| startup | at most 2.0 us | 0.4774 | 0.6873 | 0.3375 | extracted core |
-| bias_startup | at most 2.0 us | 0.2074 | 0.3212 | 0.1401 | extracted core |
-| supply_pushing | at most 2.0 %/V | 0.3931 | 0.12 | 0.6688 | extracted core |
-| supply_current | at most 1.5 mA | 0.6538 | - | - | extracted core |
-| trim_span | at least 1.5 | 1.58 | 1.613 | 1.547 | extracted core |
-| trim_step | at most 1.0 % | 0.9091 | 0.9604 | 0.8722 | extracted core |
-| trim_step_mismatch | at most 1.0 % | 0.912 | - | - | extracted core |
-| beat_typical | at least 100, at most 500 kHz | 287.8 | - | - | extracted core |
-| beat_trimmed | at least 100, at most 500 kHz | 287.8 | 360.4 | 339 | extracted core |
-| beat_calibrated | at least 100, at most 500 kHz | 483.4 | 455.8 | 481.9 | model, with the logic |
-| model_agreement | at most 0.3 % | 0.0509 | 0.056 | 0.0566 | model against the extracted core |
+| sensitivity | at least 0.25 | 0.292 | 0.3021 | 0.2801 | extracted core |
+| sensitivity_mismatch | at least 0.25 | 0.2893 | - | - | extracted core |
+| nonlinearity | at most 0.5 % | 0.3102 | 0.3351 | 0.3009 | extracted core |
+| nonlinearity_stretch | at most 0.25 %, stretch | 0.3102 | 0.3351 | 0.3009 | extracted core |
+| cmfb_phase_margin | at least 55 deg | 72.96 | 76.68 | 70.11 | extracted core |
+| startup | at most 2.0 us | 0.4749 | 0.6839 | 0.3354 | extracted core |
+| bias_startup | at most 2.0 us | 0.2065 | 0.3216 | 0.145 | extracted core |
+| supply_pushing | at most 2.0 %/V | 0.4062 | 0.06242 | 0.6798 | extracted core |
+| supply_current | at most 1.5 mA | 0.6731 | - | - | extracted core |
+| trim_span | at least 1.5 | 1.586 | 1.62 | 1.551 | extracted core |
+| trim_step | at most 1.0 % | 0.9218 | 0.974 | 0.8708 | extracted core |
+| trim_step_mismatch | at most 1.0 % | 0.9245 | - | - | extracted core |
+| beat_typical | at least 100, at most 500 kHz | 281.7 | - | - | extracted core |
+| beat_trimmed | at least 100, at most 500 kHz | 281.7 | 350.9 | 344.8 | extracted core |
+| beat_calibrated | at least 100, at most 500 kHz | 481.9 | 474.8 | 480.5 | model, with the logic |
+| model_agreement | at most 0.3 % | 0.0583 | 0.0591 | 0.0604 | model against the extracted core |
 | logic_bench | at most 0 | 0 | - | - | logic and model, Icarus |
 | logic_reset | at most 0 | 0 | - | - | logic, Icarus |
 | flow_violations | at most 0 | 0 | - | - | logic, routed |
-| flow_slack | at least 0 ns | 0.2483 | - | - | logic, routed |
-| trim_top_ss_cold | at least 20.6 MHz | - | 20.95 | - | extracted core |
-| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.14 | extracted core |
-| linearity_repeat | at most 0.3 ps | - | - | - | no value, see the pending list |
+| flow_slack | at least 0 ns | 0.2501 | - | - | logic, routed |
+| trim_top_ss_cold | at least 20.6 MHz | - | 20.94 | - | extracted core |
+| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.15 | extracted core |
+| trim_plate_floor | at least 0.1 V | 0.2846 | 0.1641 | 0.4551 | extracted core |
+| trim_msb_ratio | at least 1.9, at most 2.1 | 2.006 | - | - | model fitted to the extracted core |
+| linearity_repeat | at most 0.3 ps | 0.1296 | 0.1676 | 0.04024 | extracted core |
 | stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |
-| sensitivity_code0 | at least 0.25 | 0.2956 | 0.3055 | 0.2838 | extracted core |
-| sensitivity_code63 | at least 0.25 | 0.2855 | 0.2973 | 0.2783 | extracted core |
+| sensitivity_code0 | at least 0.25 | 0.2955 | 0.3056 | 0.2837 | extracted core |
+| sensitivity_code63 | at least 0.25 | 0.286 | 0.2959 | 0.274 | extracted core |
+| disabled_current | at most 10 uA | 0.001453 | 0.0002737 | 0.963 | extracted core |
+| disabled_current_tt | at most 1 uA | 0.001453 | - | - | extracted core |
 <!-- end of results -->
 
-In the same run the linearity bench gave a nonlinearity of 0.311 % at tt and 0.265 % at ss_cold (extracted), whose rows show no value because the bench's settling check failed at ff_hot (section 10). The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the run of `make model-params` at commit 1a495aa (fit, held-out points and calibrations) and the run of `make plots` at commit 551ab6a (curves).
+In the same run the stretch row's nonlinearity of 0.30 to 0.34 % missed its goal of 0.25 % at every corner (section 10). The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the model bench of the same run (fit, held-out points and calibrations, as model/frisk_ring_params.svh records) and the run of `make plots` at commit 4048755 (curves), whose parameter sets are the same.
 
 | Figure | Conditions | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|

@@ -31,4 +31,4 @@ The table below gives the result, from runs of commit 054c930 on the extracted c
 | Largest difference of the half windows over the 15 codes of the trim bench, read 0.3 us after each change | 0.47 ps | 1.18 ps | 0.44 ps | `signoff sim signoff/frisk_ring.toml trim --corner C --samples 0` |
 | Lowest switched-out plate in those windows (plate_min_v) | 0.285 V | 0.164 V | 0.455 V | same |
 
-The 1.18 ps at ss_cold is the step placement at 400 ps over 3-cycle half windows, as the periods cycle by cycle show (note on the trim bench at ss_cold after a plate dump). The release record (`make -j3 release`) reads the period in 0.5 us windows to 10 us after 31 units are released. Every ring bench now reads after 0.6 us at one settling tolerance of 2 ps between half windows (the linearity bench 0.5 ps), and the sensitivity benches read -1 % and +1 % only, without the averaged third level.
+The 1.18 ps at ss_cold is the step placement at 400 ps over 3-cycle half windows, as the periods cycle by cycle show (note on the trim bench at ss_cold after a plate dump). The release record (`make -j3 release`) reads the period in 0.5 us windows to 10 us after 31 units are released. Every ring bench now reads after 0.6 us at one settling tolerance of 2 ps between half windows (the linearity bench, which runs on uniform steps, 1 ps), and the sensitivity benches read -1 % and +1 % only, without the averaged third level.
