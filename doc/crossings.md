@@ -17,7 +17,7 @@ At (c) and (d) the reference loads and every MIM move against the transistors, a
 
 ## 2. Runs
 
-The corners are defined in records/frisk_ring.toml, which is kept out of signoff/ so that CI does not run it, and which carries the sign-off benches unchanged. Every run simulates the drawn core as extracted with its fingers merged, with the bias, the trim arrays and the limiter as schematics, and no mismatch. `make -j3 crossings` makes every run below, each through `signoff sim records/frisk_ring.toml BENCH --corner CORNER --samples 0`. The runs recorded here were made from commit 5b17d6e, with the reference legs drawn in segments, and the two pushing runs from commit 1922d9e, whose pushing bench steps at 400 ps (at 800 ps the run at (b) missed its settling check).
+The corners are defined in records/frisk_ring.toml, which is kept out of signoff/ so that CI does not run it, and which carries the sign-off benches unchanged. Every run simulates the drawn core as extracted with its fingers merged, with the bias, the trim arrays and the limiter as schematics, and no mismatch. `make -j3 crossings` makes every run below, each through `signoff sim records/frisk_ring.toml BENCH --corner CORNER --samples 0`. The runs recorded here were made from commit 5b17d6e, with the reference legs drawn in segments, the two pushing runs from commit 1922d9e, whose pushing bench steps at 400 ps (at 800 ps the run at (b) missed its settling check), and the trim ends again from commit 054c930 (section 3.5). The other blocks were not run again on the corrected extraction with the plate keepers.
 
 The table below lists the benches, their figures and the limits that they are read against. The supply pushing bench sweeps the supply from 1.62 to 1.98 V itself, so it is run only at (a) and (b), where the process and temperature are the extremes.
 
@@ -81,14 +81,14 @@ The table below gives the bias bench, from enable and from a 20 us supply ramp.
 
 ### 3.5 Trim coverage
 
-The table below gives the trim ends, code 63 at 2.75 kOhm and code 0 at 2.25 kOhm.
+The table below gives the trim ends, code 63 at 2.75 kOhm and code 0 at 2.25 kOhm. These four runs were made again once the trim was re-centred on the corrected extraction with the plate keepers and the arrays' wire loads in, from commit 054c930 (note on the trim coverage on the corrected extraction). The figures of the earlier design were 20.955 and 13.788 MHz at (a), 29.499 and 20.187 MHz at (b), 29.680 and 20.334 MHz at (c), and 20.670 and 13.607 MHz at (d).
 
 | Crossing | Figures | Result | Command |
 |---|---|---|---|
-| (a) ss_cold_high_supply | f63_mhz = 20.9550, f0_mhz = 13.7880 | code 63 met; code 0 met | `signoff sim records/frisk_ring.toml trim_ends --corner ss_cold_high_supply --samples 0` |
-| (b) ff_hot_low_supply | f63_mhz = 29.4990, f0_mhz = 20.1870 | code 63 met; code 0 met | `signoff sim records/frisk_ring.toml trim_ends --corner ff_hot_low_supply --samples 0` |
-| (c) ss_hot_low_passives | f63_mhz = 29.6800, f0_mhz = 20.3340 | code 63 met; code 0 met | `signoff sim records/frisk_ring.toml trim_ends --corner ss_hot_low_passives --samples 0` |
-| (d) ff_cold_high_passives | f63_mhz = 20.6700, f0_mhz = 13.6070 | code 63 met; code 0 met | `signoff sim records/frisk_ring.toml trim_ends --corner ff_cold_high_passives --samples 0` |
+| (a) ss_cold_high_supply | f63_mhz = 20.954, f0_mhz = 13.728 | code 63 met; code 0 met | `signoff sim records/frisk_ring.toml trim_ends --corner ss_cold_high_supply --samples 0` |
+| (b) ff_hot_low_supply | f63_mhz = 29.579, f0_mhz = 20.197 | code 63 met; code 0 met | `signoff sim records/frisk_ring.toml trim_ends --corner ff_hot_low_supply --samples 0` |
+| (c) ss_hot_low_passives | f63_mhz = 29.773, f0_mhz = 20.346 | code 63 met; code 0 met | `signoff sim records/frisk_ring.toml trim_ends --corner ss_hot_low_passives --samples 0` |
+| (d) ff_cold_high_passives | f63_mhz = 20.669, f0_mhz = 13.546 | code 63 met; code 0 met | `signoff sim records/frisk_ring.toml trim_ends --corner ff_cold_high_passives --samples 0` |
 
 ### 3.6 Supply pushing
 
