@@ -31,4 +31,6 @@ The table below gives the result, from runs of commit 054c930 on the extracted c
 | Largest difference of the half windows over the 15 codes of the trim bench, read 0.3 us after each change | 0.47 ps | 1.18 ps | 0.44 ps | `signoff sim signoff/frisk_ring.toml trim --corner C --samples 0` |
 | Lowest switched-out plate in those windows (plate_min_v) | 0.285 V | 0.164 V | 0.455 V | same |
 
+The plan's alternative, a precharge of every released plate to a rail while boost is high, was run once against the overdrive. A copy of commit 324e907 kept the keepers at their level, gave each plate an NMOS switch (0.42 to 1.68 um wide) to a rail of 10 uA into 45 kOhm, and closed the switches of the switched-out bits while boost was high, through a NOR gate a bit in frisk_hold. The release bench (`signoff sim records/frisk_ring.toml release --corner C --samples 0` in that copy) read a drift of 38.8 ps at ss_cold and 24.9 ps at ff_hot between 0.5 and 10 us after the release, against 0.44 and 0.25 ps with the overdrive (record Trim plate keepers), and at ss_cold the plates fell to -15 mV. The rail does not follow the keepers' level over the corners, so the plates were left below it and the keepers charged them with the slow tail after all. The copy also took a fifth more CPU (448 against 372 s at ss_cold), so the overdrive was kept.
+
 The 1.18 ps at ss_cold is the step placement at 400 ps over 3-cycle half windows, as the periods cycle by cycle show (note on the trim bench at ss_cold after a plate dump). The release record (`make -j3 release`) reads the period in 0.5 us windows to 10 us after 31 units are released. Every ring bench now reads after 0.6 us at one settling tolerance of 2 ps between half windows (the linearity bench, which runs on uniform steps, 1 ps), and the sensitivity benches read -1 % and +1 % only, without the averaged third level.
