@@ -235,8 +235,10 @@ or the reason for none, and what covers it.
      - An NMOS follower from vdd on every plate (frisk_trim), its gate at a
        holding level from an LVT replica while its bit is out and at vss
        while it is in (frisk_hold), and the holding level raised by about
-       0.4 V for 150 ns at every code change by frisk_cal's boost. A
-       precharge was not built: the boost needs no switch on the plate.
+       0.4 V for 150 ns at every code change by frisk_cal's boost. The
+       precharge alternative, run once, drifted 25 to 39 ps after a
+       release, because its rail did not follow the keepers' level (note
+       on the floating trim plates).
        Switching a bit in dumps the plate's charge on the node, and with
        the plates at 0.35 to 0.85 V the ring took 0.35 us to recover at
        ss_cold (note on the trim bench at ss_cold after a plate dump).
