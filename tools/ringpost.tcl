@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] trim_schedule.tcl]
 
 # Ring benches step the sensor or the code inside one transient and write the
 # stepped control beside the ring's differential. The ring starts on its limit
@@ -52,13 +53,24 @@ proc levels {file cycles} {
         error "$file has no control column"
     }
     set result {}
-    foreach run [measure::plateaus $time $control] {
-        lassign $run level start stop
-        set offset [expr {[llength $result] ? $::settle : $::discard}]
-        if {[catch {window_frequency $time $diff [expr {$start + $offset}] $stop $cycles} f]} {
+    foreach window [read_windows $time $control] {
+        lassign $window level from stop
+        if {[catch {window_frequency $time $diff $from $stop $cycles} f]} {
             error "$file, level [format %.4g $level]: $f"
         }
         lappend result [list $level $f]
+    }
+    return $result
+}
+
+# {level from stop} of every level of a stepped control column: the first is
+# read after the discard, every later one once settle has passed
+proc read_windows {time control} {
+    set result {}
+    foreach run [measure::plateaus $time $control] {
+        lassign $run level start stop
+        set offset [expr {[llength $result] ? $::settle : $::discard}]
+        lappend result [list $level [expr {$start + $offset}] $stop]
     }
     return $result
 }
@@ -205,9 +217,8 @@ proc bench_trim {} {
         figure f${code}_mhz [expr {$f / 1e6}]
     }
     # A mismatch sample stops after the carry codes, so it gives no span.
-    set carries {63 62 61 60 59 56 55 48 47 32 31}
-    if {[lrange $codes 0 [llength $carries]-1] ne $carries} {
-        error "the carry codes $carries are needed first, read $codes"
+    if {[lrange $codes 0 [llength $::trim_carries]-1] ne $::trim_carries} {
+        error "the carry codes $::trim_carries are needed first, read $codes"
     }
     set bottom [lsearch -exact $codes 0]
     if {$bottom >= 0} {
@@ -226,12 +237,9 @@ proc plate_floor {file} {
     if {[llength $columns] != 37} {
         error "$file has [llength $columns] columns, expected the code and 36 plates"
     }
-    set control [lindex $columns 0]
     set floor ""
-    set index 0
-    foreach run [measure::plateaus $time $control] {
-        lassign $run level start stop
-        set from [expr {$start + ($index ? $::settle : $::discard)}]
+    foreach window [read_windows $time [lindex $columns 0]] {
+        lassign $window level from stop
         set first [lsearch -sorted -real -bisect $time $from]
         set last [lsearch -sorted -real -bisect $time $stop]
         set code [expr {round($level)}]
@@ -243,7 +251,6 @@ proc plate_floor {file} {
                 }
             }
         }
-        incr index
     }
     if {$floor eq ""} {
         error "$file has no switched-out plate in any read window"
@@ -365,9 +372,9 @@ proc bench_release {} {
     set ntime [dict get [wave nodes.txt] time]
     set before [lsearch -sorted -real -bisect $ntime 11.8e-6]
     set at [lsearch -sorted -real -bisect $ntime 12e-6]
-    set mean [expr {[tcl::mathfunc::min {*}[lrange $sum $before $at]] / 2.0}]
-    set dip [expr {[tcl::mathfunc::min {*}[lrange $sum $at end]] / 2.0}]
-    figure cm_dip_v [expr {$mean - $dip}]
+    set low_before [expr {[tcl::mathfunc::min {*}[lrange $sum $before $at]] / 2.0}]
+    set low_after [expr {[tcl::mathfunc::min {*}[lrange $sum $at end]] / 2.0}]
+    figure cm_dip_v [expr {$low_before - $low_after}]
     # every ring period from the return on holds exactly one ring_clk edge
     set ticks [measure::crossings $ntime $clock -level [expr {$::env(SIGNOFF_VDD) / 2.0}] -edge rise]
     set rings [lmap t $edges {expr {$t >= 12e-6 ? $t : [continue]}}]
