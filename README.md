@@ -76,7 +76,7 @@ Every figure below is the worst of its row at that corner, mismatch samples incl
 | disabled_current_tt | at most 1 uA | 0.001453 | - | - | extracted core |
 <!-- end of results -->
 
-In that run every bench simulated frisk_core as extracted from its layout with the fingers merged and the doubled MIM plate overlap removed, with the bias, the trim arrays and their keepers, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. Both configurations ended in SIGNOFF PASS: the front end met every row of the specification and of the project at every corner, the stretch row aside, and the drawn core passed DRC, LVS, its layout fault and its sensitivity row (0.2921, 0.3023 and 0.2800 at tt, ss_cold and ff_hot) with an area of 35,184 um2. All five planted faults were caught. The stretch row nonlinearity_stretch (0.25 %) is missed at every corner and gates nothing. The whole of `.ci/run` took 26 min 30 s on 8 cores and 10,400 CPU seconds. The items still open, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.
+In that run every bench simulated frisk_core as extracted from its layout with the fingers merged and the doubled MIM plate overlap removed, with the bias, the trim arrays and their keepers, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. Both configurations ended in SIGNOFF PASS: the front end met every row of the specification and of the project at every corner, the stretch row aside, and the drawn core passed DRC, LVS, its layout fault and its sensitivity row (0.2921, 0.3023 and 0.2800 at tt, ss_cold and ff_hot) with an area of 35,184 um2. All five planted faults were caught. The stretch row nonlinearity_stretch (0.25 %) is missed at every corner and gates nothing. The whole of `.ci/run` took 26 min 30 s on 8 cores and 10,400 CPU seconds. A second clean-clone run of commit 5172a07, whose simulations are the same and gave identical figures, took 27 min 33 s and 11,161 CPU seconds, so the CPU of one run varies by several percent with the host. The items still open, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.
 
 ## 4. Drawn core
 
