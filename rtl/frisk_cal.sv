@@ -25,6 +25,11 @@ module frisk_cal (
     localparam logic [5:0] CODE_FIRST    = 6'd63;
     localparam logic [5:0] CODE_POWER_UP = 6'd32;
 
+    // one bit a mixer flip-flop on frisk_ring's clock buffer
+    localparam int MIXERS = 1;
+
+    logic [MIXERS-1:0] sampled;    // mixer outputs at the falling edge
+
     logic       beat_q;
     logic       rise;
     logic [8:0] count;
@@ -36,9 +41,15 @@ module frisk_cal (
     logic       slow;
     logic [1:0] boost_left;    // boosted cycles still to come
 
-    // beat comes from the mixer flip-flop on clk, so it is already
-    // synchronous and one register is enough for the edge
-    assign rise = beat & ~beat_q;
+    // The mixer flip-flop is clocked through its own buffer in frisk_ring,
+    // so beat is sampled on the falling edge, half a period from the edge
+    // that launches it, and the interface holds for a clock skew of up to
+    // 10 ns either way. The edge detector runs on the rising edge, so a beat
+    // edge is seen at the same rising edge as a direct sample would see it.
+    always_ff @(negedge clk)
+        sampled <= {beat};
+
+    assign rise = sampled[0] & ~beat_q;
 
     // count holds the cycles since the count started, so at the closing
     // edge it is the beat period
@@ -69,7 +80,7 @@ module frisk_cal (
             boost       <= 1'b1;
             boost_left  <= BOOST_CYCLES;
         end else begin
-            beat_q <= beat;
+            beat_q <= sampled[0];
             code   = trim;
 
             if (!lock && !no_lock) begin
