@@ -363,6 +363,23 @@ module frisk_cal_case #(
         end
     endtask
 
+    // The beat reads the same with the ring on either side of the
+    // reference, so the side of a lock is taken from the model's ring_clk.
+    task automatic check_above_reference();
+        real period_ns;
+        real ring_mhz;
+        period_ns = ring_rise_last - ring_rise_before;
+        if (period_ns <= 0.0) begin
+            miss($sformatf("no ring period at lock code %0d", trim));
+        end else begin
+            ring_mhz = 1.0e3 / period_ns;
+            $display("ring %s: %.4f MHz at lock code %0d", name, ring_mhz, trim);
+            if (ring_mhz <= REF_MHZ)
+                miss($sformatf("ring %.4f MHz at lock code %0d, not above the reference",
+                               ring_mhz, trim));
+        end
+    endtask
+
     // beat over four periods at the locked code, in whole cycles
     task automatic measure_locked(input real kohm);
         int  rises;
@@ -463,8 +480,10 @@ module frisk_cal_case #(
         if (bad_steps > 0)
             miss($sformatf("%0d code changes that were not one step down", bad_steps));
 
-        if (lock === 1'b1)
+        if (lock === 1'b1) begin
+            check_above_reference();
             measure_locked(kohm);
+        end
         if (result != "none")
             check_held(lock === 1'b1 ? 64 : 2 * TIMEOUT);
         if (unknown > 0)
