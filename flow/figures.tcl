@@ -85,3 +85,18 @@ foreach corner {slow fast} {
         puts "figure ${check}_${corner}_ns [format %.4f $slack]"
     }
 }
+
+# beat's own paths, timed over the mixer's skew range
+foreach corner {slow fast} {
+    foreach {check side} {setup max hold min} {
+        set paths [find_timing_paths -from [get_ports beat] -corner $corner -path_delay $side]
+        if {[llength $paths] != 1} {
+            error "no constrained $check path from beat at $corner"
+        }
+        set slack [get_property [lindex $paths 0] slack]
+        if {![string is double -strict $slack] || abs($slack) > 1e6} {
+            error "no constrained $check path from beat at $corner (slack $slack)"
+        }
+        puts "figure beat_${check}_${corner}_ns [format %.4f $slack]"
+    }
+}

@@ -119,7 +119,9 @@ run 300 $work/figures.log "the figures session" \
 set handle [open $work/figures.log]
 set text [read $handle]
 close $handle
-set names {drc antennas setup_slow_ns hold_slow_ns setup_fast_ns hold_fast_ns cells cell_area_um2 die_area_um2}
+set names {drc antennas setup_slow_ns hold_slow_ns setup_fast_ns hold_fast_ns
+           beat_setup_slow_ns beat_hold_slow_ns beat_setup_fast_ns beat_hold_fast_ns
+           cells cell_area_um2 die_area_um2}
 foreach name $names {
     set pattern "^figure $name (-?\[0-9.\]+(?:e-?\[0-9\]+)?)\$"
     if {[regexp -all -line $pattern $text] != 1 || ![regexp -line $pattern $text -> value($name)]} {
