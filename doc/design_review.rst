@@ -287,13 +287,22 @@ or the reason for none, and what covers it.
      - The calibration logic has never run against the transistor ring.
      - medium
      - Open. frisk_cal now drives the keepers' boost, which the logic bench
-       checks at every edge.
+       checks at every edge, and the logic bench checks that the model's
+       ring is above the reference at every lock (20.339 to 20.493 MHz
+       over its 39 locks, commit de06b3c).
      - Listed in signoff/pending.
    * - R4-7
      - The beat input's hold timing rests on an unstated clock balance.
      - medium
-     - Open.
-     - Listed in signoff/pending.
+     - frisk_cal samples beat on the falling edge of clk and runs its edge
+       detector on the rising edge, so the mixer's clock may lie up to
+       10 ns either side of the edge at frisk_cal's clk pin. The input
+       delays of beat carry that range and the dfxtp_1's clock-to-Q. The
+       search judges the same counts as before, and the logic bench's log
+       at commit 18a5768 is identical to that of the commit before it.
+     - Row flow_slack. The setup slack of beat is 13.96 and 14.00 ns and
+       its hold slack 14.81 and 14.97 ns at the slow and fast corners
+       (flow bench, commit 37c038a).
    * - R4-8
      - Code 63 inside the window ends in no-lock, 0.8 % from the edge at a
        crossing.

@@ -46,7 +46,7 @@ The analog top cell is frisk_ring (cells/frisk_ring.spice). The table below list
 | ring_clk | output | the ring at CMOS levels |
 | beat | output | flip-flop output at the difference frequency |
 
-The calibration logic frisk_cal (rtl/frisk_cal.sv) has the pins below. Its clock is ref_clk, and beat is synchronous to it because the mixer flip-flop is clocked by the same edge.
+The calibration logic frisk_cal (rtl/frisk_cal.sv) has the pins below. Its clock is ref_clk. The mixer flip-flop is clocked through its own buffer in frisk_ring and frisk_cal through its own clock tree, so frisk_cal samples beat on the falling edge of clk and finds the beat's rising edges at the next rising edge. The interface holds while the mixer's clock edge lies within 10 ns either way of the clock edge at frisk_cal's clk pin. Both clocks come from one ref_clk net, the mixer's through one clkbuf_2 and frisk_cal's through a tree of a few buffers, so the range is many times any skew between them, and it still leaves about 14 ns of setup and hold on beat at both flow corners (section 6). The flow times ref_clk at a 50 % duty cycle. Each percent of duty error moves the falling edge by 0.5 ns and takes that much from one side of the margin.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -178,16 +178,18 @@ A search whose first code already lies inside the window ends in no-lock, becaus
 
 A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,200 cycles (310 us). The model bench measures the search on the model at each corner, and these searches took 33 to 41 us at tt, 14 to 22 us at ss_cold and 59 to 69 us at ff_hot (section 4).
 
-frisk_cal has 24 flip-flops, three of them for boost. The table below gives its stock-flow figures as the flow bench prints them, from the sign-off run of commit 5b9ed16.
+frisk_cal has 25 flip-flops, one of them on the falling edge of clk for beat and three for boost. The table below gives its stock-flow figures as the flow bench prints them, from the run of `signoff sim signoff/frisk_ring.toml flow --corner tt --samples 0` at commit 37c038a on branch clock-interface. The beat input is timed with its mixer's clock 10 ns late for setup and 10 ns early for hold, and its setup path is the worst of the block.
 
 | Figure | Value |
 |---|---|
-| Cells, fill, tap and decap cells left out | 163 |
-| Area of those cells | 1,423 um2 |
-| Die | 4,184 um2 |
+| Cells, fill, tap and decap cells left out | 164 |
+| Area of those cells | 1,448 um2 |
+| Die | 4,219 um2 |
 | Routing and antenna violations | 0 |
-| Worst setup slack, slow and fast corners, 5 % derate | 44.38 ns, 46.67 ns |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.739 ns, 0.250 ns |
+| Worst setup slack, slow and fast corners, 5 % derate | 13.96 ns, 14.00 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.914 ns, 0.243 ns |
+| Setup slack of beat, slow and fast corners | 13.96 ns, 14.00 ns |
+| Hold slack of beat, slow and fast corners | 14.81 ns, 14.97 ns |
 
 ## 7. Noise
 
@@ -206,7 +208,7 @@ The input pair gives 51 to 62 % of the output noise power and the sensor legs 10
 
 ## 8. Area
 
-The drawn core's area comes from the sign-off run of its own configuration (commit 5b9ed16). The other analog blocks are schematics, and their areas are estimates by tools/area_estimate.tcl, which sums the drawn area of each block's kit devices (MOS gate, resistor body, MIM plate) and scales it by the drawn core's ratio of cell area to device area (2.77). The logic's area is its cells' area from the stock flow. The table below gives each.
+The drawn core's area comes from the sign-off run of its own configuration (commit 5b9ed16). The other analog blocks are schematics, and their areas are estimates by tools/area_estimate.tcl, which sums the drawn area of each block's kit devices (MOS gate, resistor body, MIM plate) and scales it by the drawn core's ratio of cell area to device area (2.77). The logic's area is its cells' area from the stock flow (section 6). The table below gives each.
 
 | Block | Area (um2) | Source |
 |---|---|---|
@@ -217,7 +219,7 @@ The drawn core's area comes from the sign-off run of its own configuration (comm
 | frisk_limiter | 250 | estimate |
 | Readout and decode cells (mixer flip-flop, three buffers, six inverters) | 56 | standard-cell areas |
 | frisk_ring, total | about 61,500 | drawn and estimates |
-| frisk_cal | 1,423 (die 4,184) | stock flow |
+| frisk_cal | 1,448 (die 4,219) | stock flow |
 
 ## 9. Typical curves
 
@@ -243,4 +245,4 @@ Every row still missed, and every part not built, stands in signoff/pending with
 
 - nonlinearity_stretch, a stretch row that gates nothing, missed at every corner (0.30 to 0.34 % against 0.25 %). One attempt with a lighter sense stage is recorded (note on the stretch nonlinearity).
 - The model's supply and temperature terms, which come from one supply step and from the reference resistors' body coefficients, so the model is fitted and checked at each corner's own supply and temperature only (design review, R4-5 and P4-4).
-- A run of the calibration logic against the transistor ring (R4-6), a stated clock interface for beat (R4-7), a signed beat and a tracking mode (R4-8, P4-2), and a planted fault that aims at model_agreement (R4-9).
+- A run of the calibration logic against the transistor ring (R4-6), a signed beat and a tracking mode (R4-8, P4-2), and a planted fault that aims at model_agreement (R4-9).
