@@ -30,6 +30,7 @@ help:
 	@echo "make -j2 mim-overlap     trim ends at ss_cold and ff_hot with the MIM plate overlap kept"
 	@echo "make -j3 release         trim plate release and the MSB's return, tt, ss_cold, ff_hot"
 	@echo "make floating-plates     the first version's floating plates at tt, from 0 V and pumped"
+	@echo "make -j2 bias-ready      bias ready at every process, temperature and supply, into doc/"
 
 # main job
 whole: extract
@@ -118,6 +119,8 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_h
 PUSHING   := ss_cold_high_supply ff_hot_low_supply
 BLOCKS    := sensitivity cmfb startup gain bias trim_ends
 SIGN_OFF  := tt ss_cold ff_hot
+PVT       := $(foreach process,tt ss ff,$(foreach temp,cold room hot,\
+                 $(foreach supply,low nominal high,pvt_$(process)_$(temp)_$(supply))))
 
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS),$(bench).$(corner))) \
                  $(foreach corner,$(PUSHING),pushing.$(corner))
@@ -127,8 +130,9 @@ LINEAR_RUNS   := $(foreach corner,$(SIGN_OFF),linearity_half.$(corner) linearity
 NOISE_RUNS    := $(foreach corner,$(SIGN_OFF),noise.$(corner))
 OVERLAP_RUNS  := trim_ends.ss_cold trim_ends.ff_hot
 RELEASE_RUNS  := $(foreach corner,$(SIGN_OFF),release.$(corner))
+READY_RUNS    := $(foreach corner,$(PVT),bias_ready.$(corner))
 
-.PHONY: crossings cmfb-step kick-disabled linearity-half noise mim-overlap floating-plates release \
+.PHONY: crossings cmfb-step kick-disabled linearity-half noise mim-overlap floating-plates release bias-ready \
         kick_disabled-copy mim_overlap-copy floating_plates-copy FORCE
 
 crossings: $(CROSSING_RUNS:%=$(RECORDED)/%.log)
@@ -155,6 +159,10 @@ floating-plates: $(RECORDED)/floating_plates/floating.tt.log
 
 release: $(RELEASE_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
+
+# The record is written from the runs' own ngspice logs, failures included.
+bias-ready: $(READY_RUNS:%=$(RECORDED)/%.log)
+	tclsh tools/bias_ready_record.tcl doc/bias_ready.md $^
 
 # bench.corner, on the project
 $(RECORDED)/%.log: FORCE | extract
