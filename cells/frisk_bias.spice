@@ -117,12 +117,12 @@ xcmp_off compare    en_n       vss        vss  sky130_fd_pr__nfet_01v8      w=0.
 
 * output settled: the core settles before the 2.5 pF of mirror gates on
 * nbias has charged, so lag only falls once three stacked W = 4 units
-* (0.29 of the unit current) outrun 0.20 of the mirror current, which leaves
-* at least 30 % margin once settled. After enable the unit current climbs
-* its last quarter within about 10 ns, well inside lag's own fall, so the
-* margin does not bring ready forward. xlag_sat pulls lag back up while the
-* reference branch lacks headroom, which holds ready low on a slow supply
-* ramp until the current is within 15 % of final.
+* (0.29 of the unit current) outrun 0.20 of the mirror current, which
+* leaves at least 30 % margin once settled. After enable the unit current
+* climbs from 75 to 85 % of final within about 10 ns, well inside lag's
+* own fall, so the margin does not bring ready forward. xlag_sat pulls lag
+* back up while the reference branch lacks headroom, which holds ready low
+* on a slow supply ramp until the current is within 15 % of final.
 xlag_p   lag        mirror     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.2  l=2         ad=0.93  as=0.93  pd=6.98  ps=6.98  $ 0.20 Iu, same width bin as the 4 um mirror fingers
 xlag_1   lag        nbias      lag_1      vss  sky130_fd_pr__nfet_01v8      w=4    l=1         ad=1.16  as=1.16  pd=8.58  ps=8.58  $ stacked unit, same device as the loads
 xlag_2   lag_1      nbias      lag_2      vss  sky130_fd_pr__nfet_01v8      w=4    l=1         ad=1.16  as=1.16  pd=8.58  ps=8.58  $ stacked unit
