@@ -73,7 +73,7 @@ The table below gives the conditions under which every figure of this datasheet 
 
 The kit characterises its standard cells (the trim decode, the readout buffers and the mixer flip-flop) up to 1.95 V. The range from 1.95 to 1.98 V is simulated on the kit's transistor models, as every other figure here is.
 
-The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). The crossings where process, supply and passives move against one another were run once outside CI, and the record Crossing runs gives their figures.
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). The crossings where process, supply and passives move against one another were run once outside CI, and the record Crossing runs gives their figures. The bias was run with its lumped load at every process, temperature and supply of the table above, and the record Bias ready sweep gives the timing of its ready signal and the margins of its two decisions.
 
 ## 4. Electrical characteristics
 
@@ -213,7 +213,7 @@ The drawn core's area comes from the sign-off run of its own configuration (comm
 | frisk_core (stages, loads, CMFB, kick) | 35,184 | drawn, sign-off run |
 | frisk_trim, six arrays, keepers included | 23,150 | estimate |
 | frisk_hold | 150 | estimate |
-| frisk_bias | 2,730 | estimate |
+| frisk_bias | 2,750 | estimate |
 | frisk_limiter | 250 | estimate |
 | Readout and decode cells (mixer flip-flop, three buffers, six inverters) | 56 | standard-cell areas |
 | frisk_ring, total | about 61,500 | drawn and estimates |
