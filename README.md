@@ -115,7 +115,7 @@ The project needs these tools on the machine:
 | model/ | the real-number SystemVerilog model of frisk_ring and its fitted parameter sets |
 | rtl/ | the calibration logic (frisk_cal) |
 | flow/ | the stock-flow configuration and constraints of the calibration logic |
-| benches/ | one ngspice deck a figure family, the common testbench frisk_tb.spice, the sense stage fixture stage_fixture.spice, and the model's and the logic's testbenches |
+| benches/ | one ngspice deck a figure family, the common testbench frisk_tb.spice, the sense stage fixture stage_fixture.spice, the lumped next stages of the bias decks bias_load.spice, and the model's and the logic's testbenches |
 | tools/ | the frequency and nonlinearity measurement (measure.tcl), the bench post-processing (ringpost.tcl), the cmfb, model, logic and flow benches, the trim code schedule, the finger merge of the extracted core, the area estimate and the datasheet's curves |
 | tests/ | tests of the measurement, the bench post-processing and the README table (tclsh tests/all.tcl), their cases, and the planted faults |
 | signoff/ | the two sign-off configurations (the front end and the drawn core), the locked limits and the pending list |
