@@ -13,3 +13,5 @@ While enable is low, lag is pulled to vdd and the cascode node floats low. The d
 The detector well is tied to vdd. The body effect raises its threshold, so its width went from 4 to 8 um to keep the trip point on a supply ramp at about 85 % of the final current.
 
 The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.
+
+The detector was widened later to 24 um, which keeps ready on a supply ramp at 86 to 90 % of the final current once the lag comparator has more margin (note: Bias ready held low by a thin lag margin).

@@ -28,3 +28,5 @@ Below about 0.36 V of supply the output inverter is not powered well enough to h
 The figures here are from hand runs of benches/bias.sp at each corner, outside the sign-off run.
 
 The PMOS mirror was cascoded later (note: Bias mirror ratio pushed by the supply). The bias bench then read ready at 100.1, 99.5 and 100.1 % of the final current after enable and 88.6, 90.0 and 87.3 % on the supply ramp, at tt, ss_cold and ff_hot (signoff sim, bench bias, no mismatch).
+
+The lag comparator was resized later, after ready stayed low in hand runs at -40 C (note: Bias ready held low by a thin lag margin). Its mirror copy carries 0.20 instead of 0.24 of the mirror current, and the LVT PMOS on the cascode node is 24 um wide.
