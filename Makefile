@@ -79,8 +79,11 @@ model-params: extract
 	tclsh tools/model_params.tcl build/model model/frisk_ring_params.svh
 
 # datasheet curves from the committed parameter sets
+# the transistor points of the temperature curves come from a sign-off run
+PLOT_RUN ?= build/signoff/frisk_ring
+
 plots:
-	tclsh tools/datasheet_plots.tcl
+	tclsh tools/datasheet_plots.tcl $(PLOT_RUN)
 
 # results table of the README from the last sign-off run
 readme:

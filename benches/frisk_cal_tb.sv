@@ -49,14 +49,19 @@ module frisk_cal_case #(
     logic       lock;
     logic       no_lock;
 
-    if (CORNER == 1) begin : model
-        frisk_ring_model #(`FRISK_RING_SS_COLD, .DUTY(DUTY), .TRIM_PHASE_JUMP(JUMP)) ring (
+    // A given jump replaces the fitted code step, gained within a cycle.
+    if (JUMP > 0.0) begin : model
+        frisk_ring_model #(`FRISK_RING_TT, .DUTY(DUTY), .STEP_JUMP(JUMP), .STEP_JUMP_RELEASED(0.0), .STEP_JUMP_OUT(0.0),
+                           .STEP_SETTLE_NS(40.0)) ring (
+            .en, .trim, .boost, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
+    end else if (CORNER == 1) begin : model
+        frisk_ring_model #(`FRISK_RING_SS_COLD, `FRISK_RING_SS_COLD_STEP, .DUTY(DUTY)) ring (
             .en, .trim, .boost, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
     end else if (CORNER == 2) begin : model
-        frisk_ring_model #(`FRISK_RING_FF_HOT, .DUTY(DUTY), .TRIM_PHASE_JUMP(JUMP)) ring (
+        frisk_ring_model #(`FRISK_RING_FF_HOT, `FRISK_RING_FF_HOT_STEP, .DUTY(DUTY)) ring (
             .en, .trim, .boost, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
     end else begin : model
-        frisk_ring_model #(`FRISK_RING_TT, .DUTY(DUTY), .TRIM_PHASE_JUMP(JUMP)) ring (
+        frisk_ring_model #(`FRISK_RING_TT, `FRISK_RING_TT_STEP, .DUTY(DUTY)) ring (
             .en, .trim, .boost, .sense_kohm, .vdd, .temp_c, .ref_clk, .ring_clk, .beat);
     end
 
@@ -66,26 +71,10 @@ module frisk_cal_case #(
     // Expected behaviour from the model's equations
     // ------------------------------------------------------------------------------
 
-    function automatic real ref_resistance(input real celsius);
-        ref_resistance = 1.0 + model.ring.REF_TC1 * (celsius - 30.0)
-                       + model.ring.REF_TC2 * (celsius - 30.0) ** 2;
-    endfunction
-
     // at the fit conditions, where every case runs the model
     function automatic real ring_period_ns(input int code, input real kohm);
-        real supply, celsius, load, scale, bow, sense_ns, ref_ns;
-        supply   = model.ring.VDD_FIT;
-        celsius  = model.ring.TEMP_FIT;
-        load     = (code[0] ? 0.0 : model.ring.TRIM_WEIGHT_0) + (code[1] ? 0.0 : model.ring.TRIM_WEIGHT_1)
-                 + (code[2] ? 0.0 : model.ring.TRIM_WEIGHT_2) + (code[3] ? 0.0 : model.ring.TRIM_WEIGHT_3)
-                 + (code[4] ? 0.0 : model.ring.TRIM_WEIGHT_4) + (code[5] ? 0.0 : model.ring.TRIM_WEIGHT_5);
-        scale    = 1.0 + load;
-        bow      = model.ring.bow(kohm);
-        sense_ns = scale * (model.ring.SENSE_NS_PER_KOHM * kohm + model.ring.SENSE_BOW_NS * bow);
-        ref_ns   = scale * model.ring.REF_STAGE_NS * ref_resistance(celsius)
-                 / ref_resistance(model.ring.TEMP_FIT);
-        ring_period_ns = 2.0 * (sense_ns + 2.0 * ref_ns + model.ring.FIXED_NS)
-                       / (1.0 + model.ring.PUSHING_PER_V * (supply - model.ring.VDD_FIT));
+        ring_period_ns = model.ring.period_ns(code[5:0], kohm, model.ring.VDD_FIT,
+                                              model.ring.TEMP_FIT);
     endfunction
 
     function automatic logic running(input real kohm);

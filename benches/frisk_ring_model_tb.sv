@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// frisk_ring_model_tb.sv    model at held-out points and calibrated
+// frisk_ring_model_tb.sv    model replaying ring runs, and calibrated
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1fs
@@ -52,7 +52,7 @@ module frisk_ring_model_tb;
         .no_lock (no_lock)
     );
 
-    // a held-out code, with boost as the logic gives it
+    // a code, with boost as the logic gives it
     task automatic set_code(input logic [5:0] code);
         point_boost = 1'b1;
         point_trim  = code;
@@ -61,13 +61,70 @@ module frisk_ring_model_tb;
         join_none
     endtask
 
-    // ring frequency over CYCLES rising edges, after two to let a change land
-    task automatic ring_frequency(output real hz);
+    // Replays a transistor run's schedule, lines of "time_ns code kohm vdd",
+    // and writes the time of every rising ring edge in ns.
+    string schedule_path, edges_path;
+    int    edges_file;
+    bit    replaying = 1'b0;
+
+    always @(posedge ring_clk) begin
+        if (replaying)
+            $fdisplay(edges_file, "%.6f", $realtime);
+    end
+
+    task automatic replay();
+        int  file, code;
+        real at_ns, kohm, supply;
+        file = $fopen(schedule_path, "r");
+        if (file == 0) begin
+            $display("Error: %s can't be opened", schedule_path);
+            $finish;
+        end
+        edges_file = $fopen(edges_path, "w");
+        replaying  = 1'b1;
+        while ($fscanf(file, "%f %d %f %f\n", at_ns, code, kohm, supply) == 4) begin
+            if (at_ns > $realtime)
+                #(at_ns - $realtime);
+            sense_kohm = kohm;
+            vdd        = supply;
+            if (code[5:0] != point_trim)
+                set_code(code[5:0]);
+        end
+        replaying = 1'b0;
+        $fclose(file);
+        $fclose(edges_file);
+        $display("replayed %s", schedule_path);
+    endtask
+
+    // Ring frequency at lines of "code kohm vdd celsius", over CYCLES rising
+    // edges once the code change has settled
+    string points_path;
+
+    task automatic frequencies();
+        int      file, code, index;
+        real     kohm, supply, celsius, hz;
         realtime start;
-        repeat (2) @(posedge ring_clk);
-        start = $realtime;
-        repeat (CYCLES) @(posedge ring_clk);
-        hz = CYCLES / (($realtime - start) * 1e-9);
+        file = $fopen(points_path, "r");
+        if (file == 0) begin
+            $display("Error: %s can't be opened", points_path);
+            $finish;
+        end
+        #1000;
+        index = 0;
+        while ($fscanf(file, "%d %f %f %f\n", code, kohm, supply, celsius) == 4) begin
+            sense_kohm = kohm;
+            vdd        = supply;
+            temp_c     = celsius;
+            set_code(code[5:0]);
+            #(ring.STEP_SETTLE_NS + 100.0);
+            @(posedge ring_clk);
+            start = $realtime;
+            repeat (CYCLES) @(posedge ring_clk);
+            hz = CYCLES / (($realtime - start) * 1e-9);
+            $display("point %0d %.9e", index, hz);
+            index++;
+        end
+        $fclose(file);
     endtask
 
     // beat frequency over BEAT_PERIODS, 0 when the beat stops
@@ -93,29 +150,27 @@ module frisk_ring_model_tb;
         end
     endtask
 
-    int  file, count, code, index;
+    int  file, count;
     real kohm, hz;
 
     initial begin
-        #1000;
-
-        // held-out points
-        file = $fopen("points.txt", "r");
-        if (file == 0) begin
-            $display("Error: points.txt can't be opened");
+        if ($value$plusargs("schedule=%s", schedule_path)) begin
+            if (!$value$plusargs("edges=%s", edges_path) || !$value$plusargs("temp=%f", temp_c)) begin
+                $display("Error: a replay needs +edges and +temp");
+                $finish;
+            end
+            point_trim = 6'd0;
+            replay();
             $finish;
         end
-        index = 0;
-        while ($fscanf(file, "%d %f\n", code, kohm) == 2) begin
-            sense_kohm = kohm;
-            set_code(code[5:0]);
-            ring_frequency(hz);
-            $display("point %0d %.9e", index, hz);
-            index++;
-        end
-        $fclose(file);
 
-        // calibration at each sensor value
+        if ($value$plusargs("points=%s", points_path)) begin
+            frequencies();
+            $finish;
+        end
+
+        // calibration at each sensor value, at the fit conditions
+        #1000;
         file = $fopen("calibrated.txt", "r");
         if (file == 0) begin
             $display("Error: calibrated.txt can't be opened");

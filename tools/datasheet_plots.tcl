@@ -3,10 +3,14 @@
 # datasheet_plots.tcl    datasheet curves from the fitted model
 # ------------------------------------------------------------------------------
 
-# Generates doc/frequency_vs_resistance.png, doc/frequency_vs_code.png and
-# doc/beat_calibrated.png, with build/plots/summary.txt for the datasheet's
-# text. The model runs in Icarus with each corner's committed parameter set,
-# under the model bench's testbench and the calibration logic of rtl/.
+# usage: datasheet_plots.tcl RUN
+# Generates doc/frequency_vs_resistance.png, doc/frequency_vs_code.png,
+# doc/frequency_vs_temperature.png and doc/beat_calibrated.png, with
+# build/plots/summary.txt for the datasheet's text. The model runs in Icarus
+# with each corner's committed parameter set, under the model bench's
+# testbench and the calibration logic of rtl/. The transistor points on the
+# temperature curves are the model bench's, read from RUN, the folder of a
+# sign-off run of frisk_ring.
 
 package require Tcl 8.6
 
@@ -18,6 +22,11 @@ proc fail {message} {
     puts stderr "Error: $message"
     exit 1
 }
+
+if {[llength $argv] != 1} {
+    fail "usage: datasheet_plots.tcl RUN"
+}
+set run [file normalize [lindex $argv 0]]
 
 # corner   macro suffix   supply   temperature
 set corners {
@@ -41,6 +50,13 @@ set code_points {}
 for {set code 0} {$code < 64} {incr code} {
     lappend code_points $code
 }
+# the temperature curves, at the corner's own supply
+set temperature_pairs {{0 2.500} {32 2.500}}
+set temperature_points {}
+for {set celsius -40} {$celsius <= 125} {incr celsius 5} {
+    lappend temperature_points $celsius
+}
+
 set calibrated_points {}
 for {set step 0} {$step <= 50} {incr step} {
     lappend calibrated_points [format %.2f [expr {2.25 + 0.01 * $step}]]
@@ -71,7 +87,8 @@ proc write_file {path text} {
 
 # {frequencies calibrations} of one corner, in the order of the points
 proc run_corner {corner macro vdd temp} {
-    global root out_dir resistance_points code_points calibrated_points middle_kohm power_up_code
+    global root out_dir resistance_points code_points calibrated_points middle_kohm power_up_code \
+        temperature_pairs temperature_points
     set dir [file join $out_dir $corner]
     file mkdir $dir
     file delete -force [file join $dir model.vvp] [file join $dir model.log]
@@ -80,15 +97,20 @@ proc run_corner {corner macro vdd temp} {
         "`include \"frisk_ring_params.svh\"\n`define FRISK_RING_FIT `FRISK_RING_$macro\n"
     set lines {}
     foreach kohm $resistance_points {
-        lappend lines "$power_up_code $kohm"
+        lappend lines "$power_up_code $kohm $vdd $temp"
     }
     foreach code $code_points {
-        lappend lines "$code $middle_kohm"
+        lappend lines "$code $middle_kohm $vdd $temp"
+    }
+    foreach pair $temperature_pairs {
+        foreach celsius $temperature_points {
+            lappend lines "$pair $vdd $celsius"
+        }
     }
     write_file [file join $dir points.txt] "[join $lines \n]\n"
     write_file [file join $dir calibrated.txt] "[join $calibrated_points \n]\n"
 
-    if {[catch {model_run $root $dir $vdd $temp} log]} {
+    if {[catch {model_run $root $dir $vdd $temp [list +points=points.txt]} log]} {
         fail "$corner: $log"
     }
 
@@ -117,7 +139,8 @@ proc run_corner {corner macro vdd temp} {
             fail "$corner: model.log: unparsed line \"$line\""
         }
     }
-    set wanted [expr {[llength $resistance_points] + [llength $code_points]}]
+    set wanted [expr {[llength $resistance_points] + [llength $code_points]
+                      + [llength $temperature_pairs] * [llength $temperature_points]}]
     if {[llength $frequencies] != $wanted} {
         fail "$corner: the model gave [llength $frequencies] of $wanted frequencies"
     }
@@ -135,6 +158,28 @@ foreach {corner macro vdd temp} $corners {
 # ------------------------------------------------------------------------------
 # Data files
 # ------------------------------------------------------------------------------
+
+# {celsius MHz} of the model bench's transistor points at a code and sensor
+# value and the corner's own supply, from the run's command log
+proc ring_points {corner code kohm vdd} {
+    set path [file join $::run spec model $corner command.log]
+    if {![file isfile $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set found {}
+    set pattern [format {^ring_mhz_c%d_r%d_v%d_t(m?)(\d+) = (\S+)$} $code \
+        [expr {round($kohm * 1000)}] [expr {round($vdd * 100)}]]
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line -> minus celsius word]} {
+            lappend found [expr {$minus eq "m" ? -$celsius : $celsius}] \
+                [measure::Number $word "transistor frequency"]
+        }
+    }
+    return [lsort -stride 2 -integer -index 0 $found]
+}
 
 # A search that ends in no-lock has no calibrated beat and is drawn at 0 kHz.
 proc beat_khz {calibration} {
@@ -155,10 +200,33 @@ foreach {corner macro vdd temp} $corners {
     write_file [file join $dir resistance.dat] "[join $lines \n]\n"
 
     set lines {}
-    foreach code $code_points hz [lrange $frequencies $count end] {
+    set first_code $count
+    set count [expr {$count + [llength $code_points]}]
+    foreach code $code_points hz [lrange $frequencies $first_code $count-1] {
         lappend lines [format "%d %.6f" $code [expr {$hz / 1e6}]]
     }
     write_file [file join $dir code.dat] "[join $lines \n]\n"
+
+    # model curves, then the transistor points of the model bench
+    foreach pair $temperature_pairs {
+        lassign $pair code kohm
+        set lines {}
+        foreach celsius $temperature_points hz [lrange $frequencies $count \
+                [expr {$count + [llength $temperature_points] - 1}]] {
+            lappend lines [format "%d %.6f" $celsius [expr {$hz / 1e6}]]
+        }
+        incr count [llength $temperature_points]
+        write_file [file join $dir temperature_c$code.dat] "[join $lines \n]\n"
+
+        set lines {}
+        foreach {celsius mhz} [ring_points $corner $code $kohm $vdd] {
+            lappend lines [format "%d %.6f" $celsius $mhz]
+        }
+        if {[llength $lines] < 2} {
+            fail "$corner: fewer than two transistor temperatures at code $code in $::run"
+        }
+        write_file [file join $dir ring_c$code.dat] "[join $lines \n]\n"
+    }
 
     set lines {}
     set missed 0
@@ -209,6 +277,20 @@ foreach {corner macro vdd temp} $corners {
 set png_resistance [file join $doc_dir frequency_vs_resistance.png]
 set png_code       [file join $doc_dir frequency_vs_code.png]
 set png_beat       [file join $doc_dir beat_calibrated.png]
+set png_temperature [file join $doc_dir frequency_vs_temperature.png]
+
+# model lines and transistor points of both pairs, one colour a corner
+set items {}
+foreach {corner macro vdd temp} $corners {
+    set colour [dict get $styles $corner]
+    foreach pair $temperature_pairs dash {1 2} {
+        set code [lindex $pair 0]
+        lappend items [format {"%s" using 1:2 with lines lw 2 dt %d lc rgb "%s" title "%s, code %d"} \
+            [file join $out_dir $corner temperature_c$code.dat] $dash $colour $corner $code]
+        lappend items [format {"%s" using 1:2 with points pt 7 ps 1.0 lc rgb "%s" notitle} \
+            [file join $out_dir $corner ring_c$code.dat] $colour]
+    }
+}
 
 set script {
 set terminal pngcairo size 640,400 font "DejaVu Sans,10" noenhanced
@@ -242,6 +324,19 @@ plot [join [curves code.dat 1:2 $blank] {, }], \\
     20.5 with lines lw 1.5 dt 3 lc rgb \"#8a5a00\" notitle
 unset output
 
+set output \"$png_temperature\"
+set title \"Ring frequency against temperature at 2.5 kOhm and each corner's supply\\nmodel (lines) and extracted core (points)\" font \",10\"
+set xlabel \"Temperature (C)\"
+set ylabel \"Ring frequency (MHz)\"
+set xrange \[-40:125\]
+set xtics 20
+set yrange \[*:*\]
+set offsets 0, 0, graph 0.1, graph 0.1
+set key outside right top
+plot [join $items {, }]
+unset output
+set key inside
+
 set output \"$png_beat\"
 set title \"Beat after calibration against sensor resistance\\nmodel fitted to the extracted core\" font \",10\"
 set xlabel \"Sensor resistance, each leg (kOhm)\"
@@ -261,13 +356,13 @@ set gnuplot_script [file join $out_dir datasheet.gp]
 write_file $gnuplot_script $script
 
 # Any word from gnuplot is a warning or an error, so the plots stop on it.
-foreach png [list $png_resistance $png_code $png_beat] {
+foreach png [list $png_resistance $png_code $png_temperature $png_beat] {
     file delete -force $png
 }
 if {[catch {exec gnuplot $gnuplot_script 2>@1} message] || [string trim $message] ne ""} {
     fail "gnuplot: $message"
 }
-foreach png [list $png_resistance $png_code $png_beat] {
+foreach png [list $png_resistance $png_code $png_temperature $png_beat] {
     if {![file isfile $png] || [file size $png] == 0} {
         fail "gnuplot wrote no $png"
     }

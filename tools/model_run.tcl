@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------
 
 # Compiles the model, the calibration logic and their testbench with the
-# params.svh, points.txt and calibrated.txt of folder, runs it there and
-# returns its log. Any failure is raised as an error.
-proc model_run {root folder vdd temp} {
+# params.svh and calibrated.txt of folder, runs the testbench there once for
+# each list of plusargs in runs (a replay or a points file), then once for
+# the calibrations, and returns the logs. Any failure is raised as an error.
+proc model_run {root folder vdd temp runs} {
     set sources [list [file join $root model frisk_ring_model.sv] \
         [file join $root rtl frisk_cal.sv] [file join $root benches frisk_ring_model_tb.sv]]
     foreach path $sources {
@@ -17,11 +18,15 @@ proc model_run {root folder vdd temp} {
             -DVDD=$vdd -DTEMP=$temp -o [file join $folder model.vvp] {*}$sources 2>@1} message]} {
         error "iverilog: $message"
     }
-    if {[catch {exec sh -c "cd [list $folder] && vvp -n model.vvp > model.log 2>&1"} message]} {
-        error "vvp: $message; see [file join $folder model.log]"
+    lappend runs {}
+    set log ""
+    foreach arguments $runs {
+        if {[catch {exec sh -c "cd [list $folder] && vvp -n model.vvp $arguments > model.log 2>&1"} message]} {
+            error "vvp: $message; see [file join $folder model.log]"
+        }
+        set handle [open [file join $folder model.log]]
+        append log [read $handle]
+        close $handle
     }
-    set handle [open [file join $folder model.log]]
-    set log [read $handle]
-    close $handle
     return $log
 }

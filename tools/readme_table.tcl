@@ -88,6 +88,8 @@ if {[info script] eq $::argv0} {
     set row_sources {
         beat_calibrated  "model, with the logic"
         model_agreement  "model against the extracted core"
+        model_temperature_tt "model against the extracted core"
+        model_code_step  "model against the extracted core"
         trim_msb_ratio   "model fitted to the extracted core"
         logic_bench      "logic and model, Icarus"
         logic_reset      "logic, Icarus"
