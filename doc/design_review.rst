@@ -281,16 +281,39 @@ or the reason for none, and what covers it.
      - The model's temperature and supply terms do not come from block
        simulations.
      - high
-     - Open, for the model's next fit over supply and temperature.
-     - Listed in signoff/pending.
+     - The reference resistors keep the kit's body coefficients of
+       res_high_po as their structural term, on the body's share of each
+       resistor (0.824; the kit's heads carry none, note on the reference
+       resistors' heads). Linear residuals on the sense, reference and
+       fixed delays are fitted per corner at a second supply (inside the
+       fit run, with the inputs buffered on vdd, note on the supply step)
+       and a second temperature (a run of its own, three points), and two
+       points are held out at a third supply and at a third temperature.
+       The fixed delay is not scaled by the trim, so the terms follow the
+       code. The module's defaults are the tt set.
+     - Row model_agreement over R, code, supply and temperature (0.072,
+       0.059 and 0.175 % at tt, ss_cold and ff_hot; held-out third
+       temperature 0.072, 0.031 and 0.175 %, third supply 0.030, 0.028 and
+       0.029 %, make model-params at commit e581764), and row
+       model_temperature_tt.
    * - R4-6
      - The calibration logic has never run against the transistor ring.
      - medium
-     - Open. frisk_cal now drives the keepers' boost, which the logic bench
-       checks at every edge, and the logic bench checks that the model's
-       ring is above the reference at every lock (20.339 to 20.493 MHz
-       over its 39 locks, commit de06b3c).
-     - Listed in signoff/pending.
+     - The code change's transient is fitted per corner from the model
+       bench's code steps: the ring gains 0.02 to 0.03 cycles at a change,
+       0.005 more a unit switched out and 0.001 more a unit left out, over
+       150 to 190 ns, while the boost lifts the switched-out plates. The
+       model carries it, and retimes the edge in progress at every input
+       change (note on the model's code step). One co-simulation of
+       frisk_cal driving the whole block on transistors through d_cosim
+       with Icarus, outside CI, at tt with 2.5 kOhm and at ff_hot with
+       2.25 kOhm, is recorded beside the model's search at the same points
+       (record Calibration on the transistor ring, ``make cosim``). The
+       logic bench checks that the model's ring is above the reference at
+       every lock.
+     - Row model_code_step (0.071, 0.082 and 0.090 cycles at tt, ss_cold
+       and ff_hot, commit e581764), the co-simulation record, and row
+       logic_bench.
    * - R4-7
      - The beat input's hold timing rests on an unstated clock balance.
      - medium
@@ -312,8 +335,13 @@ or the reason for none, and what covers it.
    * - R4-9
      - Nothing shows that the model-agreement row can fail.
      - low
-     - Open.
-     - Listed in signoff/pending.
+     - A planted fault in the model, tests/faults/model_ref_temperature_dropped.patch,
+       leaves out the reference resistors' temperature term. It aims at
+       row model_temperature_tt, the held-out 0 C at tt, so its rerun costs
+       one corner of the model bench.
+     - The fault entry model_ref_temperature_dropped (0.76 % at tt against
+       0.3 % in a replay of the model-params run's transistor waveforms at
+       commit e581764).
    * - R4-10
      - Figures that name no run, or that disagree between documents.
      - medium
@@ -361,8 +389,13 @@ or the reason for none, and what covers it.
    * - P4-4
      - A temperature term fitted at two temperatures is a chord.
      - medium
-     - Open, with R4-5.
-     - Listed in signoff/pending.
+     - The kit's coefficients stay as the structural term, on the
+       resistors' body share, and only linear residuals are fitted (R4-5).
+       Each corner fits the far end of the temperature range, so only tt
+       extrapolates, to 0 C. At -40 C the tt ring's period at the model
+       bench's 400 ps step wanders between two values 7 ps apart, which no
+       read settles, so tt is not held out there.
+     - Rows model_agreement and model_temperature_tt.
    * - P4-5
      - The overlap fix and the trim wire loads remove coverage at the
        crossings.

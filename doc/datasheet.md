@@ -133,27 +133,45 @@ In the same run the stretch row's nonlinearity of 0.30 to 0.34 % missed its goal
 
 model/frisk_ring_model.sv is a real-number SystemVerilog model of frisk_ring with the pins of section 2, whose sensor, supply and temperature are real inputs. The ring period is the sum of the stages' delays over both half periods,
 
-    T = 2 (t_sense + 2 t_ref + t_fixed) / (1 + k_v (vdd - vdd_fit))
-    t_sense = (1 + w(code)) (a R + b x^2),   x = (R / 2.5 kOhm - 1) / 0.1, |x| <= 1
-    t_ref   = (1 + w(code)) r rho(temp) / rho(temp_fit)
+    T       = 2 ((1 + w(code)) (t_sense + 2 t_ref) + t_fixed)
+    t_sense = (a R + b x^2) (1 + tc_s dT + k_s dV),   x = (R / 2.5 kOhm - 1) / 0.1, |x| <= 1
+    t_ref   = r rho(temp) / rho(temp_fit) (1 + tc_r dT + k_r dV)
+    t_fixed = d (1 + tc_d dT + k_d dV)
+    rho     = 1 + 0.824 (514e-6 (temp - 30) + 1.22e-6 (temp - 30)^2)
     w(code) = sum of w_i over the bits i that are 0 (capacitance switched in)
 
-where rho is the res_high_po body's temperature factor from the kit (514 ppm/K and 1.22 ppm/K2 about 30 C). Beyond |x| = 1 the bow goes on along its tangent (2 |x| - 1 in place of x^2), so the period stays monotonic in R. Every trim array is scaled with its node's capacitance, so one factor 1 + w(code) serves every stage. The beat is the model's ring sampled by a flip-flop on ref_clk, as in the circuit.
+with dT = temp - temp_fit and dV = vdd - vdd_fit. rho is the kit's body coefficients of res_high_po on the body's share of each reference resistor (0.824 of its 1.26 kOhm at the drawn 1.41 x 4.25 um; the kit's heads carry no temperature term). The residuals tc and k are linear terms fitted per corner on the sense, reference and fixed delays. Because the fixed delay is not scaled by the trim, the supply and temperature terms follow the code. Beyond |x| = 1 the bow goes on along its tangent (2 |x| - 1 in place of x^2), so the period stays monotonic in R. Every trim array is scaled with its node's capacitance, so one factor 1 + w(code) serves every stage. The beat is the model's ring sampled by a flip-flop on ref_clk, as in the circuit.
 
-The model bench (tools/model_bench.tcl) fits a, b, r, t_fixed and the six trim weights at each corner by least squares (tcllib) to 13 points of the extracted ring. The fit steps each trim bit alone from code 63 and takes 2.25, 2.5 and 2.75 kOhm at codes 0 and 63 and 2.5 kOhm at code 32, in one transient, each read 0.4 us after its change (the logic's hold-off) with the keepers' boost at every change. k_v is read from the same ring at code 32 after a supply step of 0.18 V, a fourteenth read. The model then runs in Icarus at 8 points held out of the fit, between 2.25 and 2.75 kOhm and across the codes, against a second transient of the transistors. The model is fitted at each corner's own supply and temperature. Away from them it carries only the reference resistors' temperature factor and the fitted supply term, so it is not a substitute for a corner run.
+A code change gains the ring j0 + j_r u_r + j_o u_o cycles, spread evenly over t_settle, where u_r is the units switched out by the change and u_o the units out after it: the boost lifts every switched-out plate, and while it lasts the ring runs a few percent fast. A change of the sensor, supply or temperature retimes the edge in progress, as a change of code does.
+
+The model bench (tools/model_bench.tcl) fits the model at each corner to four transient runs of the extracted ring, at 400 ps, one ngspice thread each:
+- At the corner's own supply and temperature, 13 points fit a, b, r, d and the six trim weights by least squares (tcllib). They step each trim bit alone from code 63 and take 2.25, 2.5 and 2.75 kOhm at codes 0 and 63 and 2.5 kOhm at code 32, each read over 4 cycles 0.4 us after its change (the logic's hold-off), with the keepers' boost at every change. The same run then steps the supply to a second value and reads three points (2.25 and 2.75 kOhm at code 63, 2.5 kOhm at code 0) that fit k_s, k_r and k_d. The code changes of this run fit j0, j_r, j_o and t_settle.
+- A run at a second temperature reads the same three points, which fit tc_s, tc_r and tc_d. It starts from enable, as the product does, and reads 16 cycles.
+- Held out of every fit: 8 points between 2.25 and 2.75 kOhm and across the codes at the corner's own supply and temperature, then 2 points at a third supply in the same run, and 2 points in a run at a third temperature. The model replays each of these runs in Icarus (the same code, sensor and supply steps at the same times), and its frequency is read in the same windows as the transistors'. model_agreement is the worst of these points. The model's ring cycles from each held-out code change to the middle of that point's read give row model_code_step.
+
+The second and third conditions are given in the table below. Each corner fits the far end of both ranges, so only tt extrapolates, to 0 C, and row model_temperature_tt holds that point at tt alone. At -40 C the tt ring's period at the bench's 400 ps step wanders between two values 7 ps apart, which no read settles (at 200 ps it holds within 1 ps), so tt is not held out there, and its curve below 27 C is the model's extrapolation.
+
+| Corner | Fit at | Second (fitted) | Third (held out) |
+|---|---|---|---|
+| tt | 1.80 V, 27 C | 1.98 V, 125 C | 1.62 V, 0 C |
+| ss_cold | 1.62 V, -40 C | 1.98 V, 125 C | 1.80 V, 27 C |
+| ff_hot | 1.98 V, 125 C | 1.62 V, -40 C | 1.80 V, 27 C |
 
 The table below gives the fitted parameters, from the run of `make model-params` named in model/frisk_ring_params.svh.
 
 | Parameter | Meaning | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
 | vdd_fit, temp_fit | fit conditions | 1.80, 27 | 1.62, -40 | 1.98, 125 | V, C |
-| a | sense stage delay per sensor resistance | 2.2659 | 2.7597 | 1.8156 | ns/kOhm |
-| b | sense stage bow at +-10 % | -0.0225 | -0.0270 | -0.0181 | ns |
-| r | reference stage delay | 6.2310 | 7.2719 | 5.2525 | ns |
-| t_fixed | delay that no capacitance sets | 1.5931 | 1.7718 | 1.4468 | ns |
-| w_0 .. w_5 | trim weights, share of a node's capacitance | 0.0101 .. 0.3242 | 0.0107 .. 0.3413 | 0.0096 .. 0.3072 | |
-| sum of w_i | code 0 against code 63 | 0.6373 | 0.6709 | 0.6038 | |
-| k_v | supply term | -0.306 | -0.064 | -0.661 | %/V |
+| a | sense stage delay per sensor resistance | 2.2665 | 2.7597 | 1.8158 | ns/kOhm |
+| b | sense stage bow at +-10 % | -0.0225 | -0.0271 | -0.0181 | ns |
+| r | reference stage delay | 6.2367 | 7.2703 | 5.2547 | ns |
+| d | delay that no capacitance sets | 1.5801 | 1.7755 | 1.4421 | ns |
+| w_0 .. w_5 | trim weights, share of a node's capacitance | 0.0101 .. 0.3240 | 0.0107 .. 0.3413 | 0.0096 .. 0.3071 |  |
+| sum of w_i | code 0 against code 63 | 0.6368 | 0.6710 | 0.6036 |  |
+| tc_s, tc_r, tc_d | temperature residuals of the sense, reference and fixed delays | 362, -294, 441 | 352, -277, 517 | 341, -304, 373 | ppm/K |
+| k_s, k_r, k_d | supply residuals of the sense, reference and fixed delays | -1.02, 2.43, -14.32 | -0.73, 1.70, -13.67 | 1.80, 0.76, -7.26 | %/V |
+| j0, j_r, j_o | cycles gained at a code change, and a unit switched out or left out | 0.0233, 0.0054, 0.0010 | 0.0318, 0.0047, 0.0012 | 0.0244, 0.0048, 0.0008 | cycles |
+| t_settle | time over which a change's cycles are gained | 165 | 189 | 154 | ns |
 
 ## 6. Calibration
 
@@ -223,13 +241,17 @@ The drawn core's area comes from the sign-off run of its own configuration (comm
 
 ## 9. Typical curves
 
-The curves below are drawn by tools/datasheet_plots.tcl (`make plots`) from the model's committed parameter sets, with the calibration logic in Icarus, at commit 4048755. The frequency against the sensor resistance at code 32 is shown first. Its slope is the sensitivity, about 0.29 of the frequency per unit of dR/R.
+The curves below are drawn by tools/datasheet_plots.tcl (`make plots PLOT_RUN=build/model`) from the model's committed parameter sets, with the calibration logic in Icarus, at commit 0d594db. The transistor points on the temperature curves are the model bench's, from the run of `make model-params` at commit e581764. The frequency against the sensor resistance at code 32 is shown first. Its slope is the sensitivity, about 0.29 of the frequency per unit of dR/R.
 
 ![Frequency against sensor resistance](frequency_vs_resistance.png)
 
 The frequency against the trim code at 2.5 kOhm, with the reference and the beat window, is shown below. The search starts at code 63, above the window at every corner, and code 0 lies below it.
 
 ![Frequency against trim code](frequency_vs_code.png)
+
+The frequency against temperature at 2.5 kOhm and codes 0 and 32, at each corner's own supply, is shown below with the extracted ring's points at the fit temperature and at the second or third temperature of the model bench. From -40 to 125 C the ring slows by 0.022 to 0.023 % a kelvin on average at every corner, mostly from the reference resistors' body.
+
+![Frequency against temperature](frequency_vs_temperature.png)
 
 The beat after calibration against the sensor resistance, in steps of 10 Ohm, is shown below. Every search at every corner locked, and every beat lies inside the window.
 
@@ -244,5 +266,4 @@ The drawn core, as generated by layout/frisk_core_png.tcl, is shown below.
 Every row still missed, and every part not built, stands in signoff/pending with its reason, and CI prints that list. When this datasheet was written it held these items:
 
 - nonlinearity_stretch, a stretch row that gates nothing, missed at every corner (0.30 to 0.34 % against 0.25 %). One attempt with a lighter sense stage is recorded (note on the stretch nonlinearity).
-- The model's supply and temperature terms, which come from one supply step and from the reference resistors' body coefficients, so the model is fitted and checked at each corner's own supply and temperature only (design review, R4-5 and P4-4).
-- A run of the calibration logic against the transistor ring (R4-6), a signed beat and a tracking mode (R4-8, P4-2), and a planted fault that aims at model_agreement (R4-9).
+- A signed beat and a tracking mode (R4-8, P4-2).
