@@ -30,6 +30,7 @@ help:
 	@echo "make -j2 mim-overlap     trim ends at ss_cold and ff_hot with the MIM plate overlap kept"
 	@echo "make -j3 release         trim plate release and the MSB's return, tt, ss_cold, ff_hot"
 	@echo "make floating-plates     the first version's floating plates at tt, from 0 V and pumped"
+	@echo "make -j2 cosim           the calibration logic on the whole block, tt and ff_hot, in doc/cosim.md"
 
 # main job
 whole: extract
@@ -129,7 +130,7 @@ OVERLAP_RUNS  := trim_ends.ss_cold trim_ends.ff_hot
 RELEASE_RUNS  := $(foreach corner,$(SIGN_OFF),release.$(corner))
 
 .PHONY: crossings cmfb-step kick-disabled linearity-half noise mim-overlap floating-plates release \
-        kick_disabled-copy mim_overlap-copy floating_plates-copy FORCE
+        cosim kick_disabled-copy mim_overlap-copy floating_plates-copy FORCE
 
 crossings: $(CROSSING_RUNS:%=$(RECORDED)/%.log)
 	@tclsh tools/records.tcl $^
@@ -165,6 +166,31 @@ $(RECORDED)/%.log: FORCE | extract
 	   /usr/bin/time -f "cpu_s: %U user %S system" \
 	   signoff sim $(RECORDS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
 	       --out $(RECORDED)/$* 2>&1; echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
+
+# The logic in Icarus through d_cosim on the whole block, at tt with 2.5 kOhm
+# and at ff_hot with 2.25 kOhm, beside the model's search at the same points.
+# The wrapper is compiled first, so that frisk_cal, which has no timescale,
+# takes the wrapper's.
+COSIM_IMAGE     := build/cosim/frisk_cal_cosim.vvp
+COSIM_CORNERS   := tt ff_hot
+COSIM_RS_tt     := 2500
+COSIM_RS_ff_hot := 2250
+
+cosim: $(COSIM_CORNERS:%=$(RECORDED)/cosim/%.log)
+	tclsh tools/cosim_record.tcl doc/cosim.md $^
+
+$(COSIM_IMAGE): benches/frisk_cal_cosim.sv rtl/frisk_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s frisk_cal_cosim -o $@ $^
+
+$(RECORDED)/cosim/%.log: FORCE $(COSIM_IMAGE) | extract
+	@mkdir -p $(@D)
+	@echo "signoff sim $(RECORDS) cosim --corner $* --samples 0 --at rs=$(COSIM_RS_$*)"
+	@{ echo "command: signoff sim $(RECORDS) cosim --corner $* --samples 0 --at rs=$(COSIM_RS_$*)"; \
+	   echo "commit: $$(git rev-parse --short HEAD)"; \
+	   /usr/bin/time -f "cpu_s: %U user %S system" \
+	   signoff sim $(RECORDS) cosim --corner $* --samples 0 --at rs=$(COSIM_RS_$*) \
+	       --out $(RECORDED)/cosim/$* 2>&1; echo "exit: $$?"; } > $@.part 2>&1; mv $@.part $@
 
 # bench.corner, on a scratch copy under build/ that the named rule makes. Each
 # copy is never committed.
