@@ -14,6 +14,7 @@ module frisk_ring_search_tb;
     localparam real ENABLE_NS    = 100.0;
     localparam real RELEASE_NS   = 1047.5;
     localparam int  BEAT_PERIODS = 8;        // beat periods a beat read
+    localparam int  CYCLES       = 40;       // ring cycles a frequency read
     localparam int  SEARCH_LIMIT = 40000;    // ref_clk cycles, about 2 ms
 
     logic       ref_clk = 1'b0;
@@ -58,6 +59,15 @@ module frisk_ring_search_tb;
         .no_lock (no_lock)
     );
 
+    // ring frequency over CYCLES rising edges
+    task automatic ring_frequency(output real hz);
+        realtime start;
+        @(posedge ring_clk);
+        start = $realtime;
+        repeat (CYCLES) @(posedge ring_clk);
+        hz = CYCLES / (($realtime - start) * 1e-9);
+    endtask
+
     // beat frequency over BEAT_PERIODS, 0 when the beat stops
     task automatic beat_frequency(output real hz);
         realtime start;
@@ -82,7 +92,7 @@ module frisk_ring_search_tb;
     endtask
 
     int  count;
-    real hz;
+    real hz, ring_hz;
 
     initial begin
         $dumpfile("search.vcd");
@@ -97,11 +107,15 @@ module frisk_ring_search_tb;
             count++;
         end
         hz = 0.0;
+        ring_hz = 0.0;
         if (lock) begin
-            beat_frequency(hz);
+            fork
+                beat_frequency(hz);
+                ring_frequency(ring_hz);
+            join
         end
-        $display("search %.4f code %0d lock %0d no_lock %0d cycles %0d beat_hz %.6e",
-                 sense_kohm, trim, lock, no_lock, count, hz);
+        $display("search %.4f code %0d lock %0d no_lock %0d cycles %0d beat_hz %.6e ring_hz %.9e",
+                 sense_kohm, trim, lock, no_lock, count, hz, ring_hz);
         $finish;
     end
 

@@ -426,18 +426,20 @@ proc model_search {point} {
             -s frisk_ring_search_tb -o [file join $folder search.vvp] {*}$sources 2>@1} message]} {
         error "iverilog: $message"
     }
+    set started [clock milliseconds]
     if {[catch {exec sh -c "cd [list $folder] && vvp -n search.vvp > search.log 2>&1"} message]} {
         error "vvp: $message; see [file join $folder search.log]"
     }
+    set seconds [expr {([clock milliseconds] - $started) / 1e3}]
     set log [read_text [file join $folder search.log]]
-    if {![regexp -line {^search \S+ code (\d+) lock (\d) no_lock (\d) cycles (\d+) beat_hz (\S+)$} \
-            $log -> code lock no_lock cycles hz]} {
+    if {![regexp -line {^search \S+ code (\d+) lock (\d) no_lock (\d) cycles (\d+) beat_hz (\S+) ring_hz (\S+)$} \
+            $log -> code lock no_lock cycles hz ring_hz]} {
         error "[file join $folder search.log]: no search line"
     }
     set changes [read_vcd [file join $folder search.vcd]]
     set roles {clk ref_clk reset reset beat beat lock lock no_lock no_lock code trim}
     return [dict create code $code lock $lock no_lock $no_lock beat_khz [expr {$hz / 1e3}] \
-        search [search $changes $roles]]
+        ring_mhz [expr {$ring_hz / 1e6}] seconds $seconds search [search $changes $roles]]
 }
 
 proc cosim_search {point} {
@@ -485,26 +487,57 @@ proc agreement {point cosim model} {
     set parted [compare_codes $ours $theirs]
     set name [point_name $point]
     if {$parted eq "" && [dict get $cosim search outcome] eq [dict get $model search outcome]} {
-        return "At $name the two searches agree code for code, [llength $ours] codes from 63 to the [outcome [dict get $cosim search]]."
-    }
-    if {$parted eq ""} {
-        return "At $name the two searches visit the same [llength $ours] codes, but the co-simulation ends in [outcome [dict get $cosim search]] and the model in [outcome [dict get $model search]]."
-    }
-    lassign $parted index ours_code theirs_code
-    set before [expr {$index - 1}]
-    set text "At $name the two searches part after [expr {$index}] codes in common:"
-    if {$ours_code eq ""} {
-        append text " the co-simulation ends there and the model goes on to code $theirs_code."
-    } elseif {$theirs_code eq ""} {
-        append text " the model ends there and the co-simulation goes on to code $ours_code."
+        set text "At $name the two searches agree code for code, [llength $ours] codes from 63 to the\
+            [outcome [dict get $cosim search]]."
+    } elseif {$parted eq ""} {
+        set text "At $name the two searches visit the same [llength $ours] codes, but the co-simulation\
+            ends in [outcome [dict get $cosim search]] and the model in [outcome [dict get $model search]]."
     } else {
-        append text " the co-simulation goes to code $ours_code and the model to code $theirs_code."
+        lassign $parted index ours_code theirs_code
+        set text "At $name the two searches part after $index codes in common:"
+        if {$ours_code eq ""} {
+            append text " the co-simulation ends there and the model goes on to code $theirs_code."
+        } elseif {$theirs_code eq ""} {
+            append text " the model ends there and the co-simulation goes on to code $ours_code."
+        } else {
+            append text " the co-simulation goes to code $ours_code and the model to code $theirs_code."
+        }
+        if {$index > 0} {
+            set before [expr {$index - 1}]
+            set code [dict get [lindex $ours $before] code]
+            append text " At code $code the co-simulation counted beat periods of\
+                [periods_text [lindex $ours $before]] cycles and the model\
+                [periods_text [lindex $theirs $before]] cycles."
+        }
     }
-    if {$before >= 0} {
-        set code [dict get [lindex $ours $before] code]
-        append text " At code $code the co-simulation counted beat periods of\
-            [periods_text [lindex $ours $before]] cycles and the model\
-            [periods_text [lindex $theirs $before]] cycles."
+
+    # times and periods of the codes in common
+    set common [expr {$parted eq "" ? [llength $ours] : [lindex $parted 0]}]
+    set ours_release [dict get $cosim search release]
+    set theirs_release [dict get $model search release]
+    set apart 0.0
+    set cycles 0
+    for {set index 0} {$index < $common} {incr index} {
+        set a [lindex $ours $index]
+        set b [lindex $theirs $index]
+        set apart [expr {max($apart, abs(([dict get $a start] - $ours_release)
+            - ([dict get $b start] - $theirs_release)))}]
+        foreach x [dict get $a periods] y [dict get $b periods] {
+            if {$x ne "" && $y ne ""} {
+                set cycles [expr {max($cycles, abs($x - $y))}]
+            }
+        }
+    }
+    if {$common > 1} {
+        append text " The codes in common were set within [us $apart] us of each other, because each\
+            code waits for its first counted edge for a time that the beat's phase at the change sets,\
+            and their counted periods differ by at most $cycles [expr {$cycles == 1 ? "cycle" : "cycles"}]."
+    }
+    if {[dict exists $point ring_mhz] && [dict get $model lock]} {
+        set ring [dict get $point ring_mhz]
+        set model_ring [dict get $model ring_mhz]
+        append text " After the lock the transistor ring runs at [format %.3f $ring] MHz and the\
+            model at [format %.3f $model_ring] MHz, [format %.2f [expr {abs($ring / $model_ring - 1) * 100}]] % apart."
     }
     return $text
 }
@@ -528,24 +561,27 @@ proc write_record {path points cosims models} {
         benches/frisk_cal_cosim.sv. Its clock and beat come from the ref_clk and beat pins through\
         bridges at mid-supply, and its code and boost drive the pins at the supply with 1 ns edges\
         through the common testbench's 1 kOhm. ref_clk is a 20 MHz pulse with 1 ns edges, en rises at\
-        0.1 us and reset falls at 1.0475 us, in the low half of ref_clk. The ring runs within 0.47 us\
-        of en at tt and 0.34 us at ff_hot (startup row, at both sensor values), so it has run for\
-        twice that time when reset is released. The step is 200 ps at most. A run stops at lock or\
+        0.1 us and reset falls at 1.0475 us, in the low half of ref_clk. The release comes 0.95 us\
+        after en, twice the ring's start-up time at tt (0.47 us) and nearly three times that at ff_hot\
+        (0.34 us), as the startup row reads them at both sensor values. The step is 200 ps at most. A run stops at lock or\
         no-lock and then reads the beat and the ring over the next two beat periods. It ends at\
         100 us in any case."
     lappend lines ""
     lappend lines "The model's search (benches/frisk_ring_search_tb.sv) has the same reference, enable\
-        and reset times and reads the beat over eight periods after the lock, as the model bench does.\
-        The table below gives the runs and their CPU time."
+        and reset times and reads the beat over eight periods after the lock, as the model bench does,\
+        and the ring over 40 cycles. The co-simulation's beat over two periods moves by about 2 % with\
+        one ref_clk cycle, so the ring, read over 40 of its cycles on both sides, is the finer\
+        comparison. The table below gives the runs and their CPU time."
     lappend lines ""
-    lappend lines "| Point | Command | CPU |"
-    lappend lines "|---|---|---|"
-    foreach point $points {
-        lappend lines "| [point_name $point] | `[dict get $point command]` | [dict get $point cpu_s] s |"
+    lappend lines "| Point | Command | CPU | Model search, wall time |"
+    lappend lines "|---|---|---|---|"
+    foreach point $points model $models {
+        lappend lines "| [point_name $point] | `[dict get $point command]` | [dict get $point cpu_s] s |\
+            [format %.1f [dict get $model seconds]] s |"
     }
     lappend lines ""
     lappend lines "This record is generated by tools/cosim_record.tcl (`make -j2 cosim`) from the runs\
-        of commit [join $commits " and "]. Each model search took under a second in Icarus."
+        of commit [join $commits " and "]."
     lappend lines ""
 
     lappend lines "## 2. Results" ""
@@ -583,7 +619,8 @@ proc write_record {path points cosims models} {
                 }
                 ring {
                     set ring [expr {[dict exists $point ring_mhz] ? [format %.3f [dict get $point ring_mhz]] : "-"}]
-                    append row " $ring | - |"
+                    set model_ring [expr {[dict get $model lock] ? [format %.3f [dict get $model ring_mhz]] : "-"}]
+                    append row " $ring | $model_ring |"
                 }
                 time {
                     append row " [us [expr {[dict get $ours end] - [dict get $ours release]}]] |\

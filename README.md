@@ -93,7 +93,7 @@ Two commands run the project on a fresh machine with the tools below:
     make whole      # the whole block at tt with code 36, printing its beat
     make test       # the measurement tests, then signoff run on every configuration
 
-`make typical`, `make slow` and `make fast` run every bench at one corner without mismatch, `make layout` and `make extract` build the drawn core into build/, and `make pending` prints the open items. `make model` fits the real-number model at tt and runs the calibration logic on it, `make logic` runs the logic's testbench and reset test, and `make flow` takes the logic through the stock OpenROAD flow. `make model-params` fits the model at the three corners again and writes the parameter sets that the logic testbench and the datasheet's curves read, and `make plots` draws those curves. `make crossings`, `make cmfb-step`, `make kick-disabled`, `make linearity-half`, `make noise`, `make mim-overlap`, `make release` and `make floating-plates` make the runs recorded outside CI.
+`make typical`, `make slow` and `make fast` run every bench at one corner without mismatch, `make layout` and `make extract` build the drawn core into build/, and `make pending` prints the open items. `make model` fits the real-number model at tt and runs the calibration logic on it, `make logic` runs the logic's testbench and reset test, and `make flow` takes the logic through the stock OpenROAD flow. `make model-params` fits the model at the three corners again and writes the parameter sets that the logic testbench and the datasheet's curves read, and `make plots` draws those curves. `make crossings`, `make cmfb-step`, `make kick-disabled`, `make linearity-half`, `make noise`, `make mim-overlap`, `make release`, `make floating-plates` and `make cosim` make the runs recorded outside CI. `make -j2 cosim` runs the calibration logic in Icarus through ngspice's d_cosim against the whole block at tt and ff_hot, beside the model's search, and writes doc/cosim.md.
 
 The datasheet is doc/datasheet.md.
 
@@ -115,8 +115,8 @@ The project needs these tools on the machine:
 | model/ | the real-number SystemVerilog model of frisk_ring and its fitted parameter sets |
 | rtl/ | the calibration logic (frisk_cal) |
 | flow/ | the stock-flow configuration and constraints of the calibration logic |
-| benches/ | one ngspice deck a figure family, the common testbench frisk_tb.spice, the sense stage fixture stage_fixture.spice, and the model's and the logic's testbenches |
-| tools/ | the frequency and nonlinearity measurement (measure.tcl), the bench post-processing (ringpost.tcl), the cmfb, model, logic and flow benches, the trim code schedule, the finger merge of the extracted core, the area estimate and the datasheet's curves |
-| tests/ | tests of the measurement, the bench post-processing and the README table (tclsh tests/all.tcl), their cases, and the planted faults |
+| benches/ | one ngspice deck a figure family, the common testbench frisk_tb.spice, the sense stage fixture stage_fixture.spice, the model's and the logic's testbenches, and the co-simulation's wrapper of the logic |
+| tools/ | the frequency and nonlinearity measurement (measure.tcl), the bench post-processing (ringpost.tcl), the cmfb, model, logic and flow benches, the trim code schedule, the finger merge of the extracted core, the area estimate, the datasheet's curves and the co-simulation record |
+| tests/ | tests of the measurement, the bench post-processing, the README table and the co-simulation record's reading (tclsh tests/all.tcl), their cases, and the planted faults |
 | signoff/ | the two sign-off configurations (the front end and the drawn core), the locked limits and the pending list |
 | doc/ | design review, the records made outside CI, and one note for each design failure met |
