@@ -426,6 +426,9 @@ proc model_search {point} {
             -s frisk_ring_search_tb -o [file join $folder search.vvp] {*}$sources 2>@1} message]} {
         error "iverilog: $message"
     }
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        error "git: $commit"
+    }
     set started [clock milliseconds]
     if {[catch {exec sh -c "cd [list $folder] && vvp -n search.vvp > search.log 2>&1"} message]} {
         error "vvp: $message; see [file join $folder search.log]"
@@ -439,7 +442,7 @@ proc model_search {point} {
     set changes [read_vcd [file join $folder search.vcd]]
     set roles {clk ref_clk reset reset beat beat lock lock no_lock no_lock code trim}
     return [dict create code $code lock $lock no_lock $no_lock beat_khz [expr {$hz / 1e3}] \
-        ring_mhz [expr {$ring_hz / 1e6}] seconds $seconds search [search $changes $roles]]
+        ring_mhz [expr {$ring_hz / 1e6}] seconds $seconds commit $commit search [search $changes $roles]]
 }
 
 proc cosim_search {point} {
@@ -511,13 +514,24 @@ proc agreement {point cosim model} {
         }
     }
 
-    # times and periods of the codes in common
+    # codes read a different number of times, and the times and periods of
+    # the codes in common up to the first of them
+    global fast_max slow_min
     set common [expr {$parted eq "" ? [llength $ours] : [lindex $parted 0]}]
+    set uneven {}
+    for {set index 0} {$index < $common} {incr index} {
+        set a [lindex $ours $index]
+        set b [lindex $theirs $index]
+        if {[llength [dict get $a periods]] != [llength [dict get $b periods]]} {
+            lappend uneven $index
+        }
+    }
+    set last [expr {[llength $uneven] ? [lindex $uneven 0] + 1 : $common}]
     set ours_release [dict get $cosim search release]
     set theirs_release [dict get $model search release]
     set apart 0.0
     set cycles 0
-    for {set index 0} {$index < $common} {incr index} {
+    for {set index 0} {$index < $last} {incr index} {
         set a [lindex $ours $index]
         set b [lindex $theirs $index]
         set apart [expr {max($apart, abs(([dict get $a start] - $ours_release)
@@ -528,10 +542,26 @@ proc agreement {point cosim model} {
             }
         }
     }
-    if {$common > 1} {
-        append text " The codes in common were set within [us $apart] us of each other, because each\
-            code waits for its first counted edge for a time that the beat's phase at the change sets,\
-            and their counted periods differ by at most $cycles [expr {$cycles == 1 ? "cycle" : "cycles"}]."
+    if {$last > 1} {
+        set scope [expr {[llength $uneven] ? "Up to code [dict get [lindex $ours [lindex $uneven 0]] code] the codes" : "The codes in common"}]
+        append text " $scope were set within [us $apart] us of each other, because each code waits\
+            for its first counted edge for a time that the beat's phase at the change sets, and their\
+            counted periods differ by at most $cycles [expr {$cycles == 1 ? "cycle" : "cycles"}]."
+    }
+    set edges [list $fast_max [expr {$fast_max + 1}] [expr {$slow_min - 1}] $slow_min]
+    foreach index $uneven {
+        set a [lindex $ours $index]
+        set b [lindex $theirs $index]
+        set ours_periods [dict get $a periods]
+        set theirs_periods [dict get $b periods]
+        set more [expr {[llength $ours_periods] > [llength $theirs_periods] ? "co-simulation" : "model"}]
+        append text " At code [dict get $a code] the co-simulation counted [periods_text $a] cycles and\
+            the model [periods_text $b], so the $more read the beat once more there."
+        set near [lmap period [concat $ours_periods $theirs_periods] {expr {$period in $edges ? $period : [continue]}}]
+        if {[llength $near]} {
+            append text " Those periods lie on the edge of the window, where one ref_clk cycle decides the\
+                reading, and the extra reading is one more beat period of search time."
+        }
     }
     if {[dict exists $point ring_mhz] && [dict get $model lock]} {
         set ring [dict get $point ring_mhz]
@@ -564,24 +594,27 @@ proc write_record {path points cosims models} {
         0.1 us and reset falls at 1.0475 us, in the low half of ref_clk. The release comes 0.95 us\
         after en, twice the ring's start-up time at tt (0.47 us) and nearly three times that at ff_hot\
         (0.34 us), as the startup row reads them at both sensor values. The step is 200 ps at most. A run stops at lock or\
-        no-lock and then reads the beat and the ring over the next two beat periods. It ends at\
-        100 us in any case."
+        no-lock and then reads the beat and the ring over the next two beat periods, with a hard end\
+        at 100 us of simulated time. The bridges into the logic and d_cosim itself each delay by their\
+        default of 1 ns, so the logic's outputs follow its clock edge by 1 ns and ref_clk's crossing by\
+        about 2 ns."
     lappend lines ""
     lappend lines "The model's search (benches/frisk_ring_search_tb.sv) has the same reference, enable\
         and reset times and reads the beat over eight periods after the lock, as the model bench does,\
-        and the ring over 40 cycles. The co-simulation's beat over two periods moves by about 2 % with\
-        one ref_clk cycle, so the ring, read over 40 of its cycles on both sides, is the finer\
-        comparison. The table below gives the runs and their CPU time."
+        and the ring over 40 cycles. Over two periods the co-simulation's beat reads in steps of about\
+        2 % (one ref_clk cycle in 46), and the ring, read over 40 of its cycles on both sides, gives the\
+        finer comparison. The table below gives the runs and their CPU time."
     lappend lines ""
     lappend lines "| Point | Command | CPU | Model search, wall time |"
     lappend lines "|---|---|---|---|"
     foreach point $points model $models {
         lappend lines "| [point_name $point] | `[dict get $point command]` | [dict get $point cpu_s] s |\
-            [format %.1f [dict get $model seconds]] s |"
+            [format %.2f [dict get $model seconds]] s |"
     }
     lappend lines ""
-    lappend lines "This record is generated by tools/cosim_record.tcl (`make -j2 cosim`) from the runs\
-        of commit [join $commits " and "]."
+    lappend lines "This record is generated by tools/cosim_record.tcl (`make -j2 cosim`) from the\
+        co-simulation runs of commit [join $commits " and "], with the model's searches run at commit\
+        [dict get [lindex $models 0] commit]."
     lappend lines ""
 
     lappend lines "## 2. Results" ""
@@ -648,8 +681,9 @@ proc write_record {path points cosims models} {
         periods from edge to edge. A period of $fast_max cycles or less steps the code down, and one of\
         [expr {$fast_max + 1}] to [expr {$slow_min - 1}] cycles is inside the window."
     lappend lines ""
+    set number 0
     foreach point $points cosim $cosims model $models {
-        lappend lines "### [point_name $point]" ""
+        lappend lines "### 3.[incr number] [point_name $point]" ""
         lappend lines "The table below gives the codes at [point_name $point]."
         lappend lines ""
         lappend lines "| Code | Co-simulation set at (us) | Periods | Model set at (us) | Periods |"
@@ -682,9 +716,10 @@ proc write_record {path points cosims models} {
     lappend lines "## 4. Waveforms" ""
     lappend lines "The table below gives what the waveforms of each search show beside the code\
         sequence. An extra beat edge lies in the hold-off and follows the edge before it by less than\
-        half the beat period of either code, so the code change gave it. A short beat level lasts one\
-        ref_clk cycle after the hold-off at a code whose beat period is 8 cycles or more, so it is a\
-        false pulse of the mixer. The pins are read at mid-supply where the block takes them."
+        half the beat period of either code, which marks it as one that the code change gave. A short\
+        beat level lasts one ref_clk cycle after the hold-off at a code whose beat period is 8 cycles\
+        or more, and would be a false pulse of the mixer. The pins are read at mid-supply, where the\
+        block takes them."
     lappend lines ""
     set header "| Figure |"
     set rule "|---|"
@@ -725,6 +760,24 @@ proc write_record {path points cosims models} {
         }
     }
     lappend lines $row_extra $row_codes $row_short $row_pins $row_release $row_boost ""
+    set extra 0
+    set short 0
+    set missing 0
+    set late 0.0
+    foreach cosim $cosims model $models {
+        foreach side [list $cosim $model] {
+            foreach window [dict get $side search windows] {
+                incr extra [dict get $window extra]
+                incr short [dict get $window short]
+            }
+        }
+        incr missing [dict get $cosim pins missing]
+        set late [expr {max($late, [dict get $cosim pins worst])}]
+    }
+    if {$extra == 0 && $short == 0 && $missing == 0} {
+        lappend lines "Neither search shows an extra beat edge or a false pulse, and every code reached\
+            the pins within [format %.2f [expr {$late * 1e9}]] ns of the logic's output." ""
+    }
 
     set handle [open $path w]
     puts -nonewline $handle [join $lines \n]
