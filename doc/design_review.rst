@@ -286,9 +286,14 @@ or the reason for none, and what covers it.
    * - R4-6
      - The calibration logic has never run against the transistor ring.
      - medium
-     - Open. frisk_cal now drives the keepers' boost, which the logic bench
-       checks at every edge.
-     - Listed in signoff/pending.
+     - Partly. frisk_cal now drives the keepers' boost, which the logic bench
+       checks at every edge, and runs in Icarus through d_cosim against the
+       whole block at tt with 2.5 kOhm and at ff_hot with 2.25 kOhm, beside
+       the model's search at the same points. The model's code-change
+       transient and a check of the ring above the reference at every lock
+       are open.
+     - The record Calibration logic on the transistor ring (make -j2
+       cosim). The open part is listed in signoff/pending.
    * - R4-7
      - The beat input's hold timing rests on an unstated clock balance.
      - medium

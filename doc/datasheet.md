@@ -176,7 +176,7 @@ The table below gives the judgement of each counted period.
 
 A search whose first code already lies inside the window ends in no-lock, because such a ring can't be told from one below the reference. So does a search that passes code 0, and one whose beat is slow or missing (an open sensor stops the ring). Near 30 MHz, which a search at ff_hot with a low sensor resistance passes, the sampled beat can hold for about 100 cycles when the limiter's duty cycle is off 50 %. The two-period rule and the second chance after a slow reading keep such a code from being accepted or from ending the search (design review, R2-1).
 
-A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,200 cycles (310 us). The model bench measures the search on the model at each corner, and these searches took 33 to 41 us at tt, 14 to 22 us at ss_cold and 59 to 69 us at ff_hot (section 4).
+A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,200 cycles (310 us). The model bench measures the search on the model at each corner, and these searches took 33 to 41 us at tt, 14 to 22 us at ss_cold and 59 to 69 us at ff_hot (section 4). The record Calibration logic on the transistor ring runs frisk_cal in Icarus through ngspice's d_cosim against the whole block on transistors, at tt with 2.5 kOhm and at ff_hot with 2.25 kOhm, and compares its search code by code with the model's at the same points.
 
 frisk_cal has 24 flip-flops, three of them for boost. The table below gives its stock-flow figures as the flow bench prints them, from the sign-off run of commit 5b9ed16.
 
@@ -243,4 +243,4 @@ Every row still missed, and every part not built, stands in signoff/pending with
 
 - nonlinearity_stretch, a stretch row that gates nothing, missed at every corner (0.30 to 0.34 % against 0.25 %). One attempt with a lighter sense stage is recorded (note on the stretch nonlinearity).
 - The model's supply and temperature terms, which come from one supply step and from the reference resistors' body coefficients, so the model is fitted and checked at each corner's own supply and temperature only (design review, R4-5 and P4-4).
-- A run of the calibration logic against the transistor ring (R4-6), a stated clock interface for beat (R4-7), a signed beat and a tracking mode (R4-8, P4-2), and a planted fault that aims at model_agreement (R4-9).
+- The model's code-change transient and a check of the ring above the reference at every lock (R4-6), a stated clock interface for beat (R4-7), a signed beat and a tracking mode (R4-8, P4-2), and a planted fault that aims at model_agreement (R4-9).
