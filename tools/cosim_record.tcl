@@ -476,6 +476,14 @@ proc periods_text {window} {
     return [expr {[llength $periods] ? [join $periods ", "] : "none"}]
 }
 
+# a figure of a run, or a dash where the run has none
+proc shown {run key format} {
+    if {![dict exists $run $key] || ([dict exists $run lock] && ![dict get $run lock])} {
+        return "-"
+    }
+    return [format $format [dict get $run $key]]
+}
+
 proc point_name {point} {
     return "[dict get $point corner], [format %.2f [dict get $point kohm]] kOhm"
 }
@@ -646,14 +654,10 @@ proc write_record {path points cosims models} {
                     append row " [outcome $ours] | [outcome $theirs] |"
                 }
                 beat {
-                    set beat [expr {[dict exists $point beat_khz] ? [format %.1f [dict get $point beat_khz]] : "-"}]
-                    set model_beat [expr {[dict get $model lock] ? [format %.1f [dict get $model beat_khz]] : "-"}]
-                    append row " $beat | $model_beat |"
+                    append row " [shown $point beat_khz %.1f] | [shown $model beat_khz %.1f] |"
                 }
                 ring {
-                    set ring [expr {[dict exists $point ring_mhz] ? [format %.3f [dict get $point ring_mhz]] : "-"}]
-                    set model_ring [expr {[dict get $model lock] ? [format %.3f [dict get $model ring_mhz]] : "-"}]
-                    append row " $ring | $model_ring |"
+                    append row " [shown $point ring_mhz %.3f] | [shown $model ring_mhz %.3f] |"
                 }
                 time {
                     append row " [us [expr {[dict get $ours end] - [dict get $ours release]}]] |\
@@ -749,7 +753,11 @@ proc write_record {path points cosims models} {
         }
         append row_pins " $late | - |"
         set released [dict get $pins released]
-        append row_release " [expr {$released eq "" ? "none" : [format %.1f [expr {$released * 1e9}]]}] | - |"
+        if {$released eq ""} {
+            append row_release " none | - |"
+        } else {
+            append row_release " [format %.1f [expr {$released * 1e9}]] | - |"
+        }
         set widths [dict get $pins widths]
         if {[llength $widths]} {
             set low [format %.1f [expr {[tcl::mathfunc::min {*}$widths] * 1e9}]]
