@@ -308,7 +308,7 @@ or the reason for none, and what covers it.
        frisk_cal driving the whole block on transistors through d_cosim
        with Icarus, outside CI, at tt with 2.5 kOhm and at ff_hot with
        2.25 kOhm, is recorded beside the model's search at the same points
-       (record Calibration on the transistor ring, ``make cosim``). The
+       (record Calibration logic on the transistor ring, ``make -j2 cosim``). The
        logic bench checks that the model's ring is above the reference at
        every lock.
      - Row model_code_step (0.071, 0.082 and 0.090 cycles at tt, ss_cold
