@@ -416,7 +416,7 @@ proc model_search {point} {
     file mkdir $folder
     set handle [open [file join $folder params.svh] w]
     puts $handle "`include \"frisk_ring_params.svh\""
-    puts $handle "`define FRISK_RING_FIT `FRISK_RING_[dict get $model_sets $corner]"
+    puts $handle "`define FRISK_RING_FIT `FRISK_RING_[dict get $model_sets $corner], `FRISK_RING_[dict get $model_sets $corner]_STEP"
     close $handle
     set sources [lmap path {model/frisk_ring_model.sv rtl/frisk_cal.sv benches/frisk_ring_search_tb.sv} {
         file join $root $path
