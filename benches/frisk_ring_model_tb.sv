@@ -101,9 +101,8 @@ module frisk_ring_model_tb;
     string points_path;
 
     task automatic frequencies();
-        int      file, code, index;
-        real     kohm, supply, celsius, hz;
-        realtime start;
+        int  file, code, index;
+        real kohm, supply, celsius, hz;
         file = $fopen(points_path, "r");
         if (file == 0) begin
             $display("Error: %s can't be opened", points_path);
@@ -117,38 +116,14 @@ module frisk_ring_model_tb;
             temp_c     = celsius;
             set_code(code[5:0]);
             #(ring.STEP_SETTLE_NS + 100.0);
-            @(posedge ring_clk);
-            start = $realtime;
-            repeat (CYCLES) @(posedge ring_clk);
-            hz = CYCLES / (($realtime - start) * 1e-9);
+            ring_frequency(hz);
             $display("point %0d %.9e", index, hz);
             index++;
         end
         $fclose(file);
     endtask
 
-    // beat frequency over BEAT_PERIODS, 0 when the beat stops
-    task automatic beat_frequency(output real hz);
-        realtime start;
-        int edges;
-        hz = 0.0;
-        edges = 0;
-        fork
-            begin
-                @(posedge beat);
-                start = $realtime;
-                repeat (BEAT_PERIODS) begin
-                    @(posedge beat);
-                    edges++;
-                end
-            end
-            #(BEAT_PERIODS * 20_000.0 + 20_000.0);
-        join_any
-        disable fork;
-        if (edges == BEAT_PERIODS) begin
-            hz = BEAT_PERIODS / (($realtime - start) * 1e-9);
-        end
-    endtask
+    `include "frisk_ring_reads.svh"
 
     int  file, count;
     real kohm, hz;

@@ -421,7 +421,7 @@ proc model_search {point} {
     set sources [lmap path {model/frisk_ring_model.sv rtl/frisk_cal.sv benches/frisk_ring_search_tb.sv} {
         file join $root $path
     }]
-    if {[catch {exec iverilog -g2012 -I $folder -I [file join $root model] \
+    if {[catch {exec iverilog -g2012 -I $folder -I [file join $root model] -I [file join $root benches] \
             -DVDD=[dict get $point vdd] -DTEMP=[dict get $point temp] -DKOHM=[dict get $point kohm] \
             -s frisk_ring_search_tb -o [file join $folder search.vvp] {*}$sources 2>@1} message]} {
         error "iverilog: $message"

@@ -14,7 +14,7 @@ proc model_run {root folder vdd temp runs} {
             error "$path is missing"
         }
     }
-    if {[catch {exec iverilog -g2012 -I $folder -I [file join $root model] \
+    if {[catch {exec iverilog -g2012 -I $folder -I [file join $root model] -I [file join $root benches] \
             -DVDD=$vdd -DTEMP=$temp -o [file join $folder model.vvp] {*}$sources 2>@1} message]} {
         error "iverilog: $message"
     }
