@@ -308,9 +308,13 @@ or the reason for none, and what covers it.
        frisk_cal driving the whole block on transistors through d_cosim
        with Icarus, outside CI, at tt with 2.5 kOhm and at ff_hot with
        2.25 kOhm, is recorded beside the model's search at the same points
-       (record Calibration logic on the transistor ring, ``make -j2 cosim``). The
-       logic bench checks that the model's ring is above the reference at
-       every lock.
+       (record Calibration logic on the transistor ring, ``make -j2 cosim``):
+       both searches agree code for code, lock at 37 at tt and at 2 at
+       ff_hot. The ff_hot run was made at commit 2346a28, before beat was
+       sampled on the falling edge and before the bias's lag comparator was
+       resized; the logic bench's log is identical across the first, and
+       the second moves the ready signal only. The logic bench checks that
+       the model's ring is above the reference at every lock.
      - Row model_code_step (0.071, 0.082 and 0.090 cycles at tt, ss_cold
        and ff_hot, commit e581764), the co-simulation record, and row
        logic_bench.
