@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join [file dirname [file normalize [info script]]] trim_schedule.tcl]
 
 # Ring benches step the sensor or the code inside one transient and write the
 # stepped control beside the ring's differential. The ring starts on its limit
@@ -198,7 +197,10 @@ proc bench_pushing {} {
     figure pushing_pct_per_v [expr {abs($worst)}]
 }
 
-# The trim deck writes its code, from the bit sources, as the control column
+# The trim deck writes its code, from the bit sources, as the control column.
+# Its mismatch samples end after the carry codes, which come first.
+set trim_carries {63 62 61 60 59 56 55 48 47 32 31}
+
 proc bench_trim {} {
     set codes {}
     set fs {}

@@ -116,7 +116,7 @@ The project needs these tools on the machine:
 | rtl/ | the calibration logic (frisk_cal) |
 | flow/ | the stock-flow configuration and constraints of the calibration logic |
 | benches/ | one ngspice deck a figure family, the common testbench frisk_tb.spice, the sense stage fixture stage_fixture.spice, and the model's and the logic's testbenches |
-| tools/ | the frequency and nonlinearity measurement (measure.tcl), the bench post-processing (ringpost.tcl), the cmfb, model, logic and flow benches, the trim code schedule, the finger merge of the extracted core, the area estimate and the datasheet's curves |
+| tools/ | the frequency and nonlinearity measurement (measure.tcl), the bench post-processing (ringpost.tcl), the cmfb, model, logic and flow benches, the finger merge of the extracted core, the area estimate and the datasheet's curves |
 | tests/ | tests of the measurement, the bench post-processing and the README table (tclsh tests/all.tcl), their cases, and the planted faults |
 | signoff/ | the two sign-off configurations (the front end and the drawn core), the locked limits and the pending list |
 | doc/ | design review, the records made outside CI, and one note for each design failure met |
