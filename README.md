@@ -116,7 +116,7 @@ The project needs these tools on the machine:
 | rtl/ | the calibration logic (frisk_cal) |
 | flow/ | the stock-flow configuration and constraints of the calibration logic |
 | benches/ | one ngspice deck a figure family, the common testbench frisk_tb.spice, the sense stage fixture stage_fixture.spice, the lumped next stages of the bias decks bias_load.spice, the model's and the logic's testbenches, and the co-simulation's wrapper of the logic |
-| tools/ | the frequency and nonlinearity measurement (measure.tcl), the bench post-processing (ringpost.tcl), the cmfb, model, logic and flow benches, the trim code schedule, the finger merge of the extracted core, the area estimate, the datasheet's curves and the co-simulation record |
+| tools/ | the frequency and nonlinearity measurement (measure.tcl), the bench post-processing (ringpost.tcl), the cmfb, model, logic and flow benches, the finger merge of the extracted core, the area estimate, the datasheet's curves and the co-simulation record |
 | tests/ | tests of the measurement, the bench post-processing, the README table and the co-simulation record's reading (tclsh tests/all.tcl), their cases, and the planted faults |
 | signoff/ | the two sign-off configurations (the front end and the drawn core), the locked limits and the pending list |
 | doc/ | design review, the records made outside CI, and one note for each design failure met |
