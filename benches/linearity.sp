@@ -26,23 +26,20 @@ vstrain strain 0 -0.02
 * The sensor is stepped while the transient is paused. Each level lasts the
 * settling time and 31 periods of the first level, with 2 % added for the
 * sensor's own swing of the period and 20 ns, so every corner reads its 30
-* cycles without idle ring. A sensor step of 0.5 or 2 % moves the period for
-* about 0.13 us, so the settling time is 0.15 us. The period is probed at
-* 0.45 us, before the first read, because a pause moves the ring's edges by
-* a few picoseconds. The curve's three levels then run again at half the
-* step.
+* cycles without idle ring. The curve's three levels then run again at half
+* the step.
 .control
 save v(sense_p) v(sense_n) v(strain)
 let discard = 0.6e-6
-let settle = 0.15e-6
-let probe = 0.45e-6
+let settle = 0.3e-6
+let probe = discard + 0.4e-6
 
 * period of the first level
 stop when time = $&probe
 tran 200p 60u
-meas tran ta when v(sense_p)=v(sense_n) rise=1 td=0.2e-6
-meas tran tb when v(sense_p)=v(sense_n) rise=3 td=0.2e-6
-let period = (tb - ta) / 2
+meas tran ta when v(sense_p)=v(sense_n) rise=1 td=$&discard
+meas tran tb when v(sense_p)=v(sense_n) rise=5 td=$&discard
+let period = (tb - ta) / 4
 let reach = 1.02 * period
 set reach = "$&reach"
 let window = settle + 31 * reach + 20e-9

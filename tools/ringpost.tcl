@@ -10,13 +10,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 # cycle and holds its period to 0.3 ps from 0.3 us after start, so the first
 # level is read after 0.6 us and every later one once settle has passed. The
 # two half windows of a read must agree within a tenth of the bench's
-# resolution. The linearity bench steps only the sensor, whose steps of 0.5
-# and 2 % move the period for about 0.13 us, so it reads 0.15 us after each.
+# resolution.
 set discard 0.6e-6
 set settle  0.3e-6
-array set settles {
-    linearity          0.15e-6
-}
 
 # Every ring bench allows 2 ps between the half windows of a read, a tenth
 # of its resolution. At 400 ps the step placement alone moves a 3-cycle half
@@ -483,9 +479,6 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 if {[info exists resolutions($name)]} {
     set resolution $resolutions($name)
-}
-if {[info exists settles($name)]} {
-    set settle $settles($name)
 }
 if {[catch {bench_$name} message]} {
     puts "Error: $name: $message"
