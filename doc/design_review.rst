@@ -389,7 +389,11 @@ or the reason for none, and what covers it.
        30 cycles a linearity level, a trimmed search placed from two rings,
        and the trim MSB fault's model rerun aimed at one corner (row
        trim_msb_ratio).
-     - The CPU of every bench in the closing note.
+     - The CPU of every bench in the closing note. The model's second and
+       third temperature, its code step and the model fault were measured
+       on one run before the rest was built; the clean-clone run of commit
+       dab2dc9 took 12,705 CPU seconds, over the 12,000 allowed, and the
+       item stands in signoff/pending (ci_cpu_budget).
    * - P4-4
      - A temperature term fitted at two temperatures is a chord.
      - medium

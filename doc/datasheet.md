@@ -80,40 +80,42 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40
 Each figure below names its source. An extracted figure is a simulation of frisk_core as extracted from its layout, with the bias, the trim arrays, the limiter and the kit cells as schematics. The stage_gain row drives the sense stage's schematic in a fixture of its own. A model figure comes from the real-number model fitted to the extracted core at the same corner.
 
 <!-- results -->
-Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit 8c9bb38 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold, and no value a corner whose bench gave none.
+Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit dab2dc9 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold, and no value a corner whose bench gave none.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sensitivity | at least 0.25 | 0.292 | 0.3021 | 0.2801 | extracted core |
-| sensitivity_mismatch | at least 0.25 | 0.2893 | - | - | extracted core |
-| nonlinearity | at most 0.5 % | 0.3102 | 0.3351 | 0.3009 | extracted core |
-| nonlinearity_stretch | at most 0.25 %, stretch | 0.3102 | 0.3351 | 0.3009 | extracted core |
+| sensitivity | at least 0.25 | 0.2921 | 0.3024 | 0.28 | extracted core |
+| sensitivity_mismatch | at least 0.25 | 0.2891 | - | - | extracted core |
+| nonlinearity | at most 0.5 % | 0.3113 | 0.3341 | 0.3009 | extracted core |
+| nonlinearity_stretch | at most 0.25 %, stretch | 0.3113 | 0.3341 | 0.3009 | extracted core |
 | cmfb_phase_margin | at least 55 deg | 72.96 | 76.68 | 70.11 | extracted core |
-| startup | at most 2.0 us | 0.4749 | 0.6839 | 0.3354 | extracted core |
-| bias_startup | at most 2.0 us | 0.2065 | 0.3216 | 0.145 | extracted core |
-| supply_pushing | at most 2.0 %/V | 0.4062 | 0.06242 | 0.6798 | extracted core |
-| supply_current | at most 1.5 mA | 0.6731 | - | - | extracted core |
+| startup | at most 2.0 us | 0.4774 | 0.6907 | 0.3352 | extracted core |
+| bias_startup | at most 2.0 us | 0.2103 | 0.3336 | 0.1486 | extracted core |
+| supply_pushing | at most 2.0 %/V | 0.4035 | 0.05568 | 0.6723 | extracted core |
+| supply_current | at most 1.5 mA | 0.6728 | - | - | extracted core |
 | trim_span | at least 1.5 | 1.586 | 1.62 | 1.551 | extracted core |
-| trim_step | at most 1.0 % | 0.9218 | 0.974 | 0.8708 | extracted core |
-| trim_step_mismatch | at most 1.0 % | 0.9245 | - | - | extracted core |
+| trim_step | at most 1.0 % | 0.9219 | 0.9747 | 0.8709 | extracted core |
+| trim_step_mismatch | at most 1.0 % | 0.9247 | - | - | extracted core |
 | beat_typical | at least 100, at most 500 kHz | 281.7 | - | - | extracted core |
 | beat_trimmed | at least 100, at most 500 kHz | 281.7 | 350.9 | 344.8 | extracted core |
 | beat_calibrated | at least 100, at most 500 kHz | 481.9 | 474.8 | 480.5 | model, with the logic |
-| model_agreement | at most 0.3 % | 0.0583 | 0.0591 | 0.0604 | model against the extracted core |
+| model_agreement | at most 0.3 % | 0.0717 | 0.0589 | 0.1749 | model against the extracted core |
 | logic_bench | at most 0 | 0 | - | - | logic and model, Icarus |
 | logic_reset | at most 0 | 0 | - | - | logic, Icarus |
 | flow_violations | at most 0 | 0 | - | - | logic, routed |
-| flow_slack | at least 0 ns | 0.2501 | - | - | logic, routed |
+| flow_slack | at least 0 ns | 0.243 | - | - | logic, routed |
 | trim_top_ss_cold | at least 20.6 MHz | - | 20.94 | - | extracted core |
 | trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.15 | extracted core |
-| trim_plate_floor | at least 0.1 V | 0.2846 | 0.1641 | 0.4551 | extracted core |
-| trim_msb_ratio | at least 1.9, at most 2.1 | 2.006 | - | - | model fitted to the extracted core |
-| linearity_repeat | at most 0.3 ps | 0.1296 | 0.1676 | 0.04024 | extracted core |
+| trim_plate_floor | at least 0.1 V | 0.2847 | 0.1646 | 0.4555 | extracted core |
+| trim_msb_ratio | at least 1.9, at most 2.1 | 2.005 | - | - | model fitted to the extracted core |
+| model_temperature_tt | at most 0.3 % | 0.0717 | - | - | model against the extracted core |
+| model_code_step | at most 0.2 cycles | 0.0707 | 0.0816 | 0.0897 | model against the extracted core |
+| linearity_repeat | at most 0.3 ps | 0.1767 | 0.2629 | 0.03098 | extracted core |
 | stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |
-| sensitivity_code0 | at least 0.25 | 0.2955 | 0.3056 | 0.2837 | extracted core |
-| sensitivity_code63 | at least 0.25 | 0.286 | 0.2959 | 0.274 | extracted core |
-| disabled_current | at most 10 uA | 0.001453 | 0.0002737 | 0.963 | extracted core |
-| disabled_current_tt | at most 1 uA | 0.001453 | - | - | extracted core |
+| sensitivity_code0 | at least 0.25 | 0.2956 | 0.3054 | 0.2837 | extracted core |
+| sensitivity_code63 | at least 0.25 | 0.286 | 0.2959 | 0.2741 | extracted core |
+| disabled_current | at most 10 uA | 0.002153 | 0.0002737 | 1.692 | extracted core |
+| disabled_current_tt | at most 1 uA | 0.002153 | - | - | extracted core |
 <!-- end of results -->
 
 In the same run the stretch row's nonlinearity of 0.30 to 0.34 % missed its goal of 0.25 % at every corner (section 10). The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the model bench of the same run (fit, held-out points and calibrations, as model/frisk_ring_params.svh records) and the run of `make plots` at commit 4048755 (curves), whose parameter sets are the same.
