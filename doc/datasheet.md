@@ -198,7 +198,7 @@ A search whose first code already lies inside the window ends in no-lock, becaus
 
 A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,200 cycles (310 us). The model bench measures the search on the model at each corner, and these searches took 33 to 41 us at tt, 14 to 22 us at ss_cold and 59 to 69 us at ff_hot (section 4). The record Calibration logic on the transistor ring runs frisk_cal in Icarus through ngspice's d_cosim against the whole block on transistors, at tt with 2.5 kOhm and at ff_hot with 2.25 kOhm, and compares its search code by code with the model's at the same points.
 
-frisk_cal has 25 flip-flops, one of them on the falling edge of clk for beat and three for boost. The table below gives its stock-flow figures as the flow bench prints them, from the run of `signoff sim signoff/frisk_ring.toml flow --corner tt --samples 0` at commit 37c038a on branch clock-interface. The beat input is timed with its mixer's clock 10 ns late for setup and 10 ns early for hold, and its setup path is the worst of the block.
+frisk_cal has 25 flip-flops, one of them on the falling edge of clk for beat and three for boost. The table below gives its stock-flow figures as the flow bench prints them, from the run of `signoff sim signoff/frisk_ring.toml flow --corner tt --samples 0` at commit 37c038a. The beat input is timed with its mixer's clock 10 ns late for setup and 10 ns early for hold, and its setup path is the worst of the block.
 
 | Figure | Value |
 |---|---|
