@@ -144,7 +144,10 @@ module frisk_ring_model_tb;
             $finish;
         end
 
-        // calibration at each sensor value, at the fit conditions
+        // calibration at each sensor value, at the fit conditions unless
+        // +cal_vdd and +cal_temp name others
+        void'($value$plusargs("cal_vdd=%f", vdd));
+        void'($value$plusargs("cal_temp=%f", temp_c));
         #1000;
         file = $fopen("calibrated.txt", "r");
         if (file == 0) begin
@@ -168,8 +171,8 @@ module frisk_ring_model_tb;
             if (lock) begin
                 beat_frequency(hz);
             end
-            $display("calibrated %.4f code %0d lock %0d no_lock %0d cycles %0d beat_hz %.6e",
-                     kohm, cal_trim, lock, no_lock, count, hz);
+            $display("calibrated %.4f vdd %.3f temp %.1f code %0d lock %0d no_lock %0d cycles %0d beat_hz %.6e",
+                     kohm, vdd, temp_c, cal_trim, lock, no_lock, count, hz);
         end
         $fclose(file);
         $finish;

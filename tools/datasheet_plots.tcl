@@ -125,7 +125,7 @@ proc run_corner {corner macro vdd temp} {
                 fail "$corner: model.log: bad frequency in \"$line\""
             }
             lappend frequencies $hz
-        } elseif {[regexp {^calibrated (\S+) code (\d+) lock ([01]) no_lock ([01]) cycles \d+ beat_hz (\S+)$} \
+        } elseif {[regexp {^calibrated (\S+) vdd \S+ temp \S+ code (\d+) lock ([01]) no_lock ([01]) cycles \d+ beat_hz (\S+)$} \
                 $line -> kohm code lock no_lock word]} {
             set expected [lindex $calibrated_points [llength $calibrations]]
             if {$expected eq "" || abs($kohm - $expected) > 1e-4} {

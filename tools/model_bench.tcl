@@ -44,6 +44,14 @@ set held_points {
 }
 set calibrated_kohm {2.25 2.30 2.50 2.70 2.75}
 
+# The search is also run at both supplies at each far end of the
+# temperature range from the corner's own, on the same fit.
+set search_ends {
+    tt      {{1.62 -40.0} {1.98 -40.0} {1.62 125.0} {1.98 125.0}}
+    ss_cold {{1.62 125.0} {1.98 125.0}}
+    ff_hot  {{1.62 -40.0} {1.98 -40.0}}
+}
+
 # The supply and temperature residuals are fitted on three points at a
 # second supply and temperature: two sensor values at code 63 and the middle
 # sensor value at code 0, which tell the sense, reference and fixed delays
@@ -62,7 +70,7 @@ set conditions {
     ss_cold {second {1.98 125.0} third {1.80  27.0}}
     ff_hot  {second {1.62 -40.0} third {1.80  27.0}}
 }
-if {![dict exists $conditions $corner]} {
+if {![dict exists $conditions $corner] || ![dict exists $search_ends $corner]} {
     fail "no second and third supply and temperature for corner $corner"
 }
 lassign [dict get $conditions $corner second] second_vdd second_temp
@@ -497,17 +505,27 @@ set handle [open [file join $dir calibrated.txt] w]
 puts $handle [join $calibrated_kohm \n]
 close $handle
 
-if {[catch {model_run $root $dir $vdd $temp [list \
-        [list +schedule=held.schedule +edges=held.edges +temp=$temp] \
-        [list +schedule=third.schedule +edges=third.edges +temp=[dict get $temperatures third]]]} log]} {
+set runs [list [list +schedule=held.schedule +edges=held.edges +temp=$temp] \
+    [list +schedule=third.schedule +edges=third.edges +temp=[dict get $temperatures third]]]
+foreach end [dict get $search_ends $corner] {
+    lappend runs [list +cal_vdd=[lindex $end 0] +cal_temp=[lindex $end 1]]
+}
+if {[catch {model_run $root $dir $vdd $temp $runs} log]} {
     fail $log
 }
 
 set calibrations {}
+set end_calibrations {}
 foreach line [split $log \n] {
-    if {[regexp {^calibrated ([0-9.]+) code (\d+) lock (\d) no_lock (\d) cycles (\d+) beat_hz ([-+0-9.eE]+)$} \
-            $line -> kohm code lock no_lock cycles beat]} {
-        lappend calibrations [list $kohm $code $lock $no_lock $cycles [measure::Number $beat "beat"]]
+    if {[regexp {^calibrated ([0-9.]+) vdd ([0-9.]+) temp ([-0-9.]+) code (\d+) lock (\d) no_lock (\d) cycles (\d+) beat_hz ([-+0-9.eE]+)$} \
+            $line -> kohm at_vdd at_temp code lock no_lock cycles beat]} {
+        set calibration [list $kohm $code $lock $no_lock $cycles [measure::Number $beat "beat"]]
+        if {abs($at_vdd - $vdd) < 1e-3 && abs($at_temp - $temp) < 0.05} {
+            lappend calibrations $calibration
+        } else {
+            dict lappend end_calibrations [format "v%03d_t%s" [expr {round($at_vdd * 100)}] \
+                [string map {- m} [expr {round($at_temp)}]]] $calibration
+        }
     } elseif {[regexp {^replayed \S+$} $line]} {
         continue
     } elseif {[string trim $line] ne "" && ![string match "*\$finish*" $line]} {
@@ -516,6 +534,14 @@ foreach line [split $log \n] {
 }
 if {[llength $calibrations] != [llength $calibrated_kohm]} {
     fail "the model gave [llength $calibrations] of [llength $calibrated_kohm] calibrations"
+}
+if {[dict size $end_calibrations] != [llength [dict get $search_ends $corner]]} {
+    fail "the model searched at [dict size $end_calibrations] of [llength [dict get $search_ends $corner]] far ends"
+}
+dict for {end list} $end_calibrations {
+    if {[llength $list] != [llength $calibrated_kohm]} {
+        fail "the model gave [llength $list] of [llength $calibrated_kohm] calibrations at $end"
+    }
 }
 
 proc read_edges {path} {
@@ -610,5 +636,13 @@ foreach calibration $calibrations {
     lappend figures "lock_$tag = $lock"
     lappend figures [format "search_us_$tag = %.2f" [expr {$search_cycles * 0.05}]]
     lappend figures [format "beat_khz = %.2f" [expr {$lock && !$no_lock ? $beat / 1e3 : 0.0}]]
+}
+dict for {end list} $end_calibrations {
+    foreach calibration $list {
+        lassign $calibration kohm code lock no_lock search_cycles beat
+        set tag r[expr {round($kohm * 1000)}]_$end
+        lappend figures "code_$tag = $code"
+        lappend figures [format "beat_ends_khz = %.2f" [expr {$lock && !$no_lock ? $beat / 1e3 : 0.0}]]
+    }
 }
 puts [join $figures \n]
