@@ -505,12 +505,12 @@ set handle [open [file join $dir calibrated.txt] w]
 puts $handle [join $calibrated_kohm \n]
 close $handle
 
-set runs [list [list +schedule=held.schedule +edges=held.edges +temp=$temp] \
+set replays [list [list +schedule=held.schedule +edges=held.edges +temp=$temp] \
     [list +schedule=third.schedule +edges=third.edges +temp=[dict get $temperatures third]]]
 foreach end [dict get $search_ends $corner] {
-    lappend runs [list +cal_vdd=[lindex $end 0] +cal_temp=[lindex $end 1]]
+    lappend replays [list +cal_vdd=[lindex $end 0] +cal_temp=[lindex $end 1]]
 }
-if {[catch {model_run $root $dir $vdd $temp $runs} log]} {
+if {[catch {model_run $root $dir $vdd $temp $replays} log]} {
     fail $log
 }
 
