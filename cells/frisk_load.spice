@@ -13,8 +13,17 @@ xr2a ct   midb vss sky130_fd_pr__res_high_po w=1.41 l=4.25
 xr2b midb outn vss sky130_fd_pr__res_high_po w=1.41 l=4.25
 
 * fixed capacitance
-* sets the stage RC together with the trim array and the device parasitics
-xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=50.39
-xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=50.39
+* Sets the stage RC together with the trim array and the device parasitics.
+* Nearly half of it is gate oxide rather than MIM: the oxide moves about 4 %
+* over process against 12 % for MIM, and falls with temperature, so the
+* ring's spread over passives and temperature shrinks to what the trim spans.
+xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=27.63
+xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=27.63
+
+* oxide capacitance, PMOS in accumulation
+* Gate on the node and its own well at vss. The kit's varactor model stops
+* ngspice's transient (log of cosh out of range), so a plain PMOS serves.
+xv1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=66 l=4 nf=12 ad=9.57 as=10.4 pd=78.7 ps=85.5
+xv2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=66 l=4 nf=12 ad=9.57 as=10.4 pd=78.7 ps=85.5
 
 .ends frisk_load
