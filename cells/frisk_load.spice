@@ -23,7 +23,7 @@ xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=27.63
 * oxide capacitance, PMOS in accumulation
 * Gate on the node and its own well at vss. The kit's varactor model stops
 * ngspice's transient (log of cosh out of range), so a plain PMOS serves.
-xv1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=66 l=4 nf=12 ad=9.57 as=10.4 pd=78.7 ps=85.5
-xv2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=66 l=4 nf=12 ad=9.57 as=10.4 pd=78.7 ps=85.5
+xv1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=66 l=4 nf=10 ad=9.57 as=11.5 pd=68.9 ps=82.7
+xv2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=66 l=4 nf=10 ad=9.57 as=11.5 pd=68.9 ps=82.7
 
 .ends frisk_load

@@ -6,29 +6,32 @@
 # Device sizes
 # ------------------------------------------------------------------------------
 # Model, total width, length and fingers, as in the schematic. Each finger is
-# drawn as one generator cell, so that matched devices can be interleaved.
+# drawn as one generator cell, so that matched devices can be interleaved. The
+# oxide capacitors are one generator cell each, in a guard ring of their own.
 
 array set device {
-    pair       {sky130_fd_pr__nfet_01v8_lvt  100    0.5   10}
-    load       {sky130_fd_pr__pfet_01v8       50    0.5    5}
-    tail       {sky130_fd_pr__nfet_01v8       50    1      5}
-    cmfb_in    {sky130_fd_pr__nfet_01v8_lvt    8    1      2}
-    cmfb_tail  {sky130_fd_pr__nfet_01v8        8    1      2}
-    cmfb_load  {sky130_fd_pr__pfet_01v8        8    0.5    2}
-    kick_up    {sky130_fd_pr__pfet_01v8        0.84 0.15   1}
-    kick_en    {sky130_fd_pr__pfet_01v8        0.84 0.15   1}
-    kick_off   {sky130_fd_pr__nfet_01v8        0.42 0.15   1}
-    kick_sink  {sky130_fd_pr__nfet_01v8        0.42 4      1}
-    kick_invn  {sky130_fd_pr__nfet_01v8        0.42 0.15   1}
-    kick_invp  {sky130_fd_pr__pfet_01v8        0.84 0.15   1}
-    kick_n     {sky130_fd_pr__nfet_01v8        2    0.15   1}
-    kick_p     {sky130_fd_pr__pfet_01v8        4    0.15   1}
+    pair         {sky130_fd_pr__nfet_01v8_lvt  100    0.5   10}
+    load         {sky130_fd_pr__pfet_01v8       50    0.5    5}
+    tail         {sky130_fd_pr__nfet_01v8       50    1      5}
+    cmfb_in      {sky130_fd_pr__nfet_01v8_lvt    8    1      2}
+    cmfb_tail    {sky130_fd_pr__nfet_01v8        8    1      2}
+    cmfb_load    {sky130_fd_pr__pfet_01v8        8    0.5    2}
+    kick_up      {sky130_fd_pr__pfet_01v8        0.84 0.15   1}
+    kick_en      {sky130_fd_pr__pfet_01v8        0.84 0.15   1}
+    kick_off     {sky130_fd_pr__nfet_01v8        0.42 0.15   1}
+    kick_sink    {sky130_fd_pr__nfet_01v8        0.42 4      1}
+    kick_invn    {sky130_fd_pr__nfet_01v8        0.42 0.15   1}
+    kick_invp    {sky130_fd_pr__pfet_01v8        0.84 0.15   1}
+    kick_n       {sky130_fd_pr__nfet_01v8        2    0.15   1}
+    kick_p       {sky130_fd_pr__pfet_01v8        4    0.15   1}
+    load_oxide   {sky130_fd_pr__pfet_01v8       66    4     10}
+    sense_oxide  {sky130_fd_pr__pfet_01v8       38.5  4      7}
 }
 
 # poly segment length, and MIM width and length (um)
 set leg_length   4.25
-set load_mim     {46 50.39}
-set sense_mim    {46 29.11}
+set load_mim     {46 27.63}
+set sense_mim    {46 15.93}
 set kick_mim     {5 5}
 
 # one letter a finger: D dummy, A and B the two devices, T a tail
@@ -72,11 +75,15 @@ set bus_p1       {pgate 29.6 d1 30.5 outn 34.0 outp 37.0 d1_sd 39.0 pgate_sd 40.
 set line_y       {nbias -2.4 vcm -3.6 wrap_inp -5.0 wrap_inn -6.2}
 
 # MIM slots and poly legs
-# A slot holds a MIM a quarter longer than the load MIM (46.35 um), so the
-# sense or load MIMs can grow that much without moving anything else.
+# Each slot holds a node's MIM with the node's oxide capacitor above it. A
+# reference node fills 37.7 um of the slot, so either device can grow without
+# moving anything else. The upper slots' contents set the core's top edge.
+# The gate's via stack sits oxide_gap above its MIM, which keeps its metal3
+# 1.34 um from the capacitor (capm.11).
 set mim_y0       48.5
 set mim_slot     58.4
 set mim_gap      2.4
+set oxide_gap    1.6
 set leg_x        49.5
 set leg_y        6.485
 set tap_y        15.4
@@ -334,19 +341,21 @@ proc slice {index inp inn outp outn ct} {
     pin $ct metal3 $channel(ct) 14.4
     vss_strap [expr {$x + 0.2}] $::vss_low $::vss_mid
 
-    # MIMs: outp in the lower slot, outn in the upper
+    # MIMs and oxide capacitors: outp in the lower slot, outn in the upper
     lassign [expr {$index == 0 ? $::sense_mim : $::load_mim}] mim_w mim_l
-    if {$mim_l + 0.4 > $::mim_slot || $mim_w > 46.0} {
-        error "a $mim_w by $mim_l MIM does not fit its slot"
-    }
+    set oxide [expr {$index == 0 ? "sense_oxide" : "load_oxide"}]
     set mim_x [expr {$x + 25.0}]
+    set lower $::mim_y0
     set upper [expr {$::mim_y0 + $::mim_slot + $::mim_gap}]
-    place ${name}_mim_p sky130_fd_pr__cap_mim_m3_1 $mim_x [expr {$::mim_y0 + ($mim_l + 0.4) / 2.0}] \
-        w $mim_w l $mim_l lmax 0 wmax 0
-    place ${name}_mim_n sky130_fd_pr__cap_mim_m3_1 $mim_x [expr {$upper + ($mim_l + 0.4) / 2.0}] \
-        w $mim_w l $mim_l lmax 0 wmax 0
+    set plate [expr {$mim_x - ($mim_w + 1.86) / 2.0}]
+    foreach net {p n} base [list $lower $upper] {
+        set tie [slot ${name}_$net $oxide $mim_x $base $mim_w $mim_l]
+        hwire metal1 $tie [expr {$plate + 0.6}] [expr {$mim_x - [oxide_width $oxide] / 2.0 + 0.1}]
+        via via1 [expr {$plate + 0.6}] $tie 0.3
+        via via2 [expr {$plate + 0.6}] $tie
+    }
 
-    # top plates: outp straight up, outn round the right of the lower MIM
+    # top plates: outp straight up, outn round the right of the lower slot
     via via3 $channel(outp) 46.6
     vwire metal4 $channel(outp) 46.6 [expr {$::mim_y0 + 1.0}]
     via via3 $channel(outn) 46.0
@@ -357,13 +366,67 @@ proc slice {index inp inn outp outn ct} {
     hwire metal4 $gap_y $bypass [expr {$x + 44.0}] 0.6
     vwire metal4 [expr {$x + 44.0}] $gap_y [expr {$upper + 1.0}]
 
-    # bottom plates joined on the left, down to the upper vss rail
-    set plate [expr {$mim_x - ($mim_w + 1.86) / 2.0}]
-    rect metal3 $plate [expr {$::mim_y0 + 0.2}] [expr {$plate + 1.2}] [expr {$upper + 0.2}]
+    # bottom plates and oxide wells joined on the left, down to the upper vss rail
+    rect metal3 $plate [expr {$::mim_y0 + 0.2}] [expr {$plate + 1.2}] [expr {$tie + 0.5}]
     rect metal3 [expr {$x + 2.0}] [expr {$::vss_high - 0.3}] [expr {$x + 3.2}] [expr {$::mim_y0 + 0.4}]
     via via2 [expr {$x + 2.6}] $::vss_high
     via via1 [expr {$x + 2.6}] $::vss_high 0.3
     return [list $channel(outp) $channel(outn)]
+}
+
+# ------------------------------------------------------------------------------
+# Slot: MIM with its oxide capacitor above
+# ------------------------------------------------------------------------------
+# The oxide capacitor is a PMOS in accumulation, gate on the node, sources,
+# drains and guard ring on vss. Its gate contacts face the MIM, and a via stack
+# under their bar meets a metal4 tongue of the MIM's top plate. Returns the
+# height of the guard ring's top side, where vss leaves on the left.
+
+proc oxide_width {kind} {
+    lassign $::device($kind) model total length fingers
+    return [expr {$fingers * ($length + 0.29) + 1.67}]
+}
+
+proc slot {name kind x base mim_w mim_l} {
+    lassign $::device($kind) model total length fingers
+    set width [expr {double($total) / $fingers}]
+    set pitch [expr {$length + 0.29}]
+    if {$mim_w > 46.0 || [oxide_width $kind] > $mim_w} {
+        error "a $mim_w um MIM or $kind is too wide for its slot"
+    }
+
+    place ${name}_mim sky130_fd_pr__cap_mim_m3_1 $x [expr {$base + ($mim_l + 0.4) / 2.0}] \
+        w $mim_w l $mim_l lmax 0 wmax 0
+
+    # Diffusion edges and well centre. The generator centres its cell on the
+    # well, and with the gate contacts below, the diffusion lies 0.18 um above.
+    set gate_y [expr {$base + $mim_l + 0.4 + $::oxide_gap}]
+    set bottom [expr {$gate_y + 0.75}]
+    set top [expr {$bottom + $width}]
+    set centre [expr {($bottom + $top) / 2.0 - 0.18}]
+    set well_top [expr {$centre + $width / 2.0 + 0.92}]
+    if {$well_top > $base + $::mim_slot} {
+        error "a $mim_w by $mim_l MIM and $kind do not fit their slot"
+    }
+    place ${name}_oxide $model $x $centre w $width l $length nf $fingers \
+        guard 1 topc 0 botc 1 viagt 100 viagb 0 viagl 0 viagr 0
+
+    # gate contacts joined, down to the top plate
+    set reach [expr {($fingers - 1) * $pitch / 2.0 + $length / 2.0 - 0.02}]
+    rect metal1 [expr {$x - $reach}] [expr {$bottom - 0.435}] [expr {$x + $reach}] [expr {$bottom - 0.205}]
+    rect metal1 [expr {$x - 0.2}] $gate_y [expr {$x + 0.2}] [expr {$bottom - 0.205}]
+    via via1 $x $gate_y
+    via via2 $x $gate_y
+    via via3 $x $gate_y
+    vwire metal4 $x [expr {$base + $mim_l - 1.0}] $gate_y
+
+    # sources and drains up to the guard ring
+    set ring [expr {$well_top - 0.38}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set sx [expr {$x + ($strip - $fingers / 2.0) * $pitch}]
+        rect metal1 [expr {$sx - 0.115}] [expr {$top - 0.05}] [expr {$sx + 0.115}] [expr {$ring + 0.05}]
+    }
+    return [expr {$well_top - 0.265}]
 }
 
 # ------------------------------------------------------------------------------

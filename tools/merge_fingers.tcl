@@ -44,6 +44,16 @@ foreach line [split [read $handle] \n] {
 }
 close $handle
 
+# value of a SPICE number such as 2.22804k or 0.957
+proc number {word} {
+    set scales {"" 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa]?)$} $word -> value suffix]
+            || ![string is double -strict $value]} {
+        error "can't read the number \"$word\""
+    }
+    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
+}
+
 # ------------------------------------------------------------------------------
 # Group the transistors
 # ------------------------------------------------------------------------------
@@ -100,7 +110,7 @@ foreach line $lines {
     }
     dict incr group count
     foreach junction {ad as pd ps} {
-        dict set group $junction [expr {[dict get $group $junction] + [dict get $values $junction]}]
+        dict set group $junction [expr {[dict get $group $junction] + [number [dict get $values $junction]]}]
     }
     dict set groups $key $group
 }
