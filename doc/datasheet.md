@@ -228,17 +228,17 @@ The input pair gives 51 to 62 % of the output noise power and the sensor legs 10
 
 ## 8. Area
 
-The drawn core's area comes from the sign-off run of its own configuration (commit 5b9ed16). The other analog blocks are schematics, and their areas are estimates by tools/area_estimate.tcl, which sums the drawn area of each block's kit devices (MOS gate, resistor body, MIM plate) and scales it by the drawn core's ratio of cell area to device area (2.77). The logic's area is its cells' area from the stock flow (section 6). The table below gives each.
+The drawn core's area comes from the sign-off run of its own configuration at commit c651f89, with the ring nodes' oxide capacitors drawn. The other analog blocks are schematics, and their areas are estimates by tools/area_estimate.tcl, which sums the drawn area of each block's kit devices (MOS gate, resistor body, MIM plate) and scales it by the drawn core's ratio of cell area to device area. The estimates use the ratio of the core before the oxide capacitors (2.77, commit 5b9ed16). The logic's area is its cells' area from the stock flow (section 6). The table below gives each.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| frisk_core (stages, loads, CMFB, kick) | 35,184 | drawn, sign-off run |
+| frisk_core (stages, loads, CMFB, kick) | 32,473 | drawn, sign-off run |
 | frisk_trim, six arrays, keepers included | 23,150 | estimate |
 | frisk_hold | 150 | estimate |
 | frisk_bias | 2,750 | estimate |
 | frisk_limiter | 250 | estimate |
 | Readout and decode cells (mixer flip-flop, three buffers, six inverters) | 56 | standard-cell areas |
-| frisk_ring, total | about 61,500 | drawn and estimates |
+| frisk_ring, total | about 58,800 | drawn and estimates |
 | frisk_cal | 1,448 (die 4,219) | stock flow |
 
 ## 9. Typical curves
