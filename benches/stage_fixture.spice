@@ -21,8 +21,8 @@ rgn    gct gon {rs}
 cgp    gop 0 0.5p
 cgn    gon 0 0.5p
 xghold vdd 0 gnbias 0 vdd vdd vdd vdd vdd 0 gh0 gh1 gh2 gh3 gh4 gh5 frisk_hold
-xgtp   gop 0 vdd vdd vdd vdd vdd vdd 0 gh0 gh1 gh2 gh3 gh4 gh5 frisk_trim side=4.028
-xgtn   gon 0 vdd vdd vdd vdd vdd vdd 0 gh0 gh1 gh2 gh3 gh4 gh5 frisk_trim side=4.028
+xgtp   gop 0 vdd vdd vdd vdd vdd vdd 0 gh0 gh1 gh2 gh3 gh4 gh5 frisk_trim side=4.137
+xgtn   gon 0 vdd vdd vdd vdd vdd vdd 0 gh0 gh1 gh2 gh3 gh4 gh5 frisk_trim side=4.137
 
 * inputs at the output common mode
 egcm  gcm  0   gop 0 0.5

@@ -13,8 +13,8 @@ xf0 vdd vss sense_ct vcm pg0 nbias frisk_cmfb
 * the loop's phase: sensitivity 0.283 against 0.255 at ff_hot with equal
 * nodes. Its trim arrays use a unit scaled alike.
 * The MIM and oxide share the node as on the reference nodes.
-xc0p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=46 l=15.93
-xc0n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=46 l=15.93
+xc0p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=46 l=16.22
+xc0n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=46 l=16.22
 xv0p vss sense_p vss vss sky130_fd_pr__pfet_01v8 w=38.5 l=4 nf=7 ad=5.58 as=6.38 pd=47.0 ps=53.8
 xv0n vss sense_n vss vss sky130_fd_pr__pfet_01v8 w=38.5 l=4 nf=7 ad=5.58 as=6.38 pd=47.0 ps=53.8
 

@@ -17,8 +17,8 @@ xr2b midb outn vss sky130_fd_pr__res_high_po w=1.41 l=4.25
 * Nearly half of it is gate oxide rather than MIM: the oxide moves about 4 %
 * over process against 12 % for MIM, and falls with temperature, so the
 * ring's spread over passives and temperature shrinks to what the trim spans.
-xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=27.63
-xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=27.63
+xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=28.14
+xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=28.14
 
 * oxide capacitance, PMOS in accumulation
 * Gate on the node and its own well at vss. The kit's varactor model stops

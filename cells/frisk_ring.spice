@@ -20,8 +20,8 @@ xinv5 trim5 vss vss vdd vdd on5 sky130_fd_sc_hd__inv_2
 
 * trim arrays, one on every stage output
 xhold vdd vss nbias boost on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_hold
-xt0p sense_p vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim side=4.028
-xt0n sense_n vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim side=4.028
+xt0p sense_p vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim side=4.137
+xt0n sense_n vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim side=4.137
 xt1p r1p vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim
 xt1n r1n vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim
 xt2p r2p vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5 frisk_trim

@@ -8,7 +8,7 @@
 * capacitance, so every node's capacitance scales alike with the code.
 
 .subckt frisk_trim out vss vdd on0 on1 on2 on3 on4 on5 hold0 hold1 hold2 hold3 hold4 hold5
-+ side=4.783
++ side=4.913
 
 * capacitors, top plate on the ring node
 xc0 out b0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mult=1 m=1

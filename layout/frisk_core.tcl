@@ -30,8 +30,8 @@ array set device {
 
 # poly segment length, and MIM width and length (um)
 set leg_length   4.25
-set load_mim     {46 27.63}
-set sense_mim    {46 15.93}
+set load_mim     {46 28.14}
+set sense_mim    {46 16.22}
 set kick_mim     {5 5}
 
 # one letter a finger: D dummy, A and B the two devices, T a tail

@@ -123,8 +123,8 @@ proc block_area {name parameters} {
 
 set core [block_area frisk_core {}]
 set ratio [expr {$core_area / $core}]
-set trim_reference [block_area frisk_trim {side 4.783}]
-set trim_sense [block_area frisk_trim {side 4.028}]
+set trim_reference [block_area frisk_trim {side 4.913}]
+set trim_sense [block_area frisk_trim {side 4.137}]
 set blocks [list \
     "frisk_trim, six arrays" [expr {4 * $trim_reference + 2 * $trim_sense}] \
     frisk_hold [block_area frisk_hold {}] \
