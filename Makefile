@@ -22,7 +22,7 @@ help:
 	@echo "make model-params  the model's parameter sets of every corner, fitted again"
 	@echo "make plots         the datasheet's model curves in doc/, with build/plots/summary.txt"
 	@echo "make readme RUN=.. the README's results table from the last sign-off run"
-	@echo "make -j3 crossings       each block's shortest bench at the four crossings"
+	@echo "make -j3 crossings       each block's shortest bench at the six crossings"
 	@echo "make -j3 cmfb-step       50 mV step on each CMFB input, tt, ss_cold, ff_hot"
 	@echo "make -j3 kick-disabled   startup with and without the start kick"
 	@echo "make -j3 linearity-half  linearity sweep at half the time step, and at the CI step"
@@ -119,15 +119,19 @@ layout-png: layout
 # keeps its log and the target fails after the others have finished.
 RECORDS   := records/frisk_ring.toml
 RECORDED  := build/records
-CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives \
+             ss_cold_low_passives ff_hot_high_passives
 PUSHING   := ss_cold_high_supply ff_hot_low_supply
 BLOCKS    := sensitivity cmfb startup gain bias trim_ends
 SIGN_OFF  := tt ss_cold ff_hot
 PVT       := $(foreach process,tt ss ff,$(foreach temp,cold room hot,\
                  $(foreach supply,low nominal high,pvt_$(process)_$(temp)_$(supply))))
 
+PASSIVES  := ss_hot_low_passives ff_cold_high_passives ss_cold_low_passives ff_hot_high_passives
+
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCKS),$(bench).$(corner))) \
-                 $(foreach corner,$(PUSHING),pushing.$(corner))
+                 $(foreach corner,$(PUSHING),pushing.$(corner)) \
+                 $(foreach corner,$(PASSIVES),trim.$(corner))
 STEP_RUNS     := $(foreach corner,$(SIGN_OFF),cmfb_step.$(corner))
 KICK_RUNS     := startup.tt startup.ss_cold
 LINEAR_RUNS   := $(foreach corner,$(SIGN_OFF),linearity_half.$(corner) linearity.$(corner))

@@ -205,7 +205,11 @@ proc write_deck {stem segments celsius enabled} {
     puts $deck ".ic v(sense_p)=0.75 v(sense_n)=1.05"
 
     # codes, sensor and supply steps inside one transient at 400 ps, because
-    # only the model's agreement with the same runs is judged
+    # only the model's agreement with the same runs is judged. Below 0 C the
+    # period at 400 ps can jump between two values 10 ps apart from cycle to
+    # cycle, which the 16 cycles of a run from enable do not settle, so such
+    # a run steps at 200 ps.
+    set step [expr {$celsius < 0.0 && $enabled ? "200p" : "400p"}]
     puts $deck ".control"
     puts $deck "set num_threads=1"
     puts $deck "save v(sense_p) v(sense_n)"
@@ -219,7 +223,7 @@ proc write_deck {stem segments celsius enabled} {
         }
     }
     puts $deck "alter vdd dc = [format %.4f [lindex $windows 0 5]]"
-    puts $deck "tran 400p [format %.6g $end]"
+    puts $deck "tran $step [format %.6g $end]"
     foreach step $steps {
         puts $deck "alter vdd dc = [format %.4f [lindex $step 1]]"
         puts $deck "resume"

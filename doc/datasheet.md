@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-frisk-ring is a resistance-to-frequency front end in SKY130 for the piezoresistive pressure bridge of an industrial transmitter chip. The two piezoresistors, strained alike, are the floating differential load of the sense stage of a three-stage fully differential ring oscillator near 20 MHz. The two reference stages carry res_high_po loads. The ring period follows the sensor resistance with a fractional sensitivity near 0.29, so no bridge or instrumentation amplifier is needed.
+frisk-ring is a resistance-to-frequency front end in SKY130 for the piezoresistive pressure bridge of an industrial transmitter chip. The two piezoresistors, strained alike, are the floating differential load of the sense stage of a three-stage fully differential ring oscillator near 20 MHz. The two reference stages carry res_high_po loads. Every ring node's fixed capacitance is a MIM and, for about 0.45 of it, the gate oxide of a PMOS held in accumulation, because oxide moves about 4 % over process against 12 % for MIM and falls with temperature. The ring's spread over the passives and temperature then stays within what the trim spans. The ring period follows the sensor resistance with a fractional sensitivity near 0.29, so no bridge or instrumentation amplifier is needed.
 
 A sky130_fd_sc_hd__dfxtp_1 flip-flop samples the ring with a 20 MHz reference. Its output (beat) toggles at the difference frequency, so a 1 % change of ring frequency moves the beat by 200 kHz and a counter on the beat reads the sensor. A 6-bit binary-weighted MIM trim array sits on every stage output, and the calibration logic (frisk_cal) searches the code that places the beat in its 100 to 500 kHz window.
 
@@ -73,7 +73,7 @@ The table below gives the conditions under which every figure of this datasheet 
 
 The kit characterises its standard cells (the trim decode, the readout buffers and the mixer flip-flop) up to 1.95 V. The range from 1.95 to 1.98 V is simulated on the kit's transistor models, as every other figure here is.
 
-The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). The crossings where process, supply and passives move against one another were run once outside CI, and the record Crossing runs gives their figures. The bias was run with its lumped load at every process, temperature and supply of the table above, and the record Bias ready sweep gives the timing of its ready signal and the margins of its two decisions.
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). Rows trim_top_ss_hot and trim_bottom_ff_cold hold the trim's ends at ss_cold's process, passives and supply at 125 C and at ff_hot's at -40 C, where the ring runs slowest and fastest, and row beat_calibrated_ends holds the search on the model at both supplies at each corner's far end of temperature. The crossings where process, supply and passives move against one another were run once outside CI, and the record Crossing runs gives their figures. The bias was run with its lumped load at every process, temperature and supply of the table above, and the record Bias ready sweep gives the timing of its ready signal and the margins of its two decisions.
 
 ## 4. Electrical characteristics
 
