@@ -164,16 +164,16 @@ The table below gives the fitted parameters, from the run of `make model-params`
 | Parameter | Meaning | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
 | vdd_fit, temp_fit | fit conditions | 1.80, 27 | 1.62, -40 | 1.98, 125 | V, C |
-| a | sense stage delay per sensor resistance | 2.2665 | 2.7597 | 1.8158 | ns/kOhm |
-| b | sense stage bow at +-10 % | -0.0225 | -0.0271 | -0.0181 | ns |
-| r | reference stage delay | 6.2367 | 7.2703 | 5.2547 | ns |
-| d | delay that no capacitance sets | 1.5801 | 1.7755 | 1.4421 | ns |
-| w_0 .. w_5 | trim weights, share of a node's capacitance | 0.0101 .. 0.3240 | 0.0107 .. 0.3413 | 0.0096 .. 0.3071 |  |
-| sum of w_i | code 0 against code 63 | 0.6368 | 0.6710 | 0.6036 |  |
-| tc_s, tc_r, tc_d | temperature residuals of the sense, reference and fixed delays | 362, -294, 441 | 352, -277, 517 | 341, -304, 373 | ppm/K |
-| k_s, k_r, k_d | supply residuals of the sense, reference and fixed delays | -1.02, 2.43, -14.32 | -0.73, 1.70, -13.67 | 1.80, 0.76, -7.26 | %/V |
-| j0, j_r, j_o | cycles gained at a code change, and a unit switched out or left out | 0.0233, 0.0054, 0.0010 | 0.0318, 0.0047, 0.0012 | 0.0244, 0.0048, 0.0008 | cycles |
-| t_settle | time over which a change's cycles are gained | 165 | 189 | 154 | ns |
+| a | sense stage delay per sensor resistance | 2.2965 | 2.6928 | 1.9135 | ns/kOhm |
+| b | sense stage bow at +-10 % | -0.0232 | -0.0263 | -0.0198 | ns |
+| r | reference stage delay | 6.3241 | 7.0926 | 5.5470 | ns |
+| d | delay that no capacitance sets | 1.5691 | 1.7930 | 1.4070 | ns |
+| w_0 .. w_5 | trim weights, share of a node's capacitance | 0.0099 .. 0.3161 | 0.0108 .. 0.3461 | 0.0090 .. 0.2879 |  |
+| sum of w_i | code 0 against code 63 | 0.6213 | 0.6803 | 0.5659 |  |
+| tc_s, tc_r, tc_d | temperature residuals of the sense, reference and fixed delays | 262, -253, -668 | 259, -238, -502 | 244, -263, -574 | ppm/K |
+| k_s, k_r, k_d | supply residuals of the sense, reference and fixed delays | -0.79, 2.27, -12.94 | -0.64, 1.66, -12.22 | 2.03, 0.67, -5.56 | %/V |
+| j0, j_r, j_o | cycles gained at a code change, and a unit switched out or left out | 0.0224, 0.0051, 0.0010 | 0.0351, 0.0047, 0.0012 | 0.0264, 0.0043, 0.0007 | cycles |
+| t_settle | time over which a change's cycles are gained | 174 | 202 | 165 | ns |
 
 ## 6. Calibration
 
@@ -243,7 +243,7 @@ The drawn core's area comes from the sign-off run of its own configuration at co
 
 ## 9. Typical curves
 
-The curves below are drawn by tools/datasheet_plots.tcl (`make plots PLOT_RUN=build/model`) from the model's committed parameter sets, with the calibration logic in Icarus, at commit 0d594db. The transistor points on the temperature curves are the model bench's, from the run of `make model-params` at commit e581764. The frequency against the sensor resistance at code 32 is shown first. Its slope is the sensitivity, about 0.29 of the frequency per unit of dR/R.
+The curves below are drawn by tools/datasheet_plots.tcl (`make plots PLOT_RUN=build/model`) from the model's committed parameter sets, with the calibration logic in Icarus, at commit a53012d. The transistor points on the temperature curves are the model bench's, from the run of `make model-params` at commit eafe873. The frequency against the sensor resistance at code 32 is shown first. Its slope is the sensitivity, about 0.29 of the frequency per unit of dR/R.
 
 ![Frequency against sensor resistance](frequency_vs_resistance.png)
 
@@ -251,7 +251,7 @@ The frequency against the trim code at 2.5 kOhm, with the reference and the beat
 
 ![Frequency against trim code](frequency_vs_code.png)
 
-The frequency against temperature at 2.5 kOhm and codes 0 and 32, at each corner's own supply, is shown below with the extracted ring's points at the fit temperature and at the second or third temperature of the model bench. From -40 to 125 C the ring slows by 0.022 to 0.023 % a kelvin on average at every corner, mostly from the reference resistors' body.
+The frequency against temperature at 2.5 kOhm and codes 0 and 32, at each corner's own supply, is shown below with the extracted ring's points at the fit temperature and at the second or third temperature of the model bench. From -40 to 125 C the ring slows by 0.015 to 0.018 % a kelvin on average at every corner. The reference resistors' body sets the slope, and the oxide capacitance, which falls with temperature, offsets about a third of it.
 
 ![Frequency against temperature](frequency_vs_temperature.png)
 
