@@ -251,7 +251,7 @@ The frequency against the trim code at 2.5 kOhm, with the reference and the beat
 
 ![Frequency against trim code](frequency_vs_code.png)
 
-The frequency against temperature at 2.5 kOhm and codes 0 and 32, at each corner's own supply, is shown below with the extracted ring's points at the fit temperature and at the second or third temperature of the model bench. From -40 to 125 C the ring slows by 0.015 to 0.018 % a kelvin on average at every corner. The reference resistors' body sets the slope, and the oxide capacitance, which falls with temperature, offsets about a third of it.
+The frequency against temperature at 2.5 kOhm and codes 0 and 32, at each corner's own supply, is shown below with the extracted ring's points at the fit temperature and at the second or third temperature of the model bench. From -40 to 125 C the ring slows by 0.015 to 0.018 % a kelvin on average at every corner. The reference resistors' body sets the slope, and the oxide capacitance, which falls with temperature, offsets about a quarter of it.
 
 ![Frequency against temperature](frequency_vs_temperature.png)
 
