@@ -1,11 +1,11 @@
-frisk-ring whole block, beat against 20 MHz at code 36
+frisk-ring whole block, beat against 20 MHz at code 37
 * ------------------------------------------------------------------------------
 * whole.sp    beat of the whole block at a fixed code
 * ------------------------------------------------------------------------------
 
 .include frisk_tb.spice
 .include code_dc.spice
-.param rs=2500 code=36 release=1
+.param rs=2500 code=37 release=1
 
 vens ens 0 {vdd}
 vstrain strain 0 0

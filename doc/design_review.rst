@@ -34,7 +34,7 @@ or the reason for none, and what covers it.
      - high
      - Range placed on its two ends. Code 63 at ss_cold with 2.75 kOhm must
        run above 20.6 MHz, code 0 at ff_hot with 2.25 kOhm below 20.4 MHz.
-       The whole-block bench uses code 36, the code nearest 20.3 MHz at tt.
+       The whole-block bench uses code 37, the code nearest 20.3 MHz at tt.
      - Rows trim_top_ss_cold and trim_bottom_ff_hot (bench trim_ends), and
        row beat_calibrated, which runs the calibration logic on the model
        fitted at each corner at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm.

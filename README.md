@@ -92,7 +92,7 @@ The layout draws every finger as a transistor of its own, which doubles the simu
 
 Two commands run the project on a fresh machine with the tools below:
 
-    make whole      # the whole block at tt with code 36, printing its beat
+    make whole      # the whole block at tt with code 37, printing its beat
     make test       # the measurement tests, then signoff run on every configuration
 
 `make typical`, `make slow` and `make fast` run every bench at one corner without mismatch, `make layout` and `make extract` build the drawn core into build/, and `make pending` prints the open items. `make model` fits the real-number model at tt and runs the calibration logic on it, `make logic` runs the logic's testbench and reset test, and `make flow` takes the logic through the stock OpenROAD flow. `make model-params` fits the model at the three corners again and writes the parameter sets that the logic testbench and the datasheet's curves read, and `make plots` draws those curves. `make crossings`, `make cmfb-step`, `make kick-disabled`, `make linearity-half`, `make noise`, `make mim-overlap`, `make release`, `make floating-plates`, `make bias-ready` and `make cosim` make the runs recorded outside CI. `make -j2 cosim` runs the calibration logic in Icarus through ngspice's d_cosim against the whole block at tt and ff_hot, beside the model's search, and writes the record Calibration logic on the transistor ring.
