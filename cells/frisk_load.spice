@@ -14,9 +14,9 @@ xr2b midb outn vss sky130_fd_pr__res_high_po w=1.41 l=4.25
 
 * fixed capacitance
 * Sets the stage RC together with the trim array and the device parasitics.
-* Nearly half of it is gate oxide rather than MIM: the oxide moves about 4 %
-* over process against 12 % for MIM, and falls with temperature, so the
-* ring's spread over passives and temperature shrinks to what the trim spans.
+* Nearly half of it is gate oxide rather than MIM: the oxide does not follow
+* the MIM's 12 % corners, and it falls with temperature, so the ring's spread
+* over passives and temperature shrinks to what the trim spans.
 xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=28.14
 xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=46 l=28.14
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-frisk-ring is a resistance-to-frequency front end in SKY130 for the piezoresistive pressure bridge of an industrial transmitter chip. The two piezoresistors, strained alike, are the floating differential load of the sense stage of a three-stage fully differential ring oscillator near 20 MHz. The two reference stages carry res_high_po loads. Every ring node's fixed capacitance is a MIM and, for about 0.45 of it, the gate oxide of a PMOS held in accumulation, because oxide moves about 4 % over process against 12 % for MIM and falls with temperature. The ring's spread over the passives and temperature then stays within what the trim spans. The ring period follows the sensor resistance with a fractional sensitivity near 0.29, so no bridge or instrumentation amplifier is needed.
+frisk-ring is a resistance-to-frequency front end in SKY130 for the piezoresistive pressure bridge of an industrial transmitter chip. The two piezoresistors, strained alike, are the floating differential load of the sense stage of a three-stage fully differential ring oscillator near 20 MHz. The two reference stages carry res_high_po loads. Every ring node's fixed capacitance is a MIM and, for about 0.45 of it, the gate oxide of a PMOS held in accumulation, because oxide does not follow the MIM's corners of 12 % and its capacitance falls with temperature. The ring's spread over the passives and temperature then stays within what the trim spans. The ring period follows the sensor resistance with a fractional sensitivity near 0.29, so no bridge or instrumentation amplifier is needed.
 
 A sky130_fd_sc_hd__dfxtp_1 flip-flop samples the ring with a 20 MHz reference. Its output (beat) toggles at the difference frequency, so a 1 % change of ring frequency moves the beat by 200 kHz and a counter on the beat reads the sensor. A 6-bit binary-weighted MIM trim array sits on every stage output, and the calibration logic (frisk_cal) searches the code that places the beat in its 100 to 500 kHz window.
 

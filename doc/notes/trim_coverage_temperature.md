@@ -24,7 +24,7 @@ The trim can't simply span more. A binary array's largest step is at code 63, an
 Each attempt below changed the fixed capacitance of every ring node and kept the structure of the specification: the res_high_po legs, the MIM on every stage, and the 6-bit binary MIM array with its bottom-plate switches. The figures are the ratio of the slowest code-63 frequency to the fastest code-0 frequency over the four conditions of section 1, after scaling the trim unit to a largest step of 0.96 % at 2.75 kOhm. The search needs at least 20.6 / 20.4 = 1.0098. Each was read on the schematic core by a scratch deck that reads codes 63 and 62 at 2.75 kOhm and code 0 at 2.25 kOhm in one transient, as the trim_ends bench does, on copies of commit 20e92d8 with only the capacitors changed.
 
 1. The kit's accumulation varactor, cap_var_lvt, in place of half of each fixed MIM. Every run stopped with ngspice's error "out of range for cosh" (-3560.63 at ff_hot, for example). The varactor's charge model takes log(cosh()) of its voltage over slopes of 0.22 and 0.125 V, and an argument of -3560 means that the solver tried a voltage several hundred volts off, where the function overflows.
-2. A PMOS in accumulation (pfet_01v8, gate on the node, source, drain and well on vss) in place of 40 to 70 % of each fixed MIM. Gate oxide moves about 4 % over process against the MIM's 12 %, and in the kit's model its capacitance at 0.9 V falls 3.6 % from -40 to 125 C, which offsets part of the resistors' rise. The table below gives the sweep. The ratio grows with the oxide's share, but the trim's weight then moves more between the MIM corners, so the span at ff_hot falls below 1.5 above a share of about 0.5.
+2. A PMOS in accumulation (pfet_01v8, gate on the node, source, drain and well on vss) in place of 40 to 70 % of each fixed MIM. Gate oxide does not follow the MIM's corners of 12 %, and its capacitance at 0.9 V falls 3.7 % from -40 to 125 C in the kit's models, which offsets part of the resistors' rise. The kit's binned models move the oxide by -3.8 and +4.1 % at ss and ff, while its continuous models, which signoff and every bench here use, keep it within 0.2 % (section 5). The table below gives the sweep. The ratio grows with the oxide's share, but the trim's weight then moves more between the MIM corners, so the span at ff_hot falls below 1.5 above a share of about 0.5.
 
 | Oxide share | Ratio, section 1 main conditions | Ratio, with the passive crossings | Span at ff, estimated at 2.5 kOhm |
 |---|---|---|---|
