@@ -50,3 +50,12 @@ Every ring node carries MIM and oxide in about 0.55 to 0.45 of its fixed capacit
 | ff, high passives, 1.98 V, 125 C | 20.734 MHz | 13.459 MHz | 0.986 % |
 
 Both ends clear the search's needs at every condition of section 1, by 1.1 % for code 63 and 1.3 % for code 0 at the main conditions, and by 0.6 % and less than 0.1 % at the passive crossings. The rows and their sign-off figures are in the datasheet.
+
+## 5. Review of the change
+
+The change was reviewed by working cases through it on the schematic core. The findings that stand are below.
+
+- The kit's continuous models, which every bench here uses, give the PMOS's gate capacitance no process corner (2108.4, 2111.1 and 2105.7 fF at tt, ss and ff for one reference device at 0.9 V), while the binned models move it by -3.8 and +4.1 %. With that spread put on the oxide widths at the passive crossings, the search would find no code there (record Crossing runs, section 4). At the corners where transistors and passives move together the spread helps, because thick oxide comes with the slow transistors and the high passives.
+- The capacitors' series resistance is the kit's fixed body network of the BSIM model (about 25 Ohm a device, whatever its size), not a resistance of the drawn well. Adding 25 Ohm more moved the ring by +0.27 % at tt, which the model bench would see at the next fit.
+- The capacitance falls with temperature because the oxide sits near the knee of its accumulation curve at 0.9 V (11.5 to 18.7 %/V of slope). At 1.2 V the same range gives -2.1 % in place of -3.7 %, so the offset follows vcm, which the bias holds between 0.85 and 0.95 V over every crossing.
+- The node's swing moves the effective capacitance by at most 0.07 %, and the mismatch between the halves of a stage by at most 0.009 %. Gate leakage is off in the kit's model, and every terminal but the gate sits at vss.
