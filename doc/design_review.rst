@@ -412,6 +412,11 @@ or the reason for none, and what covers it.
      - The crossing runs' trim ends: 20.669 MHz for code 63 at
        ff_cold_high_passives and 20.346 MHz for code 0 at
        ss_hot_low_passives, commit 054c930.
+   * - R5-1
+     - No code at ss, high passives, 125 C or ff, low passives, -40 C.
+     - high
+     - Oxide for 0.45 of each node's fixed capacitance, trim re-spanned.
+     - Rows trim_top_ss_hot, trim_bottom_ff_cold, beat_calibrated_ends.
 
 2. Rules of the calibration logic
 =================================
