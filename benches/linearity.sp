@@ -13,9 +13,11 @@ vstrain strain 0 -0.02
 
 .ic v(sense_p)=0.75 v(sense_n)=1.05
 
-* The records configuration runs at a tighter tolerance, so both linearity
-* decks set the sign-off tolerance themselves and stay comparable.
-.option reltol=1e-3
+* Both linearity decks set their own tolerance, tighter than sign-off's,
+* so that they stay comparable in either configuration. At 1e-3 the oxide
+* capacitors' body network moved the curve's second difference by 0.49 ps
+* between the two steps at tt, against 0.10 ps at 1e-4.
+.option reltol=1e-4
 
 * The truncation-error control is relaxed so far that it never shortens a
 * step, so the ring runs on uniform steps. With the solver's own step
