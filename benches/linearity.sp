@@ -59,10 +59,13 @@ end
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 
 * three levels of 30 cycles at half the step
+* Their stops fall 5 ns after the sweep's. At ff_hot ngspice 45 ignored the
+* first stop of this run, which fell at the time of a stop already met in
+* the sweep, and the run went on to its end.
 delete all
 reset
 let window = settle + 31 * $reach + 20e-9
-let finish = discard + 31 * $reach + 20e-9
+let finish = discard + 31 * $reach + 25e-9
 set window = "$&window"
 set finish = "$&finish"
 stop when time = $finish
