@@ -118,18 +118,18 @@ Every figure below is the worst of its row at that corner, mismatch samples incl
 | disabled_current_tt | at most 1 uA | 0.002153 | - | - | extracted core |
 <!-- end of results -->
 
-In the same run the stretch row's nonlinearity of 0.30 to 0.34 % missed its goal of 0.25 % at every corner (section 10). The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the model bench of the same run (fit, held-out points and calibrations, as model/frisk_ring_params.svh records) and the run of `make plots` at commit 4048755 (curves), whose parameter sets are the same.
+In the same run the stretch row's nonlinearity of 0.30 to 0.34 % missed its goal of 0.25 % at every corner (section 10). The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the run of `make model-params` that model/frisk_ring_params.svh names (commit eafe873: fit, held-out points and calibrations), and from the run of `make plots` at commit a53012d (curves), whose parameter sets are the same.
 
 | Figure | Conditions | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Ring frequency | code 32, 2.5 kOhm | 19.69 | 16.51 | 23.86 | MHz | model |
-| Ring frequency | code 63, 2.5 kOhm | 25.36 | 21.54 | 30.32 | MHz | model |
-| Ring frequency | code 0, 2.5 kOhm | 15.99 | 13.30 | 19.55 | MHz | model |
-| Calibrated code | 2.25, 2.5, 2.75 kOhm | 33, 37, 41 | 54, 57, 60 | 2, 8, 12 | | model and logic |
-| Calibrated beat | 2.25 to 2.75 kOhm, five sensor values | 426 to 482 | 338 to 475 | 376 to 480 | kHz | model and logic |
-| Search time from reset | 2.25 to 2.75 kOhm, five sensor values | 33 to 41 | 14 to 22 | 59 to 69 | us | model and logic |
-| Model error at the fit points | 13 points | 0.034 | 0.036 | 0.034 | % | model against extracted |
-| Supply term of the model k_v | code 32, 2.5 kOhm, 0.18 V step | -0.31 | -0.06 | -0.66 | %/V | extracted |
+| Ring frequency | code 32, 2.5 kOhm | 19.55 | 16.83 | 23.04 | MHz | model |
+| Ring frequency | code 63, 2.5 kOhm | 25.05 | 22.02 | 28.93 | MHz | model |
+| Ring frequency | code 0, 2.5 kOhm | 15.93 | 13.54 | 19.03 | MHz | model |
+| Calibrated code | 2.25, 2.5, 2.75 kOhm | 34, 38, 42 | 52, 55, 58 | 7, 13, 17 | | model and logic |
+| Calibrated beat | 2.25 to 2.75 kOhm, five sensor values | 419 to 471 | 312 to 485 | 375 to 475 | kHz | model and logic |
+| Search time from reset | 2.25 to 2.75 kOhm, five sensor values | 32 to 40 | 18 to 27 | 56 to 67 | us | model and logic |
+| Model error at the fit points | 13 points | 0.031 | 0.036 | 0.029 | % | model against extracted |
+| Supply term of the model k_v | code 32, 2.5 kOhm, 0.18 V step | -0.47 | -0.15 | -0.60 | %/V | extracted |
 
 ## 5. Frequency model
 
@@ -196,7 +196,7 @@ The table below gives the judgement of each counted period.
 
 A search whose first code already lies inside the window ends in no-lock, because such a ring can't be told from one below the reference. So does a search that passes code 0, and one whose beat is slow or missing (an open sensor stops the ring). Near 30 MHz, which a search at ff_hot with a low sensor resistance passes, the sampled beat can hold for about 100 cycles when the limiter's duty cycle is off 50 %. The two-period rule and the second chance after a slow reading keep such a code from being accepted or from ending the search (design review, R2-1).
 
-A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,200 cycles (310 us). The model bench measures the search on the model at each corner, and these searches took 33 to 41 us at tt, 14 to 22 us at ss_cold and 59 to 69 us at ff_hot (section 4). The record Calibration logic on the transistor ring runs frisk_cal in Icarus through ngspice's d_cosim against the whole block on transistors, at tt with 2.5 kOhm and at ff_hot with 2.25 kOhm, and compares its search code by code with the model's at the same points.
+A code costs the hold-off, up to one beat period before the first counted edge, and one period, so about 90 cycles while the beat is fast, and the accepted code costs three periods. A search from code 63 to code 0 therefore takes at most about 6,200 cycles (310 us). The model bench measures the search on the model at each corner, and these searches took 32 to 40 us at tt, 18 to 27 us at ss_cold and 56 to 67 us at ff_hot (section 4). The same bench runs the search at both supplies at each corner's far end of temperature, on the same fit (row beat_calibrated_ends). The record Calibration logic on the transistor ring runs frisk_cal in Icarus through ngspice's d_cosim against the whole block on transistors, at tt with 2.5 kOhm and at ff_hot with 2.25 kOhm, and compares its search code by code with the model's at the same points.
 
 frisk_cal has 25 flip-flops, one of them on the falling edge of clk for beat and three for boost. The table below gives its stock-flow figures as the flow bench prints them, from the run of `signoff sim signoff/frisk_ring.toml flow --corner tt --samples 0` at commit 37c038a. The beat input is timed with its mixer's clock 10 ns late for setup and 10 ns early for hold, and its setup path is the worst of the block.
 
