@@ -148,7 +148,7 @@ A code change gains the ring j0 + j_r u_r + j_o u_o cycles, spread evenly over t
 
 The model bench (tools/model_bench.tcl) fits the model at each corner to four transient runs of the extracted ring, at 400 ps, one ngspice thread each:
 - At the corner's own supply and temperature, 13 points fit a, b, r, d and the six trim weights by least squares (tcllib). They step each trim bit alone from code 63 and take 2.25, 2.5 and 2.75 kOhm at codes 0 and 63 and 2.5 kOhm at code 32, each read over 4 cycles 0.4 us after its change (the logic's hold-off), with the keepers' boost at every change. The same run then steps the supply to a second value and reads three points (2.25 and 2.75 kOhm at code 63, 2.5 kOhm at code 0) that fit k_s, k_r and k_d. The code changes of this run fit j0, j_r, j_o and t_settle.
-- A run at a second temperature reads the same three points, which fit tc_s, tc_r and tc_d. It starts from enable, as the product does, and reads 16 cycles.
+- A run at a second temperature reads the same three points, which fit tc_s, tc_r and tc_d. It starts from enable, as the product does, and reads 16 cycles, at a 200 ps step below 0 C, where the period at 400 ps jumped by 10 ps from cycle to cycle.
 - Held out of every fit: 8 points between 2.25 and 2.75 kOhm and across the codes at the corner's own supply and temperature, then 2 points at a third supply in the same run, and 2 points in a run at a third temperature. The model replays each of these runs in Icarus (the same code, sensor and supply steps at the same times), and its frequency is read in the same windows as the transistors'. model_agreement is the worst of these points. The model's ring cycles from each held-out code change to the middle of that point's read give row model_code_step.
 
 The second and third conditions are given in the table below. Each corner fits the far end of both ranges, so only tt extrapolates, to 0 C, and row model_temperature_tt holds that point at tt alone. At -40 C the tt ring's period at the bench's 400 ps step wanders between two values 7 ps apart, which no read settles (at 200 ps it holds within 1 ps), so tt is not held out there, and its curve below 27 C is the model's extrapolation.
