@@ -59,24 +59,21 @@ end
 wrdata ring.txt v(sense_p)-v(sense_n) v(strain)
 
 * three levels of 30 cycles at half the step
-* Their stops fall 5 ns after the sweep's. At ff_hot ngspice 45 ignored the
-* first stop of this run, which fell at the time of a stop already met in
-* the sweep, and the run went on to its end.
+* Each level is a transient of its own that ends with its read, with no
+* stop. At ff_hot ngspice 45 ignored a stop set for the transient after the
+* reset, which then ran to its end at one level.
 delete all
 reset
-let window = settle + 31 * $reach + 20e-9
-let finish = discard + 31 * $reach + 25e-9
-set window = "$&window"
+let finish = discard + 31 * $reach + 20e-9
 set finish = "$&finish"
-stop when time = $finish
-tran 100p 30u
-foreach level 0 0.02
-  alter vstrain dc = $level
-  let next = $finish + $window
-  set finish = "$&next"
-  stop when time = $finish
-  resume
-end
-wrdata half.txt v(sense_p)-v(sense_n) v(strain)
+alter vstrain dc = -0.02
+tran 100p $finish
+wrdata half_0.txt v(sense_p)-v(sense_n) v(strain)
+alter vstrain dc = 0
+tran 100p $finish
+wrdata half_4.txt v(sense_p)-v(sense_n) v(strain)
+alter vstrain dc = 0.02
+tran 100p $finish
+wrdata half_8.txt v(sense_p)-v(sense_n) v(strain)
 .endc
 .end

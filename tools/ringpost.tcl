@@ -157,9 +157,13 @@ proc sweep_figures {file {cycles 30}} {
 
 proc bench_linearity {} {
     set items [sweep_figures ring.txt]
-    set half [levels half.txt 30]
-    if {[llength $half] != 3} {
-        error "expected three sensor levels at half the step, found [llength $half]"
+    set half {}
+    foreach index {0 4 8} {
+        set read [levels half_$index.txt 30]
+        if {[llength $read] != 1} {
+            error "half_$index.txt: expected one sensor level, found [llength $read]"
+        }
+        lappend half {*}$read
     }
     foreach item $half index {0 4 8} {
         set level [lindex $items $index 0]
