@@ -209,7 +209,7 @@ proc write_deck {stem segments celsius enabled} {
     # period at 400 ps can jump between two values 10 ps apart from cycle to
     # cycle, which the 16 cycles of a run from enable do not settle, so such
     # a run steps at 200 ps.
-    set step [expr {$celsius < 0.0 && $enabled ? "200p" : "400p"}]
+    set time_step [expr {$celsius < 0.0 && $enabled ? "200p" : "400p"}]
     puts $deck ".control"
     puts $deck "set num_threads=1"
     puts $deck "save v(sense_p) v(sense_n)"
@@ -223,7 +223,7 @@ proc write_deck {stem segments celsius enabled} {
         }
     }
     puts $deck "alter vdd dc = [format %.4f [lindex $windows 0 5]]"
-    puts $deck "tran $step [format %.6g $end]"
+    puts $deck "tran $time_step [format %.6g $end]"
     foreach step $steps {
         puts $deck "alter vdd dc = [format %.4f [lindex $step 1]]"
         puts $deck "resume"
