@@ -282,29 +282,49 @@ proc bench_trim_ends {} {
 
 # The beat comes from sampling, so each of its edges moves by up to one
 # reference period. One beat period is read, between the first two rising
-# edges after start. The ring's own read carries the settling check, which a
-# beat quantized to the reference can't. The whole and trimmed decks end on
-# the second rising edge after the same start, so the edge count here and
-# theirs change together.
-proc beat_of {file start} {
-    set wave [wave $file]
+# edges after start. The whole and trimmed decks end on the second rising
+# edge after the same start, so the edge count here and theirs change
+# together.
+#
+# The running reference pulls the ring: each time a reference edge meets a
+# ring edge in the mixer, twice a beat period, the ring period dips by up to
+# 8 ps and recovers over some tens of cycles. So the ring is read over the
+# ring cycles of that same beat period, whole pulling cycles, and the
+# settling check compares its two halves, each holding one meeting. A window
+# of a fixed 20 cycles splits a pulling cycle at a place that moves with the
+# phase of the reference.
+proc beat_and_ring {start} {
+    set wave [wave beat.txt]
     set values [lindex [dict get $wave values] 0]
     set high [tcl::mathfunc::max {*}$values]
     set low [tcl::mathfunc::min {*}$values]
     if {$high - $low < 0.5} {
-        error "the beat in $file never toggles"
+        error "the beat in beat.txt never toggles"
     }
     set edges [lmap t [measure::crossings [dict get $wave time] $values \
         -level [expr {($high + $low) / 2.0}] -edge rise] {expr {$t >= $start ? $t : [continue]}}]
     if {[llength $edges] < 2} {
         error "truncated: 2 rising beat edges needed after [format %.6g $start] s, found [llength $edges]"
     }
-    return [expr {1.0 / ([lindex $edges 1] - [lindex $edges 0])}]
+    lassign $edges from to
+
+    set ring [wave ring.txt]
+    set time [dict get $ring time]
+    set diff [lindex [dict get $ring values] 0]
+    set last [lsearch -sorted -real -bisect $time $to]
+    set inside [llength [lmap t [measure::crossings [lrange $time 0 $last] [lrange $diff 0 $last] \
+        -edge rise] {expr {$t >= $from ? $t : [continue]}}]]
+    set cycles [expr {($inside - 1) / 2 * 2}]
+    if {$cycles < 2} {
+        error "one beat period holds $inside ring edges"
+    }
+    return [list [expr {1.0 / ($to - $from)}] [window_frequency $time $diff $from $to $cycles]]
 }
 
 proc bench_whole {} {
-    figure ring_mhz [expr {[ring ring.txt 20] / 1e6}]
-    figure beat_khz [expr {[beat_of beat.txt $::discard] / 1e3}]
+    lassign [beat_and_ring $::discard] beat ring
+    figure ring_mhz [expr {$ring / 1e6}]
+    figure beat_khz [expr {$beat / 1e3}]
 }
 
 # The search deck writes the trim code beside the beat, and the whole block
@@ -316,12 +336,10 @@ proc bench_trimmed {} {
         error "beat.txt has no code column"
     }
     lassign [lindex [measure::plateaus [dict get $wave time] $code] end] level start
-    set start [expr {$start + $::settle}]
-    set ring [wave ring.txt]
     figure code [expr {round($level)}]
-    figure ring_mhz [expr {[window_frequency [dict get $ring time] [lindex [dict get $ring values] 0] \
-        $start [lindex [dict get $ring time] end] 20] / 1e6}]
-    figure beat_khz [expr {[beat_of beat.txt $start] / 1e3}]
+    lassign [beat_and_ring [expr {$start + $::settle}]] beat ring
+    figure ring_mhz [expr {$ring / 1e6}]
+    figure beat_khz [expr {$beat / 1e3}]
 }
 
 # mean period in count windows of 0.5 us from the rising edges, from start on
