@@ -6,7 +6,7 @@ In the clean-clone run of commit 0fc311c, the trimmed bench at ff_hot gave no fi
 
 ## 2. Cause
 
-The running reference pulls the ring. The per-cycle periods of that run, and of two scratch runs of the same deck at code 12 from the start (ff_hot, 6 us each), show it:
+The running reference pulls the ring. The per-cycle periods of that run, and of two scratch runs of that deck at code 12 from the start (ff_hot, 6 us each, extracted core of commit 0fc311c), show it:
 
 - With ref_clk running, the period dips by up to 8 ps each time a beat edge comes, that is each time a reference edge meets a ring_clk edge in the mixer flip-flop. It recovers over some tens of cycles. The dips come twice a beat period, about every 28 cycles at a 363 kHz beat.
 - With ref_clk held low, no dip is left. The period rises smoothly by 3 ps from 2 to 6 us as the start settles.
