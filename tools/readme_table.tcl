@@ -87,6 +87,7 @@ if {[info script] eq $::argv0} {
     set fixture_rows {stage_gain}
     set row_sources {
         beat_calibrated  "model, with the logic"
+        beat_calibrated_ends "model, with the logic"
         model_agreement  "model against the extracted core"
         model_temperature_tt "model against the extracted core"
         model_code_step  "model against the extracted core"

@@ -40,45 +40,48 @@ The top cell is frisk_ring (cells/frisk_ring.spice). The table below lists its p
 ## 3. Results
 
 <!-- results -->
-Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit dab2dc9 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold, and no value a corner whose bench gave none.
+Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit f2ac958 with CI=true and an empty HOME, 2026-12-22. A dash marks a corner that the row does not hold, and no value a corner whose bench gave none.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sensitivity | at least 0.25 | 0.2921 | 0.3024 | 0.28 | extracted core |
-| sensitivity_mismatch | at least 0.25 | 0.2891 | - | - | extracted core |
-| nonlinearity | at most 0.5 % | 0.3113 | 0.3341 | 0.3009 | extracted core |
-| nonlinearity_stretch | at most 0.25 %, stretch | 0.3113 | 0.3341 | 0.3009 | extracted core |
-| cmfb_phase_margin | at least 55 deg | 72.96 | 76.68 | 70.11 | extracted core |
-| startup | at most 2.0 us | 0.4774 | 0.6907 | 0.3352 | extracted core |
+| sensitivity | at least 0.25 | 0.292 | 0.3016 | 0.2808 | extracted core |
+| sensitivity_mismatch | at least 0.25 | 0.2894 | - | - | extracted core |
+| nonlinearity | at most 0.5 % | 0.2955 | 0.3063 | 0.3071 | extracted core |
+| nonlinearity_stretch | at most 0.25 %, stretch | 0.2955 | 0.3063 | 0.3071 | extracted core |
+| cmfb_phase_margin | at least 55 deg | 73.14 | 76.48 | 70.78 | extracted core |
+| startup | at most 2.0 us | 0.4781 | 0.6902 | 0.3366 | extracted core |
 | bias_startup | at most 2.0 us | 0.2103 | 0.3336 | 0.1486 | extracted core |
-| supply_pushing | at most 2.0 %/V | 0.4035 | 0.05568 | 0.6723 | extracted core |
-| supply_current | at most 1.5 mA | 0.6728 | - | - | extracted core |
-| trim_span | at least 1.5 | 1.586 | 1.62 | 1.551 | extracted core |
-| trim_step | at most 1.0 % | 0.9219 | 0.9747 | 0.8709 | extracted core |
-| trim_step_mismatch | at most 1.0 % | 0.9247 | - | - | extracted core |
-| beat_typical | at least 100, at most 500 kHz | 281.7 | - | - | extracted core |
-| beat_trimmed | at least 100, at most 500 kHz | 281.7 | 350.9 | 344.8 | extracted core |
-| beat_calibrated | at least 100, at most 500 kHz | 481.9 | 474.8 | 480.5 | model, with the logic |
-| model_agreement | at most 0.3 % | 0.0717 | 0.0589 | 0.1749 | model against the extracted core |
+| supply_pushing | at most 2.0 %/V | 0.4872 | 0.1292 | 0.8398 | extracted core |
+| supply_current | at most 1.5 mA | 0.6732 | - | - | extracted core |
+| trim_span | at least 1.5 | 1.572 | 1.627 | 1.52 | extracted core |
+| trim_step | at most 1.0 % | 0.9026 | 0.9851 | 0.8246 | extracted core |
+| trim_step_mismatch | at most 1.0 % | 0.9051 | - | - | extracted core |
+| beat_typical | at least 100, at most 500 kHz | 277.8 | - | - | extracted core |
+| beat_trimmed | at least 100, at most 500 kHz | 274 | 219.8 | 363.6 | extracted core |
+| beat_calibrated | at least 100, at most 500 kHz | 470.6 | 484.9 | 474.8 | model, with the logic |
+| model_agreement | at most 0.3 % | 0.0933 | 0.0605 | 0.2299 | model against the extracted core |
 | logic_bench | at most 0 | 0 | - | - | logic and model, Icarus |
 | logic_reset | at most 0 | 0 | - | - | logic, Icarus |
 | flow_violations | at most 0 | 0 | - | - | logic, routed |
 | flow_slack | at least 0 ns | 0.243 | - | - | logic, routed |
-| trim_top_ss_cold | at least 20.6 MHz | - | 20.94 | - | extracted core |
-| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.15 | extracted core |
-| trim_plate_floor | at least 0.1 V | 0.2847 | 0.1646 | 0.4555 | extracted core |
+| trim_top_ss_cold | at least 20.6 MHz | - | 21.41 | - | extracted core |
+| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 19.62 | extracted core |
+| trim_top_ss_hot | at least 20.6 MHz | - | 20.83 | - | extracted core |
+| trim_bottom_ff_cold | at most 20.4 MHz | - | - | 20.14 | extracted core |
+| beat_calibrated_ends | at least 100, at most 500 kHz | 490.8 | 487.8 | 480.5 | model, with the logic |
+| trim_plate_floor | at least 0.1 V | 0.2846 | 0.1654 | 0.4596 | extracted core |
 | trim_msb_ratio | at least 1.9, at most 2.1 | 2.005 | - | - | model fitted to the extracted core |
-| model_temperature_tt | at most 0.3 % | 0.0717 | - | - | model against the extracted core |
-| model_code_step | at most 0.2 cycles | 0.0707 | 0.0816 | 0.0897 | model against the extracted core |
-| linearity_repeat | at most 0.3 ps | 0.1767 | 0.2629 | 0.03098 | extracted core |
+| model_temperature_tt | at most 0.3 % | 0.0933 | - | - | model against the extracted core |
+| model_code_step | at most 0.2 cycles | 0.0749 | 0.0629 | 0.1035 | model against the extracted core |
+| linearity_repeat | at most 0.3 ps | 0.0784 | 0.1245 | 0.05774 | extracted core |
 | stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |
-| sensitivity_code0 | at least 0.25 | 0.2956 | 0.3054 | 0.2837 | extracted core |
-| sensitivity_code63 | at least 0.25 | 0.286 | 0.2959 | 0.2741 | extracted core |
+| sensitivity_code0 | at least 0.25 | 0.2956 | 0.3045 | 0.2842 | extracted core |
+| sensitivity_code63 | at least 0.25 | 0.2864 | 0.2951 | 0.2758 | extracted core |
 | disabled_current | at most 10 uA | 0.002153 | 0.0002737 | 1.692 | extracted core |
 | disabled_current_tt | at most 1 uA | 0.002153 | - | - | extracted core |
 <!-- end of results -->
 
-In that run every bench simulated frisk_core as extracted from its layout with the fingers merged and the doubled MIM plate overlap removed, with the bias, the trim arrays and their keepers, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner over sensor, code, supply and temperature, checked at a held-out third supply and temperature and at held-out code changes, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. Both configurations ended in SIGNOFF PASS: the front end met every row of the specification and of the project at every corner, the stretch row aside, and the drawn core passed DRC, LVS, its layout fault and its sensitivity row with an area of 35,184 um2. All six planted faults were caught. The stretch row nonlinearity_stretch (0.25 %) is missed at every corner and gates nothing. The whole of `.ci/run` took 34 min 0 s on 8 cores and 12,705 CPU seconds (12,621 s user and 85 s system), with two simulations of other work beside it for most of the run. That is over the 12,000 CPU seconds that the project allows for CI, and the item stands in signoff/pending. The items still open, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.
+In that run every bench simulated frisk_core as extracted from its layout with the fingers merged and the doubled MIM plate overlap removed, with the bias, the trim arrays and their keepers, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner over sensor, code, supply and temperature, checked at a held-out third supply and temperature and at held-out code changes, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm, beat_calibrated_ends the same at both supplies at each corner's far end of temperature. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. Both configurations ended in SIGNOFF PASS: the front end met every row of the specification and of the project at every corner, the stretch row aside, and the drawn core passed DRC, LVS, its layout fault and its sensitivity row with an area of 32,581 um2. All six planted faults were caught. The stretch row nonlinearity_stretch (0.25 %) is missed at every corner and gates nothing. The whole of `.ci/run` took 27 min 52 s on 8 cores and 11,706 CPU seconds (11,636 s user and 70 s system). That is within the 12,000 CPU seconds that CI may take, but above the 11,500 asked before the signed beat, so the item stands in signoff/pending. The items still open, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.
 
 ## 4. Drawn core
 

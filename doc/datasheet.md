@@ -80,45 +80,48 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40
 Each figure below names its source. An extracted figure is a simulation of frisk_core as extracted from its layout, with the bias, the trim arrays, the limiter and the kit cells as schematics. The stage_gain row drives the sense stage's schematic in a fixture of its own. A model figure comes from the real-number model fitted to the extracted core at the same corner.
 
 <!-- results -->
-Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit dab2dc9 with CI=true and an empty HOME, 2026-12-21. A dash marks a corner that the row does not hold, and no value a corner whose bench gave none.
+Every figure below is the worst of its row at that corner, mismatch samples included, from the sign-off run of a clean clone of commit f2ac958 with CI=true and an empty HOME, 2026-12-22. A dash marks a corner that the row does not hold, and no value a corner whose bench gave none.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sensitivity | at least 0.25 | 0.2921 | 0.3024 | 0.28 | extracted core |
-| sensitivity_mismatch | at least 0.25 | 0.2891 | - | - | extracted core |
-| nonlinearity | at most 0.5 % | 0.3113 | 0.3341 | 0.3009 | extracted core |
-| nonlinearity_stretch | at most 0.25 %, stretch | 0.3113 | 0.3341 | 0.3009 | extracted core |
-| cmfb_phase_margin | at least 55 deg | 72.96 | 76.68 | 70.11 | extracted core |
-| startup | at most 2.0 us | 0.4774 | 0.6907 | 0.3352 | extracted core |
+| sensitivity | at least 0.25 | 0.292 | 0.3016 | 0.2808 | extracted core |
+| sensitivity_mismatch | at least 0.25 | 0.2894 | - | - | extracted core |
+| nonlinearity | at most 0.5 % | 0.2955 | 0.3063 | 0.3071 | extracted core |
+| nonlinearity_stretch | at most 0.25 %, stretch | 0.2955 | 0.3063 | 0.3071 | extracted core |
+| cmfb_phase_margin | at least 55 deg | 73.14 | 76.48 | 70.78 | extracted core |
+| startup | at most 2.0 us | 0.4781 | 0.6902 | 0.3366 | extracted core |
 | bias_startup | at most 2.0 us | 0.2103 | 0.3336 | 0.1486 | extracted core |
-| supply_pushing | at most 2.0 %/V | 0.4035 | 0.05568 | 0.6723 | extracted core |
-| supply_current | at most 1.5 mA | 0.6728 | - | - | extracted core |
-| trim_span | at least 1.5 | 1.586 | 1.62 | 1.551 | extracted core |
-| trim_step | at most 1.0 % | 0.9219 | 0.9747 | 0.8709 | extracted core |
-| trim_step_mismatch | at most 1.0 % | 0.9247 | - | - | extracted core |
-| beat_typical | at least 100, at most 500 kHz | 281.7 | - | - | extracted core |
-| beat_trimmed | at least 100, at most 500 kHz | 281.7 | 350.9 | 344.8 | extracted core |
-| beat_calibrated | at least 100, at most 500 kHz | 481.9 | 474.8 | 480.5 | model, with the logic |
-| model_agreement | at most 0.3 % | 0.0717 | 0.0589 | 0.1749 | model against the extracted core |
+| supply_pushing | at most 2.0 %/V | 0.4872 | 0.1292 | 0.8398 | extracted core |
+| supply_current | at most 1.5 mA | 0.6732 | - | - | extracted core |
+| trim_span | at least 1.5 | 1.572 | 1.627 | 1.52 | extracted core |
+| trim_step | at most 1.0 % | 0.9026 | 0.9851 | 0.8246 | extracted core |
+| trim_step_mismatch | at most 1.0 % | 0.9051 | - | - | extracted core |
+| beat_typical | at least 100, at most 500 kHz | 277.8 | - | - | extracted core |
+| beat_trimmed | at least 100, at most 500 kHz | 274 | 219.8 | 363.6 | extracted core |
+| beat_calibrated | at least 100, at most 500 kHz | 470.6 | 484.9 | 474.8 | model, with the logic |
+| model_agreement | at most 0.3 % | 0.0933 | 0.0605 | 0.2299 | model against the extracted core |
 | logic_bench | at most 0 | 0 | - | - | logic and model, Icarus |
 | logic_reset | at most 0 | 0 | - | - | logic, Icarus |
 | flow_violations | at most 0 | 0 | - | - | logic, routed |
 | flow_slack | at least 0 ns | 0.243 | - | - | logic, routed |
-| trim_top_ss_cold | at least 20.6 MHz | - | 20.94 | - | extracted core |
-| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 20.15 | extracted core |
-| trim_plate_floor | at least 0.1 V | 0.2847 | 0.1646 | 0.4555 | extracted core |
+| trim_top_ss_cold | at least 20.6 MHz | - | 21.41 | - | extracted core |
+| trim_bottom_ff_hot | at most 20.4 MHz | - | - | 19.62 | extracted core |
+| trim_top_ss_hot | at least 20.6 MHz | - | 20.83 | - | extracted core |
+| trim_bottom_ff_cold | at most 20.4 MHz | - | - | 20.14 | extracted core |
+| beat_calibrated_ends | at least 100, at most 500 kHz | 490.8 | 487.8 | 480.5 | model, with the logic |
+| trim_plate_floor | at least 0.1 V | 0.2846 | 0.1654 | 0.4596 | extracted core |
 | trim_msb_ratio | at least 1.9, at most 2.1 | 2.005 | - | - | model fitted to the extracted core |
-| model_temperature_tt | at most 0.3 % | 0.0717 | - | - | model against the extracted core |
-| model_code_step | at most 0.2 cycles | 0.0707 | 0.0816 | 0.0897 | model against the extracted core |
-| linearity_repeat | at most 0.3 ps | 0.1767 | 0.2629 | 0.03098 | extracted core |
+| model_temperature_tt | at most 0.3 % | 0.0933 | - | - | model against the extracted core |
+| model_code_step | at most 0.2 cycles | 0.0749 | 0.0629 | 0.1035 | model against the extracted core |
+| linearity_repeat | at most 0.3 ps | 0.0784 | 0.1245 | 0.05774 | extracted core |
 | stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |
-| sensitivity_code0 | at least 0.25 | 0.2956 | 0.3054 | 0.2837 | extracted core |
-| sensitivity_code63 | at least 0.25 | 0.286 | 0.2959 | 0.2741 | extracted core |
+| sensitivity_code0 | at least 0.25 | 0.2956 | 0.3045 | 0.2842 | extracted core |
+| sensitivity_code63 | at least 0.25 | 0.2864 | 0.2951 | 0.2758 | extracted core |
 | disabled_current | at most 10 uA | 0.002153 | 0.0002737 | 1.692 | extracted core |
 | disabled_current_tt | at most 1 uA | 0.002153 | - | - | extracted core |
 <!-- end of results -->
 
-In the same run the stretch row's nonlinearity of 0.30 to 0.34 % missed its goal of 0.25 % at every corner (section 10). The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the run of `make model-params` that model/frisk_ring_params.svh names (commit eafe873: fit, held-out points and calibrations), and from the run of `make plots` at commit a53012d (curves), whose parameter sets are the same.
+In the same run the stretch row's nonlinearity of 0.30 to 0.31 % missed its goal of 0.25 % at every corner (section 10). The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the run of `make model-params` that model/frisk_ring_params.svh names (commit eafe873: fit, held-out points and calibrations), and from the run of `make plots` at commit a53012d (curves), whose parameter sets are the same.
 
 | Figure | Conditions | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -228,17 +231,17 @@ The input pair gives 51 to 62 % of the output noise power and the sensor legs 10
 
 ## 8. Area
 
-The drawn core's area comes from the sign-off run of its own configuration at commit c651f89, with the ring nodes' oxide capacitors drawn. The other analog blocks are schematics, and their areas are estimates by tools/area_estimate.tcl, which sums the drawn area of each block's kit devices (MOS gate, resistor body, MIM plate) and scales it by the drawn core's ratio of cell area to device area. The estimates use the ratio of the core before the oxide capacitors (2.77, commit 5b9ed16). The logic's area is its cells' area from the stock flow (section 6). The table below gives each.
+The drawn core's area comes from the sign-off run of its own configuration in the clean-clone run of commit f2ac958, with the ring nodes' oxide capacitors drawn. The other analog blocks are schematics, and their areas are estimates by tools/area_estimate.tcl, which sums the drawn area of each block's kit devices (MOS gate, resistor body, MIM plate) and scales it by the drawn core's ratio of cell area to device area. The estimates use the ratio of the core before the oxide capacitors (2.77, commit 5b9ed16). The logic's area is its cells' area from the stock flow (section 6). The table below gives each.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| frisk_core (stages, loads, CMFB, kick) | 32,473 | drawn, sign-off run |
+| frisk_core (stages, loads, CMFB, kick) | 32,581 | drawn, sign-off run |
 | frisk_trim, six arrays, keepers included | 23,150 | estimate |
 | frisk_hold | 150 | estimate |
 | frisk_bias | 2,750 | estimate |
 | frisk_limiter | 250 | estimate |
 | Readout and decode cells (mixer flip-flop, three buffers, six inverters) | 56 | standard-cell areas |
-| frisk_ring, total | about 58,800 | drawn and estimates |
+| frisk_ring, total | about 58,900 | drawn and estimates |
 | frisk_cal | 1,448 (die 4,219) | stock flow |
 
 ## 9. Typical curves
@@ -267,6 +270,7 @@ The drawn core, as generated by layout/frisk_core_png.tcl, is shown below.
 
 Every row still missed, and every part not built, stands in signoff/pending with its reason, and CI prints that list. When this datasheet was written it held these items:
 
-- nonlinearity_stretch, a stretch row that gates nothing, missed at every corner (0.30 to 0.34 % against 0.25 %). One attempt with a lighter sense stage is recorded (note on the stretch nonlinearity).
+- nonlinearity_stretch, a stretch row that gates nothing, missed at every corner (0.30 to 0.31 % against 0.25 % in the run of section 4). One attempt with a lighter sense stage is recorded (note on the stretch nonlinearity).
 - A signed beat and a tracking mode (R4-8, P4-2).
+- The CPU of CI: the run of section 4 took 11,706 CPU seconds, within the 12,000 that CI may take but above the 11,500 asked before the signed beat.
 - The passive crossings under the oxide spread of the kit's binned models. The continuous models that every bench uses give the oxide capacitors no process corner. With the binned models' spread put on their widths, the search finds no code at ss transistors with the low passives at -40 C and 2.25 kOhm, nor at ff transistors with the high passives at 125 C and 2.75 kOhm (record Crossing runs, section 4).
