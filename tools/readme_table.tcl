@@ -98,6 +98,13 @@ if {[info script] eq $::argv0} {
         flow_slack       "logic, routed"
     }
 
+    # rows whose figure holds under a condition that the limit alone does not
+    # say: the disabled current is read with ref_clk low as well as en
+    set row_conditions {
+        disabled_current     "with en and ref_clk low"
+        disabled_current_tt  "with en and ref_clk low"
+    }
+
     # worst value of each row at each corner
     set handle [open $values]
     if {[gets $handle] ne "row,where,value,unit,netlist"} {
@@ -141,6 +148,9 @@ if {[info script] eq $::argv0} {
         set limit "[join $parts {, }] [dict get $row unit]"
         if {[dict get $row stretch]} {
             append limit ", stretch"
+        }
+        if {[dict exists $row_conditions $name]} {
+            set limit "[string trim $limit], [dict get $row_conditions $name]"
         }
         set cells {}
         foreach corner {tt ss_cold ff_hot} {

@@ -77,8 +77,8 @@ Every figure below is the worst of its row at that corner, mismatch samples incl
 | stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |
 | sensitivity_code0 | at least 0.25 | 0.2956 | 0.3045 | 0.2842 | extracted core |
 | sensitivity_code63 | at least 0.25 | 0.2864 | 0.2951 | 0.2758 | extracted core |
-| disabled_current | at most 10 uA | 0.002153 | 0.0002737 | 1.692 | extracted core |
-| disabled_current_tt | at most 1 uA | 0.002153 | - | - | extracted core |
+| disabled_current | at most 10 uA, with en and ref_clk low | 0.002153 | 0.0002737 | 1.692 | extracted core |
+| disabled_current_tt | at most 1 uA, with en and ref_clk low | 0.002153 | - | - | extracted core |
 <!-- end of results -->
 
 In that run every bench simulated frisk_core as extracted from its layout with the fingers merged and the doubled MIM plate overlap removed, with the bias, the trim arrays and their keepers, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner over sensor, code, supply and temperature, checked at a held-out third supply and temperature and at held-out code changes, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm, beat_calibrated_ends the same at both supplies at each corner's far end of temperature. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. Both configurations ended in SIGNOFF PASS: the front end met every row of the specification and of the project at every corner, the stretch row aside, and the drawn core passed DRC, LVS, its layout fault and its sensitivity row with an area of 32,581 um2. All six planted faults were caught. The stretch row nonlinearity_stretch (0.25 %) is missed at every corner and gates nothing. The whole of `.ci/run` took 27 min 52 s on 8 cores and 11,706 CPU seconds (11,636 s user and 70 s system). That is within the 12,000 CPU seconds that CI may take, but above the 11,500 asked before the signed beat, so the item stands in signoff/pending. The items still open, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.

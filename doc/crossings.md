@@ -15,7 +15,7 @@ The table below lists the six crossings. Resistors and MIM move together, as the
 | (e) slow transistors, low passives, at ss_cold's supply and temperature | ss_cold_low_passives | ss | -40 C | 1.62 V | low |
 | (f) fast transistors, high passives, at ff_hot's supply and temperature | ff_hot_high_passives | ff | 125 C | 1.98 V | high |
 
-Of the runs below, (e) runs fastest at code 0 and (f) slowest at code 63, so these two set the widest spread of ring frequency that the trim must cover.
+Of the runs below and the sign-off rows trim_top_ss_hot and trim_bottom_ff_cold (ss transistors with the high passives at 1.62 V and 125 C, ff transistors with the low passives at 1.98 V and -40 C), (e) runs fastest at code 0 with 2.25 kOhm (20.395 MHz, against 20.14 MHz for trim_bottom_ff_cold in the clean-clone run of f2ac958) and (f) slowest at code 63 with 2.75 kOhm (20.735 MHz, against 20.83 MHz for trim_top_ss_hot). These are the widest spread among the points run, not a bound over the ranges.
 
 ## 2. Runs
 

@@ -60,20 +60,22 @@ The calibration logic frisk_cal (rtl/frisk_cal.sv) has the pins below. Its clock
 
 ## 3. Operating conditions
 
-The table below gives the conditions under which every figure of this datasheet holds.
+The table below gives the ranges of the specification. The figures of this datasheet were simulated at the points named after the table, not over every point inside these ranges.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Supply vdd | 1.62 | 1.80 | 1.98 | V |
 | Junction temperature | -40 | 27 | 125 | C |
 | Sensor resistance, each leg, at temperature | 2.25 | 2.50 | 2.75 | kOhm |
-| Sensor wiring capacitance, each terminal | | 0.5 | | pF |
+| Sensor wiring capacitance to vss, each terminal: every figure holds at 0.5 pF only, and the calibration fails with much less or much more | 0.5 | 0.5 | 0.5 | pF |
 | Reference clock ref_clk | | 20 | | MHz |
 | Load on beat and ring_clk | | 20 | | fF |
 
+Every run here put 0.5 pF from each sensor terminal to vss, and none was made with another value. That capacitance loads the sense stage, so the trim's ends move with it. In the run of section 4 the ends keep little margin: code 63 at 2.75 kOhm ran at 20.83 MHz against 20.6 (trim_top_ss_hot) and code 0 at 2.25 kOhm at 20.14 MHz against 20.4 (trim_bottom_ff_cold). A sensor wired with much less (on the same die) or much more (through pads) can therefore leave the search with no code at the ends of the ranges. How far the capacitance may move has not been run.
+
 The kit characterises its standard cells (the trim decode, the readout buffers and the mixer flip-flop) up to 1.95 V. The range from 1.95 to 1.98 V is simulated on the kit's transistor models, as every other figure here is.
 
-The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). Rows trim_top_ss_hot and trim_bottom_ff_cold hold the trim's ends at ss_cold's process, passives and supply at 125 C and at ff_hot's at -40 C, where the ring runs slowest and fastest, and row beat_calibrated_ends holds the search on the model at both supplies at each corner's far end of temperature. The crossings where process, supply and passives move against one another were run once outside CI, and the record Crossing runs gives their figures. The bias was run with its lumped load at every process, temperature and supply of the table above, and the record Bias ready sweep gives the timing of its ready signal and the margins of its two decisions.
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss transistors, 1.62 V, -40 C, high resistors and MIM) and ff_hot (ff transistors, 1.98 V, 125 C, low resistors and MIM). Rows trim_top_ss_hot and trim_bottom_ff_cold hold the trim's ends at ss_cold's process, passives and supply at 125 C and at ff_hot's at -40 C, where the ring runs slowest and fastest, and row beat_calibrated_ends holds the search on the model at both supplies at each corner's far end of temperature. The crossings where process, supply and passives move against one another were run once outside CI, and the record Crossing runs gives their figures. There the trim's ends were met on the continuous models that every bench uses, but with the oxide spread of the kit's binned models put on the oxide capacitors the trim's ends show that the search fails, finding no code, at ss transistors with the low passives at 1.62 V and -40 C with 2.25 kOhm, nor at ff transistors with the high passives at 1.98 V and 125 C with 2.75 kOhm (section 10). The bias was run with its lumped load at every process, temperature and supply of the table above, and the record Bias ready sweep gives the timing of its ready signal and the margins of its two decisions.
 
 ## 4. Electrical characteristics
 
@@ -117,11 +119,11 @@ Every figure below is the worst of its row at that corner, mismatch samples incl
 | stage_gain | at least 2 | 2.871 | 2.638 | 3.198 | schematic |
 | sensitivity_code0 | at least 0.25 | 0.2956 | 0.3045 | 0.2842 | extracted core |
 | sensitivity_code63 | at least 0.25 | 0.2864 | 0.2951 | 0.2758 | extracted core |
-| disabled_current | at most 10 uA | 0.002153 | 0.0002737 | 1.692 | extracted core |
-| disabled_current_tt | at most 1 uA | 0.002153 | - | - | extracted core |
+| disabled_current | at most 10 uA, with en and ref_clk low | 0.002153 | 0.0002737 | 1.692 | extracted core |
+| disabled_current_tt | at most 1 uA, with en and ref_clk low | 0.002153 | - | - | extracted core |
 <!-- end of results -->
 
-In the same run the stretch row's nonlinearity of 0.30 to 0.31 % missed its goal of 0.25 % at every corner (section 10). The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the run of `make model-params` that model/frisk_ring_params.svh names (commit eafe873: fit, held-out points and calibrations), and from the run of `make plots` at commit a53012d (curves), whose parameter sets are the same.
+In the same run the stretch row's nonlinearity of 0.30 to 0.31 % missed its goal of 0.25 % at every corner (section 10). The rows disabled_current and disabled_current_tt hold with en and ref_clk both low. With en low and ref_clk running, the mixer's clock buffer and the flip-flop's clock still switch at 20 MHz and add their current to the leakage; no run here has measured it. The table below adds figures that no row of the specification holds. They come from the model fitted to the extracted core, in the run of `make model-params` that model/frisk_ring_params.svh names (commit eafe873: fit, held-out points and calibrations), and from the run of `make plots` at commit a53012d (curves), whose parameter sets are the same.
 
 | Figure | Conditions | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -258,7 +260,7 @@ The frequency against temperature at 2.5 kOhm and codes 0 and 32, at each corner
 
 ![Frequency against temperature](frequency_vs_temperature.png)
 
-The beat after calibration against the sensor resistance, in steps of 10 Ohm, is shown below. Every search at every corner locked, and every beat lies inside the window.
+The beat after calibration against the sensor resistance, in steps of 10 Ohm, is shown below at tt, ss_cold and ff_hot, each at its own supply and temperature. Every search at these three corners locked, and every beat lies inside the window. Row beat_calibrated_ends runs the same searches at both supplies at each corner's far end of temperature, and all of them locked too (section 4). No search was run at the crossings of the record Crossing runs, whose trim ends are met on the continuous models. With the oxide spread of the kit's binned models, those trim ends show that the search fails, finding no code, at ss transistors with the low passives at -40 C and at ff transistors with the high passives at 125 C (section 10).
 
 ![Beat after calibration](beat_calibrated.png)
 
