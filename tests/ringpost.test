@@ -383,5 +383,81 @@ test trim_ends-2.3 {waveform cut inside a line} -body {
     list [failed $result] [string match "*line cut or garbled*" [lindex $result 2]]
 } -result {1 1}
 
+# ----------------------------------------------------------------------
+# Trimmed
+# ----------------------------------------------------------------------
+
+# The search keeps code 12 at 1.0 us, and the beat's rising edges come at
+# 1.5, 4.25 and 7.0 us (363.6 kHz), each falling edge half-way. Each beat
+# edge dips the ring period by dip seconds, recovering with 0.4 us, as the
+# running reference pulls the ring; ramp adds a linear creep of the period
+# over the run.
+set trimmed_period 49.113e-9
+set trimmed_edges {0.125e-6 1.5e-6 2.875e-6 4.25e-6 5.625e-6 7.0e-6}
+
+proc pulled_period {dip ramp t} {
+    set period [expr {$::trimmed_period + $ramp * $t / 7.2e-6}]
+    foreach edge $::trimmed_edges {
+        if {$t >= $edge} {
+            set since [expr {$t - $edge}]
+        }
+    }
+    if {[info exists since]} {
+        set period [expr {$period - $dip * exp(-$since / 0.4e-6)}]
+    }
+    return $period
+}
+
+proc trimmed_case {name dip ramp {rises {1.5e-6 4.25e-6 7.0e-6}}} {
+    set folder [bench_folder $name]
+    set times [sample_times 7.2e-6]
+    set codes [lmap t $times {expr {$t < 1.0e-6 ? 11.0 : 12.0}}]
+    write_wave $folder ring.txt $times \
+        [ring_values $times [list apply {{dip ramp t} {expr {1.0 / [pulled_period $dip $ramp $t]}}} $dip $ramp]] \
+        $codes
+    set beat {}
+    foreach t $times {
+        set high 0
+        foreach rise $rises {
+            if {$t >= $rise && $t < $rise + 1.375e-6} {
+                set high 1
+            }
+        }
+        lappend beat [expr {$high ? 1.98 : 0.0}]
+    }
+    write_wave $folder beat.txt $times $beat $codes
+    return $folder
+}
+
+# time-weighted mean frequency from 1.5 to 4.25 us
+proc pulled_mean {dip} {
+    set sum 0.0
+    set step 1e-9
+    for {set t 1.5e-6} {$t < 4.25e-6} {set t [expr {$t + $step}]} {
+        set sum [expr {$sum + $step / [pulled_period $dip 0 [expr {$t + $step / 2}]]}]
+    }
+    return [expr {$sum / 2.75e-6}]
+}
+
+test trimmed-1.1 {ring read over the beat period that the beat is read from} -body {
+    set folder [trimmed_case trimmed_pulled 8e-12 0]
+    lassign [run_ringpost trimmed $folder 1.98] status figures
+    list $status [dict get $figures code] \
+        [near [dict get $figures beat_khz] [expr {1e-3 / 2.75e-6}] 0.01] \
+        [near [dict get $figures ring_mhz] [expr {[pulled_mean 8e-12] / 1e6}] 2e-5]
+} -result {0 1.200000e+01 1 1}
+
+test trimmed-2.1 {one rising beat edge after the read starts} -body {
+    set folder [trimmed_case trimmed_one_edge 8e-12 0 {1.5e-6}]
+    set result [run_ringpost trimmed $folder 1.98]
+    list [failed $result] [string match "*2 rising beat edges needed*found 1*" [lindex $result 2]]
+} -result {1 1}
+
+test trimmed-2.2 {ring still creeping over the beat period} -body {
+    set folder [trimmed_case trimmed_creeping 0 20e-12]
+    set result [run_ringpost trimmed $folder 1.98]
+    list [failed $result] [string match "*still settling*" [lindex $result 2]]
+} -result {1 1}
+
 cleanupTests
 file delete -force $scratch
