@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-In the clean-clone run of commit 0fc311c, the trimmed bench at ff_hot gave no figures. Its post read the ring over 20 cycles from 0.3 us after the kept code (code 12) and stopped with "still settling: half-window periods 4.911528e-08 and 4.911319e-08 s differ by 2.093e-12 s, limit 2.000e-12 s". Without that read, beat_trimmed had no value at ff_hot.
+In the clean-clone run of commit 0fc311c, the trimmed bench at ff_hot gave no figures. Its post read the ring over 20 cycles from 0.3 us after the kept code (code 12) and stopped because the two half windows of that read, 49.11528 and 49.11319 ns, differed by 2.093 ps against the limit of 2 ps ("still settling"). Without that read, beat_trimmed had no value at ff_hot.
 
 ## 2. Cause
 
