@@ -81,7 +81,7 @@ Every figure below is the worst of its row at that corner, mismatch samples incl
 | disabled_current_tt | at most 1 uA, with en and ref_clk low | 0.002153 | - | - | extracted core |
 <!-- end of results -->
 
-In that run every bench simulated frisk_core as extracted from its layout with the fingers merged and the doubled MIM plate overlap removed, with the bias, the trim arrays and their keepers, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner over sensor, code, supply and temperature, checked at a held-out third supply and temperature and at held-out code changes, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm, beat_calibrated_ends the same at both supplies at each corner's far end of temperature. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. Both configurations ended in SIGNOFF PASS: the front end met every row of the specification and of the project at every corner, the stretch row aside, and the drawn core passed DRC, LVS, its layout fault and its sensitivity row with an area of 32,581 um2. All six planted faults were caught. The stretch row nonlinearity_stretch (0.25 %) is missed at every corner and gates nothing. The whole of `.ci/run` took 27 min 52 s on 8 cores and 11,706 CPU seconds (11,636 s user and 70 s system). That is within the 12,000 CPU seconds that CI may take, but above the 11,500 asked before the signed beat, so the item stands in signoff/pending. The items still open, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.
+In that run every bench simulated frisk_core as extracted from its layout with the fingers merged and the doubled MIM plate overlap removed, with the bias, the trim arrays and their keepers, the limiter and the kit cells as schematics. The stage-gain row drives the sense stage's schematic in a fixture of its own. The model rows come from the real-number model that the model bench fits to the extracted ring at each corner over sensor, code, supply and temperature, checked at a held-out third supply and temperature and at held-out code changes, and beat_calibrated runs the calibration logic on that model at 2.25, 2.30, 2.50, 2.70 and 2.75 kOhm, beat_calibrated_ends the same at both supplies at each corner's far end of temperature. The logic rows come from its testbench in Icarus and from the stock OpenROAD flow on sky130hd. Both configurations ended in SIGNOFF PASS: the front end met every row of the specification and of the project at every corner, the stretch row aside, and the drawn core passed DRC, LVS, its layout fault and its sensitivity row with an area of 32,581 um2. All six planted faults were caught. The stretch row nonlinearity_stretch (0.25 %) is missed at every corner and gates nothing. The whole of `.ci/run` took 27 min 52 s on 8 cores and 11,706 CPU seconds (11,636 s user and 70 s system). A later clean-clone run of commit e0b0e2b, which changed only tests and documents, also ended in SIGNOFF PASS for both configurations but took 31 min 0 s and 13,113 CPU seconds: every bench took about a seventh longer on the same work. So CI does not hold the 12,000 CPU seconds that it may take, and the item stands in signoff/pending. The items still open, with their reasons, are in signoff/pending, and each design failure met so far has a note under doc/notes. The datasheet (doc/datasheet.md) carries the same table with the model's curves, the calibration sequence, the noise estimate and the area.
 
 ## 4. Drawn core
 

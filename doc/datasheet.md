@@ -274,5 +274,5 @@ Every row still missed, and every part not built, stands in signoff/pending with
 
 - nonlinearity_stretch, a stretch row that gates nothing, missed at every corner (0.30 to 0.31 % against 0.25 % in the run of section 4). One attempt with a lighter sense stage is recorded (note on the stretch nonlinearity).
 - A signed beat and a tracking mode (R4-8, P4-2).
-- The CPU of CI: the run of section 4 took 11,706 CPU seconds, within the 12,000 that CI may take but above the 11,500 asked before the signed beat.
+- The CPU of CI: the run of section 4 took 11,706 CPU seconds, and a later clean-clone run of commit e0b0e2b with the same benches took 13,113, against the 12,000 that CI may take (and 11,500 asked before the signed beat).
 - The passive crossings under the oxide spread of the kit's binned models. The continuous models that every bench uses give the oxide capacitors no process corner. With the binned models' spread put on their widths, the search finds no code at ss transistors with the low passives at -40 C and 2.25 kOhm, nor at ff transistors with the high passives at 125 C and 2.75 kOhm (record Crossing runs, section 4).
